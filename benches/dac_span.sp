@@ -94,7 +94,7 @@ xdn0 in0 bn0 VREF VDDA VSSA dac_driver units=1
 xdnh inh bnh VREF VDDA VSSA dac_driver units=1
 xdnq inq bnq VREF VDDA VSSA dac_driver units=1
 
-xcmp TOPP TOPN VSSA outp outn dip din VDDA VSSA comparator
+xcmp TOPP TOPN VSSA outp outn dip din VSSA VSSA VSSA VSSA VSSA VSSA VDDA VSSA comparator
 
 .ic v(TOPP)={vcm} v(TOPN)={vcm} v(LSBP)={vref} v(LSBN)=0
 .save v(TOPP) v(TOPN) v(bn11) v(bn4) v(bn0) v(bp11) v(bp4) v(bp0)

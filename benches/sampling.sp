@@ -84,7 +84,7 @@ xdnh inh bnh VREF VDDA VSSA dac_driver units=1
 xdnq inq bnq VREF VDDA VSSA dac_driver units=1
 
 * comparator in reset as the top plates' load
-xcmp TOPP TOPN VSSA outp outn dip din VDDA VSSA comparator
+xcmp TOPP TOPN VSSA outp outn dip din VSSA VSSA VSSA VSSA VSSA VSSA VDDA VSSA comparator
 
 * top plates and lsb nodes float in hold, where the operating point is taken
 .ic v(TOPP)={vcm} v(TOPN)={vcm} v(LSBP)={vref} v(LSBN)=0

@@ -1,4 +1,4 @@
-"""Trim search and offset measurement on the comparator with its trim bank, as the tester does it.
+"""Trim search and offset measurement on the comparator and its trim bank, as the tester does it.
 
 The comparator is simulated one decision at a time in a single ngspice session driven through
 its pipe mode, so the mismatch sample is drawn once and the device models load once.
@@ -79,8 +79,7 @@ def deck(header_path, netlist_path, vcm, vdd, code=0):
         "", "* comparator clock from a standard cell, 10 MHz",
         f"vclk clk0 0 pulse(0 {vdd:g} {CLOCK_DELAY_NS:g}n 1n 1n 48n 100n)", "rclk clk0 clk 50",
         "xclk clkc clk vddl 0 sg13g2_buf_2",
-        "", "xcmp inp inn clkc outp outn dip din vdda 0 comparator",
-        "xtrim dip din trim5 trim4 trim3 trim2 trim1 trim0 vdda 0 trim_bank",
+        "", "xcmp inp inn clkc outp outn dip din trim5 trim4 trim3 trim2 trim1 trim0 vdda 0 comparator",
         "", "* static trim levels",
     ]
     for bit, level in zip(range(5, -1, -1), trim_pins(code)):
@@ -296,7 +295,7 @@ def flip_code(header_text, netlist_path, folder):
     """Trim code (-31..+31) where the decision at shorted inputs flips, at 27 C and 1.2 V.
 
     header_text: text of $SIGNOFF_HEADER, giving the process corner, mismatch seed and vcm.
-    netlist_path: a netlist holding comparator and trim_bank ($SIGNOFF_NETLIST).
+    netlist_path: a netlist holding the comparator ($SIGNOFF_NETLIST).
     folder: where the deck and its log are written; it is created if missing.
     """
     with Comparator(header_text, netlist_path, folder, name="flip") as comparator:

@@ -1,6 +1,6 @@
-* comparator: double-tail dynamic comparator with output sr latch
+* comparator: double-tail dynamic comparator with output sr latch and sign-magnitude capacitive trim
 
-.subckt comparator INP INN CLKC OUTP OUTN DIP DIN VDDA VSSA
+.subckt comparator INP INN CLKC OUTP OUTN DIP DIN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA VSSA
 
 * first stage
 * long tail sets about 9 uA a side at typical, so the pair stays near weak inversion
@@ -42,9 +42,171 @@ xsp4 OUTN OUTP sn VDDA sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.6
 xsn3 OUTN lp VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xsn4 OUTN OUTP VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* trim bank
+
+* input inverters
+* minimum size, since the trim pins are static during conversions
+xmin5 signb TRIM5 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmip5 signb TRIM5 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmin4 bitb4 TRIM4 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmip4 bitb4 TRIM4 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmin3 bitb3 TRIM3 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmip3 bitb3 TRIM3 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmin2 bitb2 TRIM2 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmip2 bitb2 TRIM2 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmin1 bitb1 TRIM1 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmip1 bitb1 TRIM1 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmin0 bitb0 TRIM0 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmip0 bitb0 TRIM0 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* bank enables
+* minimum-size static nor gates, for the same reason
+* enp is trim5 low and the bit set, enn is trim5 high and the bit set
+xep4a enp4 TRIM5 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xep4b enp4 bitb4 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xep4c ep4m TRIM5 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xep4d enp4 bitb4 ep4m VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xen4a enn4 signb VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xen4b enn4 bitb4 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xen4c en4m signb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xen4d enn4 bitb4 en4m VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xep3a enp3 TRIM5 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xep3b enp3 bitb3 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xep3c ep3m TRIM5 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xep3d enp3 bitb3 ep3m VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xen3a enn3 signb VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xen3b enn3 bitb3 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xen3c en3m signb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xen3d enn3 bitb3 en3m VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xep2a enp2 TRIM5 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xep2b enp2 bitb2 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xep2c ep2m TRIM5 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xep2d enp2 bitb2 ep2m VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xen2a enn2 signb VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xen2b enn2 bitb2 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xen2c en2m signb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xen2d enn2 bitb2 en2m VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xep1a enp1 TRIM5 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xep1b enp1 bitb1 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xep1c ep1m TRIM5 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xep1d enp1 bitb1 ep1m VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xen1a enn1 signb VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xen1b enn1 bitb1 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xen1c en1m signb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xen1d enn1 bitb1 en1m VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xep0a enp0 TRIM5 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xep0b enp0 bitb0 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xep0c ep0m TRIM5 VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xep0d enp0 bitb0 ep0m VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xen0a enn0 signb VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xen0b enn0 bitb0 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xen0c en0m signb VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xen0d enn0 bitb0 en0m VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* bank on DIP
+* an enabled bit grounds its plates. A disabled bit is shorted to the node by its pmos,
+* so no plate floats while the node integrates down from the precharge level.
+* one minimum switch finger per unit, so the off residue and the rc scale with the bit
+* units of the least cap_cmim that meets the 1.3 um2 area rule
+xgp4 bp4 enp4 VSSA VSSA sg13_lv_nmos w=2.4u l=0.13u ng=16 as=0.816p ad=0.816p ps=15.68u pd=15.68u
+xhp4 bp4 enp4 DIP VDDA sg13_lv_pmos w=2.4u l=0.13u ng=16 as=0.816p ad=0.816p ps=15.68u pd=15.68u
+xcp4_0 DIP bp4 cap_cmim w=1.14u l=1.15u
+xcp4_1 DIP bp4 cap_cmim w=1.14u l=1.15u
+xcp4_2 DIP bp4 cap_cmim w=1.14u l=1.15u
+xcp4_3 DIP bp4 cap_cmim w=1.14u l=1.15u
+xcp4_4 DIP bp4 cap_cmim w=1.14u l=1.15u
+xcp4_5 DIP bp4 cap_cmim w=1.14u l=1.15u
+xcp4_6 DIP bp4 cap_cmim w=1.14u l=1.15u
+xcp4_7 DIP bp4 cap_cmim w=1.14u l=1.15u
+xcp4_8 DIP bp4 cap_cmim w=1.14u l=1.15u
+xcp4_9 DIP bp4 cap_cmim w=1.14u l=1.15u
+xcp4_10 DIP bp4 cap_cmim w=1.14u l=1.15u
+xcp4_11 DIP bp4 cap_cmim w=1.14u l=1.15u
+xcp4_12 DIP bp4 cap_cmim w=1.14u l=1.15u
+xcp4_13 DIP bp4 cap_cmim w=1.14u l=1.15u
+xcp4_14 DIP bp4 cap_cmim w=1.14u l=1.15u
+xcp4_15 DIP bp4 cap_cmim w=1.14u l=1.15u
+xwp4 bp4 VSSA cparasitic c=2.4f
+xgp3 bp3 enp3 VSSA VSSA sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
+xhp3 bp3 enp3 DIP VDDA sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
+xcp3_0 DIP bp3 cap_cmim w=1.14u l=1.15u
+xcp3_1 DIP bp3 cap_cmim w=1.14u l=1.15u
+xcp3_2 DIP bp3 cap_cmim w=1.14u l=1.15u
+xcp3_3 DIP bp3 cap_cmim w=1.14u l=1.15u
+xcp3_4 DIP bp3 cap_cmim w=1.14u l=1.15u
+xcp3_5 DIP bp3 cap_cmim w=1.14u l=1.15u
+xcp3_6 DIP bp3 cap_cmim w=1.14u l=1.15u
+xcp3_7 DIP bp3 cap_cmim w=1.14u l=1.15u
+xwp3 bp3 VSSA cparasitic c=1.2f
+xgp2 bp2 enp2 VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u
+xhp2 bp2 enp2 DIP VDDA sg13_lv_pmos w=0.6u l=0.13u ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u
+xcp2_0 DIP bp2 cap_cmim w=1.14u l=1.15u
+xcp2_1 DIP bp2 cap_cmim w=1.14u l=1.15u
+xcp2_2 DIP bp2 cap_cmim w=1.14u l=1.15u
+xcp2_3 DIP bp2 cap_cmim w=1.14u l=1.15u
+xwp2 bp2 VSSA cparasitic c=0.6f
+xgp1 bp1 enp1 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.102p ps=1.96u pd=1.96u
+xhp1 bp1 enp1 DIP VDDA sg13_lv_pmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.102p ps=1.96u pd=1.96u
+xcp1_0 DIP bp1 cap_cmim w=1.14u l=1.15u
+xcp1_1 DIP bp1 cap_cmim w=1.14u l=1.15u
+xwp1 bp1 VSSA cparasitic c=0.3f
+xgp0 bp0 enp0 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xhp0 bp0 enp0 DIP VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xcp0_0 DIP bp0 cap_cmim w=1.14u l=1.15u
+xwp0 bp0 VSSA cparasitic c=0.15f
+
+* bank on DIN
+xgn4 bn4 enn4 VSSA VSSA sg13_lv_nmos w=2.4u l=0.13u ng=16 as=0.816p ad=0.816p ps=15.68u pd=15.68u
+xhn4 bn4 enn4 DIN VDDA sg13_lv_pmos w=2.4u l=0.13u ng=16 as=0.816p ad=0.816p ps=15.68u pd=15.68u
+xcn4_0 DIN bn4 cap_cmim w=1.14u l=1.15u
+xcn4_1 DIN bn4 cap_cmim w=1.14u l=1.15u
+xcn4_2 DIN bn4 cap_cmim w=1.14u l=1.15u
+xcn4_3 DIN bn4 cap_cmim w=1.14u l=1.15u
+xcn4_4 DIN bn4 cap_cmim w=1.14u l=1.15u
+xcn4_5 DIN bn4 cap_cmim w=1.14u l=1.15u
+xcn4_6 DIN bn4 cap_cmim w=1.14u l=1.15u
+xcn4_7 DIN bn4 cap_cmim w=1.14u l=1.15u
+xcn4_8 DIN bn4 cap_cmim w=1.14u l=1.15u
+xcn4_9 DIN bn4 cap_cmim w=1.14u l=1.15u
+xcn4_10 DIN bn4 cap_cmim w=1.14u l=1.15u
+xcn4_11 DIN bn4 cap_cmim w=1.14u l=1.15u
+xcn4_12 DIN bn4 cap_cmim w=1.14u l=1.15u
+xcn4_13 DIN bn4 cap_cmim w=1.14u l=1.15u
+xcn4_14 DIN bn4 cap_cmim w=1.14u l=1.15u
+xcn4_15 DIN bn4 cap_cmim w=1.14u l=1.15u
+xwn4 bn4 VSSA cparasitic c=2.4f
+xgn3 bn3 enn3 VSSA VSSA sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
+xhn3 bn3 enn3 DIN VDDA sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
+xcn3_0 DIN bn3 cap_cmim w=1.14u l=1.15u
+xcn3_1 DIN bn3 cap_cmim w=1.14u l=1.15u
+xcn3_2 DIN bn3 cap_cmim w=1.14u l=1.15u
+xcn3_3 DIN bn3 cap_cmim w=1.14u l=1.15u
+xcn3_4 DIN bn3 cap_cmim w=1.14u l=1.15u
+xcn3_5 DIN bn3 cap_cmim w=1.14u l=1.15u
+xcn3_6 DIN bn3 cap_cmim w=1.14u l=1.15u
+xcn3_7 DIN bn3 cap_cmim w=1.14u l=1.15u
+xwn3 bn3 VSSA cparasitic c=1.2f
+xgn2 bn2 enn2 VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u
+xhn2 bn2 enn2 DIN VDDA sg13_lv_pmos w=0.6u l=0.13u ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u
+xcn2_0 DIN bn2 cap_cmim w=1.14u l=1.15u
+xcn2_1 DIN bn2 cap_cmim w=1.14u l=1.15u
+xcn2_2 DIN bn2 cap_cmim w=1.14u l=1.15u
+xcn2_3 DIN bn2 cap_cmim w=1.14u l=1.15u
+xwn2 bn2 VSSA cparasitic c=0.6f
+xgn1 bn1 enn1 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.102p ps=1.96u pd=1.96u
+xhn1 bn1 enn1 DIN VDDA sg13_lv_pmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.102p ps=1.96u pd=1.96u
+xcn1_0 DIN bn1 cap_cmim w=1.14u l=1.15u
+xcn1_1 DIN bn1 cap_cmim w=1.14u l=1.15u
+xwn1 bn1 VSSA cparasitic c=0.3f
+xgn0 bn0 enn0 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xhn0 bn0 enn0 DIN VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xcn0_0 DIN bn0 cap_cmim w=1.14u l=1.15u
+xwn0 bn0 VSSA cparasitic c=0.15f
+
 * estimated wiring
-xwdp DIP VSSA cparasitic c=4f
-xwdn DIN VSSA cparasitic c=4f
+* the first-stage nodes carry the bank's wiring too
+xwdp DIP VSSA cparasitic c=7f
+xwdn DIN VSSA cparasitic c=7f
 xwcs cs VSSA cparasitic c=2f
 xwlp lp VSSA cparasitic c=1.5f
 xwln ln VSSA cparasitic c=1.5f

@@ -40,6 +40,5 @@ xdrvn1 DRVN1 BN1 VREF VDDA VSSA dac_driver units=2
 xdrvn0 DRVN0 BN0 VREF VDDA VSSA dac_driver units=1
 
 * comparator and trim
-xcomp TOPP TOPN CLKC CMP CMPB DIP DIN VDDA VSSA comparator
-xtrim DIP DIN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA VSSA trim_bank
+xcomp TOPP TOPN CLKC CMP CMPB DIP DIN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA VSSA comparator
 .ends daltrim
