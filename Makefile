@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 export PDK ?= ihp-sg13g2
 export TMPDIR := /tmp
 
-.PHONY: all rtl logic synth cosim unit test signoff convert clean
+.PHONY: all rtl layout logic synth cosim unit test signoff convert crossings clean
 
 all: rtl
 
@@ -19,6 +19,13 @@ $(BUILD)/rtl/daltrim_cosim.vvp: rtl/daltrim_ctrl.sv rtl/daltrim_cosim.sv
 	iverilog -g2012 -o $@ rtl/daltrim_cosim.sv rtl/daltrim_ctrl.sv
 
 rtl: $(BUILD)/rtl/daltrim_cosim.vvp
+
+# drawn comparator with its trim bank
+$(BUILD)/gds/comparator.gds: layout/core.py
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd output=$@ -r layout/core.py
+
+layout: $(BUILD)/gds/comparator.gds
 
 # control logic on its own
 logic:
@@ -45,6 +52,10 @@ signoff: rtl
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 test: rtl logic synth cosim unit signoff
+
+# each block's shortest bench at the crossings of process, passives, supply and temperature, outside CI
+crossings: rtl layout
+	$(PYTHON) crossings/run_crossings.py
 
 clean:
 	rm -rf $(BUILD)
