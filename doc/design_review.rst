@@ -69,3 +69,68 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - dac_span and every converter bench run with the extra capacitors in place.
 
 Cases that were worked and held: an exact residue of 0 or 16 LSB at 0 V gives 2047 or 2048; an unresolved comparator leaves the SR latch at its previous decision and costs at most 1 LSB; an off driver PMOS keeps 80 mV of gate drive against VREF at 1.08 V; trim codes +0 and -0 give the same offset; a reset that cuts a CLKC pulse only disturbs the conversion it discards; the DC, ENOB, power and SAR step budgets close.
+
+Review of the first cut
+-----------------------
+
+The first transistor-level cut was read as a designer would (netlists, benches, design notes and the figures of a clean sign-off run) and converted on a held-out set of inputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The bootstrapped input switch lifts its gate to 2.21 V at 1.32 V with its bulk at VSSA, and its gate pull-down cascode carries that node on its drain. The sg13_lv model cards limit every terminal pair, bulk included, to 1.6 V.
+     - serious
+     - No device past 1.6 V across any terminal pair at 1.32 V. A boosted gate stays at or under 1.6 V.
+     - soa_max_v from the soa deck at slow and fast, 1.32 V, 0 and 85 C.
+   * - R13
+     - The sampler is one bootstrapped NMOS per side, while the specification names CMOS transmission-gate sampling.
+     - serious
+     - A CMOS transmission gate per input, its NMOS gate boosted within the operating area, with sampling_error and hold_droop kept.
+     - sampler_switch prints the on-resistance at 0.1, 0.6 and 1.1 V and their ratio. sampling_error at slow.
+
+Review of the plan for the drawn core and the model
+---------------------------------------------------
+
+The revised plan was read with short hand-level decks of the sampler (ideal gate drive, ideal 15.5 pF load).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - A transmission gate with fixed gate swings (NMOS 10 um at 1.55 V, PMOS 17 um) injects +0.30 mV on the 1.1 V plate and -0.48 mV on the 0.1 V plate at slow, 1.6 LSB against 0.5, because both channel charges follow the input. Cross-coupled capacitors cancel only a gate swing that carries the input.
+     - serious
+     - Injection cancellation that tracks the input. If a gate within the operating area cannot meet sampling_error, the best sampler that keeps both ships and the transmission gate stays open.
+     - sampling_error at slow, sampler_switch on-resistances.
+   * - R15
+     - In hold at fast, 1.08 V, 85 C with +0.95 V in, a 17 um PMOS with its gate at VDDA has 5 mV of gate drive and leaks 15.7 nA, 5 LSB over 24 cycles. A T-switch doubles either the series resistance or the injection.
+     - serious
+     - The PMOS gate rises to the boosted level (at most 1.6 V) in hold.
+     - hold_droop at fast, 1.08 V.
+   * - R16
+     - The operating-area check ran only at fast, where the capacitors are at bcs and the boost is smallest. The largest gate voltage (1.32 V, wcs) was never simulated.
+     - serious
+     - soa_max_v at slow and fast, each at 1.32 V, 0 and 85 C.
+     - soa_max_v.
+   * - R17
+     - With every model run doing its own comparator fit and sampler run, the CPU budget is 300 to 320 CPU-minutes, 47 to 50 minutes of CI at the first cut's packing, and a planted model fault on the 48-run linearity rows adds more.
+     - serious
+     - Model runs budgeted at 60 s. The model fault aimed at enob (16 runs). CI's time recorded, with the heaviest benches named past 45 minutes.
+     - CI time in the README.
+   * - R18
+     - With the comparator and the trim bank as two leaf cells, the wiring between the first-stage nodes and the trim capacitors sits only in an unlisted cell, with no DRC, LVS or extraction. That wiring loads the node that sets the trim unit, and trim_range has 10% of margin at slow.
+     - serious
+     - One leaf cell, comparator, holding the trim bank and the TRIM pins, drawn and extracted as one.
+     - core configuration (DRC, LVS, core_noise on the extraction) and every comparator row on the extraction.
