@@ -3,6 +3,7 @@
 PYTHON ?= /usr/bin/python3
 SIGNOFF ?= signoff
 CONFIG := signoff/daltrim.toml
+CORE := signoff/core.toml
 BUILD := build
 JOBS ?= $(shell nproc)
 
@@ -45,17 +46,19 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # one conversion run at typical, printing the codes
-convert: rtl
+convert: rtl layout
 	$(SIGNOFF) sim $(CONFIG) dc --corner tt -j 2
 
-signoff: rtl
+# the models configuration, then the drawn core's own
+signoff: rtl layout
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	$(SIGNOFF) run $(CORE) -j $(JOBS)
 
 test: rtl logic synth cosim unit signoff
 
 # each block's shortest bench at the crossings of process, passives, supply and temperature, outside CI
 crossings: rtl layout
-	$(PYTHON) crossings/run_crossings.py
+	JOBS=$(JOBS) $(PYTHON) crossings/run_crossings.py
 
 clean:
 	rm -rf $(BUILD)

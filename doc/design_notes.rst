@@ -65,3 +65,12 @@ Whole converter
 
 Operating point of the whole converter
    With every block connected, ngspice found no operating point (gmin and source stepping both failed), although each block converged on its own bench. With the sampler taken out of the deck the operating point converged, so the failure follows the bootstrapped sampler; its exact cause was not found. The dc bench starts its transient from zero (uic) with RST_N low for the first 180 ns, and discards the first conversion.
+
+Clock gate
+----------
+
+Timestep lost at a fast edge
+   The clock gate's deck stopped with 'timestep too small' at the crossing of ss transistors with bcs passives (1.08 V, 0 C), at a rising CLK edge. The same deck with a maximum step of 0.2 ns runs through with every expected CLKC pulse and no glitch, so the stall is the simulator's and not the circuit's. The deck caps the step at 0.2 ns.
+
+Logic clock load
+   With the clock pins of all 46 flip-flops of the control logic and 50 fF of wire directly on CLKL, its edges at slow are 1.19 ns rising and 1.11 ns falling, over the 1 ns of the clock gate's budget. With the root buffer of a clock tree as its load they are 0.31 and 0.28 ns, which is how the clock gate's deck loads it. If the logic is placed without a clock tree, the CLKL driver (xmn2, xmp2) must be about doubled.
