@@ -12,8 +12,9 @@ xm2 DIN INN cs VSSA sg13_lv_nmos w=8u l=0.2u ng=2 as=2.72p ad=1.52p ps=17.36u pd
 xmr1 DIP CLKC VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmr2 DIN CLKC VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * integration capacitance, sized with the trim bank's residue so one trim unit is about 2.1% of the node
-xcp DIP VSSA cap_cmim w=4.85u l=4.85u
-xcn DIN VSSA cap_cmim w=4.85u l=4.85u
+* 4.085 um square, since the drawn wiring of the node and of the off bottom plates comes to 22 fF
+xcp DIP VSSA cap_cmim w=4.085u l=4.085u
+xcn DIN VSSA cap_cmim w=4.085u l=4.085u
 
 * second stage clock
 xmci clkb CLKC VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -126,7 +127,6 @@ xcp4_12 DIP bp4 cap_cmim w=1.14u l=1.15u
 xcp4_13 DIP bp4 cap_cmim w=1.14u l=1.15u
 xcp4_14 DIP bp4 cap_cmim w=1.14u l=1.15u
 xcp4_15 DIP bp4 cap_cmim w=1.14u l=1.15u
-xwp4 bp4 VSSA cparasitic c=2.4f
 xgp3 bp3 enp3 VSSA VSSA sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
 xhp3 bp3 enp3 DIP VDDA sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
 xcp3_0 DIP bp3 cap_cmim w=1.14u l=1.15u
@@ -137,23 +137,19 @@ xcp3_4 DIP bp3 cap_cmim w=1.14u l=1.15u
 xcp3_5 DIP bp3 cap_cmim w=1.14u l=1.15u
 xcp3_6 DIP bp3 cap_cmim w=1.14u l=1.15u
 xcp3_7 DIP bp3 cap_cmim w=1.14u l=1.15u
-xwp3 bp3 VSSA cparasitic c=1.2f
 xgp2 bp2 enp2 VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u
 xhp2 bp2 enp2 DIP VDDA sg13_lv_pmos w=0.6u l=0.13u ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u
 xcp2_0 DIP bp2 cap_cmim w=1.14u l=1.15u
 xcp2_1 DIP bp2 cap_cmim w=1.14u l=1.15u
 xcp2_2 DIP bp2 cap_cmim w=1.14u l=1.15u
 xcp2_3 DIP bp2 cap_cmim w=1.14u l=1.15u
-xwp2 bp2 VSSA cparasitic c=0.6f
 xgp1 bp1 enp1 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.102p ps=1.96u pd=1.96u
 xhp1 bp1 enp1 DIP VDDA sg13_lv_pmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.102p ps=1.96u pd=1.96u
 xcp1_0 DIP bp1 cap_cmim w=1.14u l=1.15u
 xcp1_1 DIP bp1 cap_cmim w=1.14u l=1.15u
-xwp1 bp1 VSSA cparasitic c=0.3f
 xgp0 bp0 enp0 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xhp0 bp0 enp0 DIP VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xcp0_0 DIP bp0 cap_cmim w=1.14u l=1.15u
-xwp0 bp0 VSSA cparasitic c=0.15f
 
 * bank on DIN
 xgn4 bn4 enn4 VSSA VSSA sg13_lv_nmos w=2.4u l=0.13u ng=16 as=0.816p ad=0.816p ps=15.68u pd=15.68u
@@ -174,7 +170,6 @@ xcn4_12 DIN bn4 cap_cmim w=1.14u l=1.15u
 xcn4_13 DIN bn4 cap_cmim w=1.14u l=1.15u
 xcn4_14 DIN bn4 cap_cmim w=1.14u l=1.15u
 xcn4_15 DIN bn4 cap_cmim w=1.14u l=1.15u
-xwn4 bn4 VSSA cparasitic c=2.4f
 xgn3 bn3 enn3 VSSA VSSA sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
 xhn3 bn3 enn3 DIN VDDA sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
 xcn3_0 DIN bn3 cap_cmim w=1.14u l=1.15u
@@ -185,31 +180,17 @@ xcn3_4 DIN bn3 cap_cmim w=1.14u l=1.15u
 xcn3_5 DIN bn3 cap_cmim w=1.14u l=1.15u
 xcn3_6 DIN bn3 cap_cmim w=1.14u l=1.15u
 xcn3_7 DIN bn3 cap_cmim w=1.14u l=1.15u
-xwn3 bn3 VSSA cparasitic c=1.2f
 xgn2 bn2 enn2 VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u
 xhn2 bn2 enn2 DIN VDDA sg13_lv_pmos w=0.6u l=0.13u ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u
 xcn2_0 DIN bn2 cap_cmim w=1.14u l=1.15u
 xcn2_1 DIN bn2 cap_cmim w=1.14u l=1.15u
 xcn2_2 DIN bn2 cap_cmim w=1.14u l=1.15u
 xcn2_3 DIN bn2 cap_cmim w=1.14u l=1.15u
-xwn2 bn2 VSSA cparasitic c=0.6f
 xgn1 bn1 enn1 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.102p ps=1.96u pd=1.96u
 xhn1 bn1 enn1 DIN VDDA sg13_lv_pmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.102p ps=1.96u pd=1.96u
 xcn1_0 DIN bn1 cap_cmim w=1.14u l=1.15u
 xcn1_1 DIN bn1 cap_cmim w=1.14u l=1.15u
-xwn1 bn1 VSSA cparasitic c=0.3f
 xgn0 bn0 enn0 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xhn0 bn0 enn0 DIN VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xcn0_0 DIN bn0 cap_cmim w=1.14u l=1.15u
-xwn0 bn0 VSSA cparasitic c=0.15f
-
-* estimated wiring
-* the first-stage nodes carry the bank's wiring too
-xwdp DIP VSSA cparasitic c=7f
-xwdn DIN VSSA cparasitic c=7f
-xwcs cs VSSA cparasitic c=2f
-xwlp lp VSSA cparasitic c=1.5f
-xwln ln VSSA cparasitic c=1.5f
-xwop OUTP VSSA cparasitic c=3f
-xwon OUTN VSSA cparasitic c=3f
 .ends comparator

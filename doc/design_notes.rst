@@ -51,6 +51,18 @@ Trim law slope
 Smallest MIM capacitor
    A 1.14 x 1.14 um cap_cmim is 1.2996 um2, under the 1.3 um2 area rule. The trim unit is 1.14 x 1.15 um.
 
+First-stage node over its estimate
+   The drawn wiring of each first-stage node and of the trim bank's off bottom plates came to 22.3 fF, against 11.65 fF of estimated wiring in the schematic. The main parts are the 30 um Metal1 strap over the switch drains beside the VDDA tap row, the fringe of the TopMetal1 sheet that joins a bank's top plates, and the Metal5 bottom plates to substrate. The integration capacitors went from 4.85 to 4.085 um square. The noise bench's integration time at slow and 85 C is 7.86 ns on the extraction against 7.99 ns on the schematic before the layout, so the node is within 2%.
+
+TopMetal1 over the bit-0 plate
+   A TopMetal1 tab from the bank's sheet out to a riser lay over the whole bit-0 bottom plate and added a third of a unit to bit 0. The riser now sits under the sheet in a 1.8 um gap between the bit-0 and bit-1 plates. The extracted unit weights are 1.71, 1.84, 1.88, 1.89 and 1.89 fF for bits 0 to 4, against 1.85 fF in the schematic.
+
+Trim step above the schematic
+   The sheet couples onto each unit's bottom plate, so with the node matched the extracted trim step and range are 5 to 8% above the schematic (trim_step 0.798 mV at typical, trim_range_positive 23.91 mV at slow, each from one signoff sim run of trim_range on the extraction). The node was kept matched.
+
+Trim bench time on the extraction
+   Magic extracts every switch finger of the trim bank as its own transistor, 214 MOS against 102 in the schematic, and the wiring capacitors add about 15%. A trim run takes 27 to 33 s on the extraction (17 s on the schematic) against the 30 s line of the architecture's CPU budget.
+
 Logic and co-simulation
 -----------------------
 

@@ -1,0 +1,460 @@
+import klayout.db as db
+
+layout = db.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell("comparator")
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "psd": (14, 0),
+    "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0),
+    "v3": (49, 0), "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0),
+}
+METAL = {1: "m1", 2: "m2", 3: "m3", 4: "m4", 5: "m5", 6: "tm1"}
+PIN = {"m1": 8, "m2": 10, "m3": 30, "m4": 50, "m5": 67, "tm1": 126}
+layer = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+# drawing in the top cell, mirrored about x = 0 for the P half
+class Canvas:
+    def __init__(self, mirror=False):
+        self.t = db.DTrans(db.DTrans.M90) if mirror else db.DTrans()
+
+    def box(self, name, x1, y1, x2, y2):
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        top.shapes(layer[name]).insert(self.t * db.DBox(x1, y1, x2, y2))
+
+    def rect(self, name, x, y, width, height):
+        self.box(name, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    def hwire(self, name, x1, x2, y, width=0.2):
+        self.box(name, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
+
+    def vwire(self, name, x, y1, y2, width=0.2):
+        self.box(name, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
+
+    def place(self, pcell, x, y, **params):
+        cell = layout.create_cell(pcell, "SG13_dev", {key: str(value) for key, value in params.items()})
+        top.insert(db.DCellInstArray(cell.cell_index(), self.t * db.DTrans(db.DVector(snap(x), snap(y)))))
+        return cell
+
+    def via(self, level, x, y, low=(0.29, 0.26)):
+        cut = {1: "v1", 2: "v2", 3: "v3", 4: "v4"}[level]
+        self.rect(cut, x, y, 0.19, 0.19)
+        self.rect(METAL[level], x, y, *(low if level == 1 else (0.29, 0.29)))
+        self.rect(METAL[level + 1], x, y, 0.29, 0.29)
+
+    def stack(self, x, y, low, high, pad=(0.29, 0.26)):
+        for level in range(low, high):
+            self.via(level, x, y, pad)
+        for level in range(low + 1, high):
+            self.rect(METAL[level], x, y, 0.4, 0.4)
+
+    def label(self, name, text, x, y, width=0.3, height=0.3, port=True):
+        self.rect(name, x, y, width, height)
+        if port:
+            pin = layout.layer(PIN[name], 2)
+            top.shapes(pin).insert(self.t * db.DBox(snap(x - width / 2), snap(y - height / 2), snap(x + width / 2), snap(y + height / 2)))
+        top.shapes(layout.layer(PIN[name], 25)).insert(db.DText(text, self.t * db.DTrans(db.DVector(snap(x), snap(y)))))
+
+    def mos(self, kind, x, y, w, l, ng=1):
+        cell = self.place(kind, x, y, w=f"{w:g}u", l=f"{l:g}u", ng=ng)
+        return Device(cell, x, y)
+
+    def gate(self, device, fingers, side, span=None):
+        edge = device.top if side == "n" else device.bottom
+        sign = 1 if side == "n" else -1
+        xs = [device.fingers[index] for index in fingers]
+        near, far = edge + sign * 0.16, edge + sign * 0.46
+        for index in fingers:
+            self.box("poly", device.fingers[index] - device.length / 2, edge, device.fingers[index] + device.length / 2, near)
+        left, right = span if span else (min(xs), max(xs))
+        self.box("poly", left - 0.15, near, right + 0.15, far)
+        middle = edge + sign * 0.31
+        steps = max(1, round((right - left) / 0.4))
+        contacts = [left + index * (right - left) / steps for index in range(steps + 1)] if span else xs
+        for x in contacts:
+            self.rect("cont", x, middle, 0.16, 0.16)
+        self.box("m1", min(left, right) - 0.1, middle - 0.13, max(left, right) + 0.1, middle + 0.13)
+        return middle
+
+    def strap(self, device, strips, y):
+        for index in strips:
+            x = device.strips[index]
+            self.box("m1", x - 0.08, y, x + 0.08, device.bottom + 0.1 if y < device.bottom else device.top - 0.1)
+
+    def bar(self, device, strips, y):
+        # pads of 0.3 um square keep the 0.15 um fingers' strips over the Metal1 area rule
+        for index in strips:
+            self.via(1, device.strips[index], y, (0.3, 0.3))
+        xs = [device.strips[index] for index in strips]
+        self.hwire("m2", min(xs), max(xs), y, 0.29)
+
+    def pad(self, x, y, poly_x=None):
+        self.rect("poly", x, y, 0.3, 0.3)
+        if poly_x is not None and abs(poly_x - x) > 0.01:
+            self.box("poly", x, y - 0.15, poly_x, y + 0.15)
+        self.rect("cont", x, y, 0.16, 0.16)
+        self.rect("m1", x, y, 0.26, 0.36)
+
+    def poly_column(self, x, length, y1, y2):
+        self.box("poly", x - length / 2, y1, x + length / 2, y2)
+
+
+class Device:
+    def __init__(self, cell, x, y):
+        activ = db.Region(cell.begin_shapes_rec(layer["activ"])).bbox().to_dtype(layout.dbu)
+        strips = [box.to_dtype(layout.dbu) for box in db.Region(cell.begin_shapes_rec(layer["m1"])).merged().each()]
+        fingers = [box.to_dtype(layout.dbu) for box in db.Region(cell.begin_shapes_rec(layer["poly"])).merged().each()]
+        self.strips = sorted(snap(x + box.bbox().center().x) for box in strips)
+        self.fingers = sorted(snap(x + box.bbox().center().x) for box in fingers)
+        self.length = fingers[0].bbox().width()
+        self.left, self.right = snap(x + activ.left), snap(x + activ.right)
+        self.bottom, self.top = snap(y + activ.bottom), snap(y + activ.top)
+        self.middle = snap((self.bottom + self.top) / 2)
+
+
+center = Canvas()
+sides = {"n": Canvas(), "p": Canvas(mirror=True)}
+
+# rows
+VDD_LOW = (0.0, 1.0)
+LOGIC_P = 1.9
+TRACK = {"a": 3.0, 0: 3.5, 1: 4.0, 2: 4.5, 3: 5.0, 4: 5.5}
+INPUT_Y = 6.05
+LOGIC_N = 6.6
+VSS_RAIL = (7.3, 8.1)
+SWITCH_N = 8.5
+SWITCH_P = 9.72
+DIP_Y = 10.33
+VDD_SWITCH = (10.8, 11.8)
+PLATE_Y = 12.4
+HALF = 43.8
+SIDE = 7.5
+RISER_GAP = 1.2
+INTEGRATION = 4.085
+
+# core rows
+PAIR_Y = 9.9
+TAIL_Y = 8.75
+RING = (3.6, 4.4, 12.7)
+QUAD_Y = 13.85
+NODE_Y, CROSS_P, CROSS_N, CLOCK_Y = 15.3, 15.8, 16.4, 16.9
+LATCH_P = 17.4
+HOLD_Y = 19.15
+VDD_CORE = (20.25, 21.25)
+SR_P, SR_N = 22.05, 25.55
+SR_TRACK = {"lp": 24.05, "OUTP": 24.55, "OUTN": 25.05}
+VSS_TOP = (26.45, 27.25)
+TOP = 27.8
+
+# supply rails
+center.place("ntap1", -HALF, VDD_LOW[0], w=f"{2 * HALF:g}u", l="1u")
+center.place("ptap1", -HALF, VSS_RAIL[0], w=f"{2 * HALF:g}u", l="0.8u")
+center.box("nwell", -HALF - 0.24, VDD_LOW[0] - 0.24, HALF + 0.24, LOGIC_P + 0.6 + 0.31)
+
+
+# gates
+def inverter(canvas, x, input_y, output_y):
+    p = canvas.mos("pmos", x, LOGIC_P, 0.6, 0.13)
+    n = canvas.mos("nmos", x, LOGIC_N, 0.3, 0.13)
+    canvas.strap(p, [0], VDD_LOW[1] - 0.2)
+    canvas.strap(n, [0], VSS_RAIL[0] + 0.2)
+    canvas.poly_column(p.fingers[0], p.length, p.top, n.bottom)
+    canvas.box("m1", p.strips[1] - 0.08, p.top - 0.1, p.strips[1] + 0.08, n.bottom + 0.1)
+    canvas.via(1, p.strips[1], output_y)
+    input_x = p.fingers[0] - 0.4
+    canvas.pad(input_x, input_y, p.fingers[0])
+    canvas.stack(input_x, input_y, 1, 3)
+    return input_x, p.strips[1]
+
+
+def nor(canvas, x, p_y, n_y, wp, wn, a_y, b_y, vdd_y, vss_y):
+    p = canvas.mos("pmos", x, p_y, 2 * wp, 0.13, 2)
+    n = canvas.mos("nmos", x, n_y, 2 * wn, 0.13, 2)
+    canvas.strap(p, [0], vdd_y)
+    canvas.strap(n, [0, 2], vss_y)
+    for index in (0, 1):
+        canvas.poly_column(p.fingers[index], p.length, p.top, n.bottom)
+    canvas.pad(p.fingers[0], a_y)
+    canvas.via(1, p.fingers[0], a_y)
+    canvas.pad(p.fingers[1], b_y)
+    canvas.via(1, p.fingers[1], b_y)
+    canvas.stack(n.strips[1], n.middle, 1, 3, (0.3, 0.3))
+    canvas.stack(p.strips[2], p.middle, 1, 3, (0.3, 0.3))
+    jog = p.top + 0.3
+    canvas.vwire("m3", n.strips[1], n.middle, jog)
+    canvas.hwire("m3", n.strips[1], p.strips[2], jog)
+    canvas.vwire("m3", p.strips[2], jog, p.middle)
+    return n.strips[1], n.middle
+
+
+# trim input inverters
+inverter_x = {4: -5.6, 3: -4.0, 2: -2.4, "a": -0.8, 1: 1.6, 0: 3.2}
+trim_inputs = {}
+for bit, x in inverter_x.items():
+    input_x, output_x = inverter(center, x, INPUT_Y, TRACK[bit])
+    trim_inputs[bit] = input_x
+    center.vwire("m3", input_x, 0.3, INPUT_Y)
+    center.label("m3", "TRIM5" if bit == "a" else f"TRIM{bit}", input_x, 0.3)
+    if bit == "a":
+        center.via(2, input_x, TRACK["a"])
+        signb_x = output_x
+
+# magnitude tracks, through the centre
+for bit in range(5):
+    center.hwire("m2", -HALF + 1.0, HALF - 1.0, TRACK[bit])
+
+# sign tracks: TRIM5 to the P half, signb to the N half
+center.hwire("m2", -HALF + 1.0, trim_inputs["a"] + 0.1, TRACK["a"])
+center.hwire("m2", signb_x - 0.1, HALF - 1.0, TRACK["a"])
+
+# trim switches, bank enables and capacitor banks, drawn for the N half and mirrored
+UNIT_W, UNIT_L, GAP = 1.14, 1.15, 0.6
+PLATE_MARGIN = 0.6
+
+
+def half(canvas):
+    cursor = SIDE
+    switch_gates = {}
+    risers = {}
+    for bit in range(5):
+        fingers = 2 ** bit
+        gate_x = cursor + 0.3
+        n = canvas.mos("nmos", cursor + 0.9, SWITCH_N, 0.15 * fingers, 0.13, fingers)
+        p = canvas.mos("pmos", cursor + 0.9, SWITCH_P, 0.15 * fingers, 0.13, fingers)
+        odd, even = list(range(1, fingers + 1, 2)), list(range(0, fingers + 1, 2))
+        canvas.strap(n, even, VSS_RAIL[1] - 0.2)
+        canvas.bar(n, odd, n.middle)
+        canvas.bar(p, even, p.middle)
+        canvas.strap(p, odd, DIP_Y - 0.13)
+        bar_y = canvas.gate(n, list(range(fingers)), "n")
+        canvas.box("poly", n.fingers[0] - 0.15, bar_y, n.fingers[-1] + 0.15, p.bottom - 0.16)
+        for x in p.fingers:
+            canvas.box("poly", x - p.length / 2, p.bottom - 0.16, x + p.length / 2, p.bottom)
+        canvas.box("m1", gate_x, bar_y - 0.13, n.fingers[0], bar_y + 0.13)
+        canvas.stack(gate_x, bar_y, 1, 3)
+        join = p.right + 0.35
+        canvas.hwire("m2", n.strips[odd[-1]], join, n.middle, 0.29)
+        canvas.hwire("m2", p.strips[even[-1]], join, p.middle, 0.29)
+        canvas.vwire("m2", join, n.middle, p.middle, 0.29)
+        switch_gates[bit] = (gate_x, bar_y)
+        risers[bit] = p
+        cursor = p.right + 0.9 + (RISER_GAP if bit == 0 else 0)
+
+    # dip strap and switch well
+    canvas.box("m1", SIDE + 0.2, DIP_Y - 0.13, cursor - 0.9, DIP_Y + 0.13)
+    canvas.place("ntap1", SIDE, VDD_SWITCH[0], w=f"{HALF - SIDE:g}u", l="1u")
+    canvas.box("nwell", SIDE, SWITCH_P - 0.31, HALF, VDD_SWITCH[1])
+
+    # nor enables under each switch gate
+    for bit in range(5):
+        gate_x, bar_y = switch_gates[bit]
+        out_x, out_y = nor(canvas, gate_x - 0.66, LOGIC_P, LOGIC_N, 0.6, 0.3, TRACK["a"], TRACK[bit], VDD_LOW[1] - 0.2, VSS_RAIL[0] + 0.2)
+        canvas.vwire("m3", gate_x, out_y, bar_y)
+
+    # capacitor banks, each bit on its own bottom plate
+    row_y = [PLATE_Y + PLATE_MARGIN, PLATE_Y + PLATE_MARGIN + UNIT_L + GAP]
+    columns = {0: 1, 1: 1, 2: 2, 3: 4, 4: 8}
+    left = SIDE + 1.8
+    for bit in range(5):
+        count = 2 ** bit
+        rows = 1 if count == 1 else 2
+        width = columns[bit] * UNIT_W + (columns[bit] - 1) * GAP
+        plate = (left - PLATE_MARGIN, PLATE_Y, left + width + PLATE_MARGIN, row_y[rows - 1] + UNIT_L + PLATE_MARGIN)
+        canvas.box("m5", *plate)
+        for unit in range(count):
+            column, row = unit % columns[bit], unit // columns[bit]
+            canvas.place("cmim", left + column * (UNIT_W + GAP), row_y[row], w="1.14u", l="1.15u")
+        p = risers[bit]
+        riser_x = max(p.left + 0.2, min(p.right - 0.2, (plate[0] + plate[2]) / 2))
+        riser_x = min(max(riser_x, plate[0] + 0.3), plate[2] - 0.3)
+        canvas.via(2, riser_x, p.middle)
+        canvas.vwire("m3", riser_x, p.middle, PLATE_Y + 0.3)
+        canvas.stack(riser_x, PLATE_Y + 0.3, 3, 5)
+        left += width + 3 * PLATE_MARGIN + (RISER_GAP if bit == 0 else 0)
+    bank_right = left - 3 * PLATE_MARGIN
+
+    # integration capacitor above the bank, bottom plate to VSSA down the column edge
+    cap_y = row_y[1] + UNIT_L + 3 * PLATE_MARGIN
+    cap_x = SIDE + 1.8
+    canvas.place("cmim", cap_x, cap_y, w=f"{INTEGRATION:g}u", l=f"{INTEGRATION:g}u")
+    canvas.box("m5", cap_x - PLATE_MARGIN, cap_y - PLATE_MARGIN, cap_x + INTEGRATION + PLATE_MARGIN, cap_y + INTEGRATION + PLATE_MARGIN)
+    canvas.box("m5", SIDE - 0.7, cap_y - PLATE_MARGIN, cap_x, cap_y)
+    canvas.via(4, SIDE - 0.5, cap_y - 0.3)
+    canvas.vwire("m4", SIDE - 0.5, cap_y - 0.3, VSS_RAIL[0] + 0.4)
+    canvas.stack(SIDE - 0.5, VSS_RAIL[0] + 0.4, 1, 4)
+
+    # top plates: one TopMetal1 sheet over the bank, the integration capacitor and the node's riser
+    canvas.box("tm1", cap_x - 0.06, row_y[0] - 0.06, bank_right + 0.06, row_y[1] + UNIT_L + 0.06)
+    canvas.box("tm1", cap_x - 0.06, row_y[1], cap_x + INTEGRATION + 0.06, cap_y + INTEGRATION + 0.06)
+
+    # first-stage node up to the top plates
+    # the riser sits under the sheet between the plates of bits 0 and 1, because TopMetal1 led out
+    # to a riser beside the bank would lie over the bit-0 plate and weight that bit a third more
+    riser_x = SIDE + 1.8 + UNIT_W + PLATE_MARGIN + (GAP + RISER_GAP) / 2
+    riser_y = row_y[0] + UNIT_L / 2
+    canvas.via(1, SIDE + 0.5, DIP_Y)
+    canvas.via(1, riser_x, DIP_Y)
+    canvas.vwire("m2", riser_x, DIP_Y, riser_y)
+    canvas.stack(riser_x, riser_y, 2, 5)
+    canvas.rect("m5", riser_x, riser_y, 0.62, 0.62)
+    canvas.rect("tv1", riser_x, riser_y, 0.42, 0.42)
+
+    # switch well tie to the low VDDA rail at the outer edge
+    canvas.via(1, HALF - 0.5, VDD_LOW[0] + 0.5)
+    canvas.via(1, HALF - 0.5, (VDD_SWITCH[0] + VDD_SWITCH[1]) / 2)
+    canvas.vwire("m2", HALF - 0.5, VDD_LOW[0] + 0.5, (VDD_SWITCH[0] + VDD_SWITCH[1]) / 2)
+
+
+for canvas in sides.values():
+    half(canvas)
+
+# input pair, ABBA with dummies
+# the dummies are tied to the tail node on all three terminals, so LVS drops them and their
+# junctions load the tail rather than a first-stage node
+pair = center.mos("nmos", -3.05, PAIR_Y, 20, 0.2, 10)
+tail_strips = [0, 1, 3, 5, 7, 9, 10]
+strap_y = pair.bottom - 0.31
+center.strap(pair, tail_strips, strap_y)
+center.box("m1", pair.strips[0] - 0.08, strap_y - 0.13, pair.strips[10] + 0.08, strap_y + 0.13)
+for index in (0, 9):
+    x = pair.fingers[index]
+    center.box("poly", x - 0.1, strap_y, x + 0.1, pair.bottom)
+    center.rect("poly", x, strap_y, 0.3, 0.3)
+    center.rect("cont", x, strap_y, 0.16, 0.16)
+center.bar(pair, [2, 8], DIP_Y)
+center.bar(pair, [4, 6], DIP_Y + 1.0)
+center.hwire("m2", pair.strips[2], pair.strips[8], DIP_Y + 1.0, 0.29)
+inp_y = center.gate(pair, [1, 2], "n")
+center.gate(pair, [3, 4, 5, 6], "n")
+center.gate(pair, [7, 8], "n")
+a_left = (pair.fingers[1] + pair.fingers[2]) / 2
+for x in (a_left, -a_left):
+    center.via(1, x, inp_y)
+    center.vwire("m2", x, inp_y, inp_y + 0.69)
+center.hwire("m2", a_left, -a_left, inp_y + 0.69)
+center.stack(-0.6, inp_y + 0.69, 2, 4)
+center.stack(0.6, inp_y, 1, 4)
+for x, name in ((-0.6, "INP"), (0.6, "INN")):
+    center.vwire("m4", x, inp_y + 0.69 if x < 0 else inp_y, TOP - 0.3)
+    center.label("m4", name, x, TOP - 0.3)
+
+# tail, clocked from below
+tail = center.mos("nmos", -1.34, TAIL_Y, 0.5, 2)
+tail_gate_y = center.gate(tail, [0], "s", span=(-0.6, 0.6))
+center.strap(tail, [0], VSS_RAIL[1] - 0.2)
+center.strap(tail, [1], strap_y)
+center.stack(0, tail_gate_y, 1, 4)
+center.vwire("m4", 0, 0.3, CLOCK_Y)
+center.label("m4", "CLKC", 0, 0.3)
+
+# substrate ring around the pair, closed by the VSSA rail
+inner, outer, ring_top = RING
+for x in (-outer, inner):
+    center.place("ptap1", x, VSS_RAIL[1], w=f"{outer - inner:g}u", l=f"{ring_top - VSS_RAIL[1]:g}u")
+    center.box("m1", x + 0.21, VSS_RAIL[0] + 0.1, x + outer - inner - 0.21, ring_top + 0.7)
+center.place("ptap1", -outer, ring_top, w=f"{2 * outer:g}u", l="0.8u")
+
+# second-stage pull-downs and latch nmos in one row: VSSA DIP lp ln VSSA lp ln DIN VSSA
+quad = center.mos("nmos", -1.17, QUAD_Y, 4, 0.13, 4)
+center.strap(quad, [0, 2, 4], ring_top + 0.6)
+latch = center.mos("pmos", -0.66, LATCH_P, 2, 0.13, 2)
+for index in (1, 2):
+    center.poly_column(quad.fingers[index], quad.length, quad.top, latch.bottom)
+for index, x in ((0, -1.015), (3, 1.015)):
+    center.poly_column(quad.fingers[index], quad.length, quad.top, NODE_Y)
+    center.pad(x, NODE_Y, quad.fingers[index])
+    center.via(1, x, NODE_Y)
+for index in (1, 3):
+    x = quad.strips[index]
+    center.via(1, x, quad.middle)
+    center.vwire("m2", x, quad.middle, latch.middle)
+    center.stack(x, latch.middle, 1, 3)
+    center.vwire("m3", x, latch.middle, SR_TRACK["lp"])
+    center.via(2, x, SR_TRACK["lp"])
+
+# cross-coupling of the latch
+for x_from, x_to, y in ((quad.strips[1], quad.fingers[2], CROSS_P), (quad.strips[3], quad.fingers[1], CROSS_N)):
+    center.via(1, x_from, y)
+    center.hwire("m1", x_from, x_to, y, 0.26)
+    center.pad(x_to, y)
+center.label("m3", "lp", quad.strips[1], 20.0, 0.2, 0.3, port=False)
+center.label("m3", "ln", quad.strips[3], 20.0, 0.2, 0.3, port=False)
+
+# latch tail switch
+center.strap(latch, [1], HOLD_Y + 0.1)
+hold = center.mos("pmos", -0.15, HOLD_Y, 0.15, 1)
+hold_y = center.gate(hold, [0], "s", span=(0.65, 1.0))
+center.box("psd", latch.left - 0.3, latch.top, hold.right + 0.18, hold.bottom)
+center.strap(hold, [1], VDD_CORE[0] + 0.25)
+
+# clock inverter for the latch tail
+clock_n = center.mos("nmos", 3.7, QUAD_Y, 0.5, 0.13)
+clock_p = center.mos("pmos", 3.7, LATCH_P, 1, 0.13)
+center.strap(clock_n, [0], ring_top + 0.6)
+center.strap(clock_p, [0], VDD_CORE[0] + 0.25)
+center.poly_column(clock_n.fingers[0], clock_n.length, clock_n.top, clock_p.bottom)
+center.box("m1", clock_n.strips[1] - 0.08, clock_n.top - 0.1, clock_n.strips[1] + 0.08, hold_y + 0.13)
+center.via(1, clock_n.strips[1], hold_y)
+center.via(1, 0.8, hold_y)
+center.hwire("m2", 0.8, clock_n.strips[1], hold_y)
+center.pad(clock_n.fingers[0] - 0.4, CLOCK_Y, clock_n.fingers[0])
+center.stack(clock_n.fingers[0] - 0.4, CLOCK_Y, 1, 3)
+
+# core supplies
+center.place("ntap1", -6.6, VDD_CORE[0], w="11.5u", l="1u")
+center.box("nwell", -4.6, LATCH_P - 0.31, 4.9, SR_P + 3.0 * 0.5 + 0.31)
+center.place("ptap1", -4.0, VSS_TOP[0], w="10.6u", l="0.8u")
+center.stack(-6.2, VDD_LOW[0] + 0.5, 1, 4)
+center.stack(-6.2, (VDD_CORE[0] + VDD_CORE[1]) / 2, 1, 4)
+center.vwire("m4", -6.2, VDD_LOW[0] + 0.5, (VDD_CORE[0] + VDD_CORE[1]) / 2)
+center.stack(6.2, (VSS_RAIL[0] + VSS_RAIL[1]) / 2, 1, 4)
+center.stack(6.2, (VSS_TOP[0] + VSS_TOP[1]) / 2, 1, 4)
+center.vwire("m4", 6.2, (VSS_RAIL[0] + VSS_RAIL[1]) / 2, (VSS_TOP[0] + VSS_TOP[1]) / 2)
+center.label("m1", "VDDA", -10.0, 0.5)
+center.label("m1", "VSSA", -10.0, (VSS_RAIL[0] + VSS_RAIL[1]) / 2)
+
+# clock track
+center.hwire("m3", -3.005, clock_n.fingers[0] - 0.4, CLOCK_Y)
+center.via(3, 0, CLOCK_Y)
+
+
+# precharge, first-stage node wiring and one nor of the output latch
+def core_half(canvas, node, output, other):
+    canvas.vwire("m3", 5.4, DIP_Y, NODE_Y)
+    canvas.via(2, 5.4, DIP_Y)
+    canvas.via(2, 5.4, NODE_Y)
+    canvas.hwire("m2", 1.015, 5.4, NODE_Y)
+
+    precharge = canvas.mos("pmos", 2.2, LATCH_P, 0.5, 0.13)
+    canvas.box("m1", precharge.strips[0] - 0.08, NODE_Y, precharge.strips[0] + 0.08, precharge.bottom + 0.1)
+    canvas.via(1, precharge.strips[0], NODE_Y)
+    canvas.strap(precharge, [1], VDD_CORE[0] + 0.25)
+    canvas.poly_column(precharge.fingers[0], precharge.length, CLOCK_Y, precharge.bottom)
+    canvas.pad(precharge.fingers[0] + 0.4, CLOCK_Y, precharge.fingers[0])
+    canvas.stack(precharge.fingers[0] + 0.4, CLOCK_Y, 1, 3)
+
+    out_x, _ = nor(canvas, 2.0, SR_P, SR_N, 1.5, 0.5, SR_TRACK["lp"], SR_TRACK[other], VDD_CORE[1] - 0.15, VSS_TOP[0] + 0.15)
+    canvas.via(2, out_x, SR_TRACK[output])
+    canvas.hwire("m2", 0.51, 2.405, SR_TRACK["lp"])
+    canvas.hwire("m2", out_x, -2.915, SR_TRACK[output])
+    canvas.label("m2", output, 1.5, SR_TRACK[output])
+    canvas.label("m2", node, 6.6, DIP_Y)
+
+
+core_half(sides["n"], "DIN", "OUTP", "OUTN")
+core_half(sides["p"], "DIP", "OUTN", "OUTP")
+
+# first-stage nodes from the pair out to the switch straps
+center.hwire("m2", pair.strips[2], -(SIDE + 0.5), DIP_Y)
+center.hwire("m2", pair.strips[8], 4.8, DIP_Y + 1.0)
+center.vwire("m2", 4.8, DIP_Y, DIP_Y + 1.0)
+center.hwire("m2", 4.8, SIDE + 0.5, DIP_Y)
+
+layout.write(output)
