@@ -20,8 +20,9 @@ DECISION_WINDOW_NS = 30.0
 MAX_STEP_PS = 100.0
 
 # trip search
-RESOLUTION_MV = 0.03
+RESOLUTION_MV = 0.05
 NEAR_FLIP_MV = 3.0
+STEP_GUESS_MV = 1.0
 WIDEST_MV = 160.0
 
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
@@ -270,8 +271,16 @@ def trim_procedure(decide):
     slot = flip_slot(decide)
     flip = min(slot, 31)
     offsets = {}
+    previous = None
     for code in range(max(flip - 2, -31), min(flip + 2, 31) + 1):
-        offsets[code] = find_trip(decide, code, **({"below": 0.0} if code >= slot else {"above": 0.0}))
+        below, above = (0.0, None) if code >= slot else (None, 0.0)
+        # the offset rises with the code, so the last trip less its resolution is a low end here too
+        if previous is not None:
+            low_end = previous - RESOLUTION_MV * 1e-3
+            below = low_end if below is None else max(below, low_end)
+        guess = NEAR_FLIP_MV if previous is None else STEP_GUESS_MV
+        offsets[code] = find_trip(decide, code, below=below, above=above, guess=guess * 1e-3)
+        previous = offsets[code]
     if 0 in offsets:
         untrimmed = offsets[0]
     else:
