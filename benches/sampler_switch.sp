@@ -41,8 +41,11 @@ xcln LSBN VSSA cap_cmim w=25u l=25u
 .meas tran ron_n_low param='-0.005/in_low'
 .meas tran ron_n_mid param='-0.005/in_mid'
 .meas tran ron_n_high param='-0.005/in_high'
-.meas tran ron_rail_ohm param='max(max(ron_p_low,ron_p_high),max(ron_n_low,ron_n_high))'
+.meas tran ron_low_ohm param='max(ron_p_low,ron_n_low)'
 .meas tran ron_mid_ohm param='max(ron_p_mid,ron_n_mid)'
+.meas tran ron_high_ohm param='max(ron_p_high,ron_n_high)'
+.meas tran ron_rail_ohm param='max(ron_low_ohm,ron_high_ohm)'
+.meas tran ron_ratio param='max(max(ron_low_ohm,ron_mid_ohm),ron_high_ohm)/min(min(ron_low_ohm,ron_mid_ohm),ron_high_ohm)'
 
 * charge into each top plate over the ramp
 .meas tran qp integ i(vtopp) from=1000n to=1110n

@@ -7,7 +7,7 @@ Sampler
 -------
 
 Plain transmission gate misses the sampling row
-   A transmission gate with L = 0.2 um (NMOS 10 um, PMOS 20 um) gave 2.08 LSB of sampling error on full-scale steps at slow, and -16.4 LSB on a step ending at the 0.6 V common mode. The channel charge depends on the input level and lands almost entirely on the 15.5 pF top plate, because the 1 kohm source is the higher impedance, and at mid-rail both devices are nearly off at 1.08 V and 0 C. The sampler was changed to one bootstrapped NMOS switch per side (10 um / 0.13 um, 14 x 14 um boost capacitor, cascoded gate pull-down), which is the boosted-gate fallback of the daltrim architecture (section Blocks) without the PMOS. The specification names a CMOS transmission gate, so this stays an open item in the pending list.
+   A transmission gate with L = 0.2 um (NMOS 10 um, PMOS 20 um) gave 2.08 LSB of sampling error on full-scale steps at slow, and -16.4 LSB on a step ending at the 0.6 V common mode. The channel charge depends on the input level and lands almost entirely on the 15.5 pF top plate, because the 1 kohm source is the higher impedance, and at mid-rail both devices are nearly off at 1.08 V and 0 C. The sampler was changed to one bootstrapped NMOS switch per side (10 um / 0.13 um, 14 x 14 um boost capacitor, cascoded gate pull-down), which is the boosted-gate fallback of the daltrim architecture (section Blocks) without the PMOS. The specification names a CMOS transmission gate, which came back with boosted gate rails and input-tracking cancellation (below).
 
 Input-dependent injection of the bootstrapped switch
    The gate falls from the input plus the boost voltage, so its injection still depended on the input: 0.46 LSB at slow and 0.54 LSB at fast. A 2.1 fF MIM capacitor from each top plate to the other side's boosted gate turns that share into common mode. The charge stays on the plate through the conversion, so the fix holds in the converter too. The error became 0.11 LSB at slow.
@@ -16,7 +16,20 @@ Boost-capacitor pull-down timing
    At fast the boost capacitor's bottom plate was pulled down in the same instant as the switch gates fell. A slow inverter pair now delays only that edge.
 
 Gate overstress in the bootstrapped switch
-   At 1.32 V the boosted gate reaches 2.21 V. Gate-source stays at most 1.42 V on every device, but the pull-down cascode sees 1.66 V drain-source for a moment while the gate falls, just over the kit's 1.65 V. It has not been checked against the PDK's reliability limits yet, so it stands in the pending list.
+   At 1.32 V the boosted gate reached 2.21 V with its bulk at VSSA, and the gate pull-down cascode had that node on its drain. The sg13_lv model cards limit every terminal pair, bulk included, to 1.6 V. The bootstrapped switch was replaced by the transmission gate below.
+
+Transmission gate within the operating area
+   Each input now has a CMOS transmission gate (NMOS 6 um, PMOS 16 um, both 0.13 um and two fingers with the top plate on the shared drain). Both gates swing between VSSA and a boosted rail, which is precharged to VDDA and kicked up by a capacitor ratio of about 0.16 VDDA. The NMOS gate sits on its rail while sampling and the PMOS gate on the other rail in hold, so the held PMOS is turned off harder than by VDDA. The large fixed capacitor on each rail keeps the boost at 0.155 to 0.168 VDDA over the corners. At 1.32 V the worst terminal pair is 1.567 V at slow and 0 C (the PMOS gate pull-down, at the start of a sampling window), against 1.6 V. Three attempts were made, each run at slow with ngspice on copies of the sampling, hold and sampler_switch decks:
+
+   1. The same gate with a small fixed capacitor on each rail. The gate load is charged from the rail before the kick, so the boost fell from 0.19 VDDA at slow to 0.08 VDDA at fast. Sized for the operating area at slow and 1.32 V, the PMOS rail reached only 1.17 V at fast and 1.08 V, and hold_droop was 1.79 LSB.
+   2. Complementary dummies on each top plate clocked in opposition. At 0.8 of the main size the sampling error was 0.09 LSB at slow and 0.24 LSB at fast, so the cancellation followed the corner, but the top-plate load was 56.9 fF against 30 fF. One dummy with a return capacitor gave 36 to 49 fF and 0.55 to 0.95 LSB at fast.
+   3. The gate with large fixed rail capacitors and a 6 fF return capacitor from each top plate to a node that follows its own input through a small transmission gate while sampling and is pulled to VSSA once the switches open, so it takes back the part of both channel charges that follows the input. This is the design. sampling_error is 0.028 LSB at slow, hold_droop 0.507 LSB at fast and 1.08 V, the on-resistance 120, 950 and 160 ohm at 0.1, 0.6 and 1.1 V at slow, and the top-plate load 22.1 fF.
+
+Injection cancellation across corners
+   The return capacitor is a fixed share of the plate, while the channel charge grows with the supply and the faster process, so the cancellation that is exact at slow leaves about 0.62 LSB at typical and 1.17 LSB at fast (runs of the sampling deck at those corners). The row sampling_error_tt_fast records it, and it is open in the pending list. Dummies that follow the corner need about 40 fF of top-plate load.
+
+Step to the common mode
+   The reported step that ends at the 0.6 V common mode settles to -3.2 LSB at slow, against -0.13 LSB with the bootstrapped switch, because the mid-rail on-resistance at slow is 950 ohm.
 
 Sampling time constant
    The drivers' on-resistance (about 150 ohm) is in series with the 1 kohm source during sampling, so the time constant is 20 ns, not 18.6 ns. The sampling row is still met with margin.
@@ -76,13 +89,4 @@ Whole converter
 ---------------
 
 Operating point of the whole converter
-   With every block connected, ngspice found no operating point (gmin and source stepping both failed), although each block converged on its own bench. With the sampler taken out of the deck the operating point converged, so the failure follows the bootstrapped sampler; its exact cause was not found. The dc bench starts its transient from zero (uic) with RST_N low for the first 180 ns, and discards the first conversion.
-
-Clock gate
-----------
-
-Timestep lost at a fast edge
-   The clock gate's deck stopped with 'timestep too small' at the crossing of ss transistors with bcs passives (1.08 V, 0 C), at a rising CLK edge. The same deck with a maximum step of 0.2 ns runs through with every expected CLKC pulse and no glitch, so the stall is the simulator's and not the circuit's. The deck caps the step at 0.2 ns.
-
-Logic clock load
-   With the clock pins of all 46 flip-flops of the control logic and 50 fF of wire directly on CLKL, its edges at slow are 1.19 ns rising and 1.11 ns falling, over the 1 ns of the clock gate's budget. With the root buffer of a clock tree as its load they are 0.31 and 0.28 ns, which is how the clock gate's deck loads it. If the logic is placed without a clock tree, the CLKL driver (xmn2, xmp2) must be about doubled.
+   With every block connected, ngspice finds no operating point (gmin and source stepping both fail), although each block converges on its own bench. The sampler alone in hold, with ideal sources and 15 pF plates, fails the same way and converges once the two rail-side gate pull-ups are removed, so the failure follows the loop of a boosted rail, its precharge PMOS and its gate output, which has no DC path but subthreshold current. The dc bench starts its transient from zero (uic) with RST_N low for the first 180 ns, and discards the first conversion.
