@@ -149,7 +149,8 @@ xcp1_0 DIP bp1 cap_cmim w=1.14u l=1.15u
 xcp1_1 DIP bp1 cap_cmim w=1.14u l=1.15u
 xgp0 bp0 enp0 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xhp0 bp0 enp0 DIP VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcp0_0 DIP bp0 cap_cmim w=1.14u l=1.15u
+* bit 0 sits alone on its bottom plate, whose fixed share of plate parasitics made it 14% light
+xcp0_0 DIP bp0 cap_cmim w=1.14u l=1.33u
 
 * bank on DIN
 xgn4 bn4 enn4 VSSA VSSA sg13_lv_nmos w=2.4u l=0.13u ng=16 as=0.816p ad=0.816p ps=15.68u pd=15.68u
@@ -192,5 +193,5 @@ xcn1_0 DIN bn1 cap_cmim w=1.14u l=1.15u
 xcn1_1 DIN bn1 cap_cmim w=1.14u l=1.15u
 xgn0 bn0 enn0 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xhn0 bn0 enn0 DIN VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcn0_0 DIN bn0 cap_cmim w=1.14u l=1.15u
+xcn0_0 DIN bn0 cap_cmim w=1.14u l=1.33u
 .ends comparator

@@ -24,9 +24,9 @@ DOC = Path("doc/crossings.rst")
 SIGNOFF = os.environ.get("SIGNOFF", "signoff")
 HOURS_PER_RUN = 2
 
-# sample of largest untrimmed offset, +12.9 mV at fast (+12.7 at tt, +12.5 at slow), from
-# signoff sim signoff/daltrim.toml trim --corner tt,slow,fast --samples 16, comparator on the schematic
-LARGEST_UNTRIMMED_SEED = 2
+# sample of largest untrimmed offset on the extracted comparator, -9.42 mV at fast (-9.27 at tt,
+# -9.14 at slow), from the trim rows of signoff run signoff/daltrim.toml (16 samples a corner)
+LARGEST_UNTRIMMED_SEED = 12
 
 BENCHES = [
     ("sampler", "sampler_switch"),

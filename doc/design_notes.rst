@@ -76,6 +76,9 @@ Trim step above the schematic
 Trim bench time on the extraction
    Magic extracts every switch finger of the trim bank as its own transistor, 214 MOS against 102 in the schematic, and the wiring capacitors add about 15%. A trim run takes 27 to 33 s on the extraction (17 s on the schematic) against the 30 s line of the architecture's CPU budget.
 
+Bit 0 of the trim bank light on the extraction
+   On the first drawn bank the trim steps at the carries were 1.31 to 1.41 mV at typical (steps of 0.89 to 1.03 mV elsewhere), in one mismatch sample and again with the MOS mismatch taken out, so the error was systematic. Bit 0 sits alone on its own bottom plate, whose fixed share of plate parasitics to VSSA and VDDA (0.70 fF against 0.40 fF a unit on bit 1) made it about 14% light against the other bits. The worst offset after trim was 1.39 mV at typical and fast over 16 samples, against 1.5 mV. The bit-0 unit of each bank is now 1.14 x 1.33 um in the schematic and the layout. The worst offset after trim at typical over the same 16 samples fell to 1.11 mV (signoff sim of trim and trim_range at tt, 16 samples), with trim_step 0.801 mV.
+
 Logic and co-simulation
 -----------------------
 

@@ -216,6 +216,8 @@ center.hwire("m2", signb_x - 0.1, HALF - 1.0, TRACK["a"])
 
 # trim switches, bank enables and capacitor banks, drawn for the N half and mirrored
 UNIT_W, UNIT_L, GAP = 1.14, 1.15, 0.6
+# bit 0 is longer, because its own bottom plate carries a fixed share of parasitics
+BIT0_L = 1.33
 PLATE_MARGIN = 0.6
 
 
@@ -266,11 +268,12 @@ def half(canvas):
         count = 2 ** bit
         rows = 1 if count == 1 else 2
         width = columns[bit] * UNIT_W + (columns[bit] - 1) * GAP
-        plate = (left - PLATE_MARGIN, PLATE_Y, left + width + PLATE_MARGIN, row_y[rows - 1] + UNIT_L + PLATE_MARGIN)
+        length = BIT0_L if bit == 0 else UNIT_L
+        plate = (left - PLATE_MARGIN, PLATE_Y, left + width + PLATE_MARGIN, row_y[rows - 1] + length + PLATE_MARGIN)
         canvas.box("m5", *plate)
         for unit in range(count):
             column, row = unit % columns[bit], unit // columns[bit]
-            canvas.place("cmim", left + column * (UNIT_W + GAP), row_y[row], w="1.14u", l="1.15u")
+            canvas.place("cmim", left + column * (UNIT_W + GAP), row_y[row], w=f"{UNIT_W:g}u", l=f"{length:g}u")
         p = risers[bit]
         riser_x = max(p.left + 0.2, min(p.right - 0.2, (plate[0] + plate[2]) / 2))
         riser_x = min(max(riser_x, plate[0] + 0.3), plate[2] - 0.3)
