@@ -10,7 +10,7 @@ JOBS ?= $(shell nproc)
 export PDK ?= ihp-sg13g2
 export TMPDIR := /tmp
 
-.PHONY: all rtl layout logic synth cosim unit test signoff convert crossings clean
+.PHONY: all rtl layout plots logic synth cosim unit test signoff convert crossings clean
 
 all: rtl
 
@@ -27,6 +27,10 @@ $(BUILD)/gds/comparator.gds: layout/core.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd output=$@ -r layout/core.py
 
 layout: $(BUILD)/gds/comparator.gds
+
+# committed picture of the drawn core
+plots: layout
+	$(PYTHON_EXE) layout/render.py $(BUILD)/gds/comparator.gds doc/comparator_layout.png
 
 # control logic on its own
 logic:
