@@ -76,7 +76,7 @@ The drawn core is clean in DRC and matches its schematic in LVS, and signoff/cor
 
 At typical the five inputs give codes 98, 1069, 2045, 3021 and 3992 against ideal codes of 107, 1075, 2048, 3020 and 3988. The pattern is an offset of about -2 LSB and a gain error of about 0.3%, the top-plate parasitics' share.
 
-The planted faults are a DAC bridge of one MSB unit, which lsb_span catches, and a layout whose trim-bank loop draws every bit one unit short, which LVS of the core catches. Each block's shortest bench was also run at four crossings of process, passives, supply and temperature outside CI (doc/crossings.rst).
+The planted faults are a DAC bridge of one MSB unit, which lsb_span catches, and a layout whose trim-bank loop draws every bit one unit short, which LVS of the core catches. Each block's shortest bench was also run at four crossings of process, passives, supply and temperature outside CI (doc/crossings.rst, `make crossings` of 2026-12-23), and every row judged there was met. The mean trim step at the crossing of ff transistors with wcs passives is 0.889 mV, above the 0.84 mV that the specification sets at typical alone, where it is 0.801 mV.
 
 ## Drawn core
 
