@@ -230,12 +230,6 @@ def rst_table(header, lines):
     return [".. csv-table::", f"   :header: {head.getvalue()}", "", *("   " + line for line in text.getvalue().splitlines())]
 
 
-def direct_note(invocation):
-    if invocation.startswith("make") or (ROOT / "layout/core.py").exists():
-        return ""
-    return "The layout script (layout/core.py) is not written yet, so make crossings stops at its layout prerequisite and this run was started directly."
-
-
 def write_doc(started, invocation, source, corners, results, runs, failures):
     crossings = [[corner["name"], corner["process"], f"{corner.get('res', 'typ')}, {corner.get('cap', 'typ')}, {corner.get('hbt', 'typ')}",
                   f"{corner['vdd']:g} V", f"{corner['temp']:g} C"] for corner in corners]
@@ -260,7 +254,6 @@ def write_doc(started, invocation, source, corners, results, runs, failures):
         *rst_table(["block", "bench", "crossing", "condition", "row", "value", "limit", "status"], results), "",
         "Runs", "----", "",
         f"Run on {started:%Y-%m-%d} from ``{invocation}``, one signoff run for each bench and crossing. {source}", "",
-        *([note, ""] if (note := direct_note(invocation)) else []),
         *rst_table(["command", "exit", "seconds"], runs), "",
     ]
     if failures:
