@@ -10,7 +10,7 @@ JOBS ?= $(shell nproc)
 export PDK ?= ihp-sg13g2
 export TMPDIR := /tmp
 
-.PHONY: all rtl layout plots logic synth cosim unit test signoff convert crossings clean
+.PHONY: all rtl layout flow plots logic synth cosim unit test signoff convert crossings clean
 
 all: rtl
 
@@ -28,18 +28,31 @@ $(BUILD)/gds/comparator.gds: layout/core.py
 
 layout: $(BUILD)/gds/comparator.gds
 
-# committed picture of the drawn core
-plots: layout
-	$(PYTHON_EXE) layout/render.py $(BUILD)/gds/comparator.gds doc/comparator_layout.png
+# control logic through the stock OpenROAD flow, outside sign-off
+flow:
+	$(PYTHON) flow/run_flow.py $(BUILD)/flow
 
-# control logic on its own
+# committed pictures: the drawn core, the routed logic and the model's curves from the
+# run folders of the last `make signoff`
+PLOT_RUN ?= $(BUILD)/signoff/daltrim/spec
+PLOT_SAMPLE ?= 1
+plots: layout flow
+	$(PYTHON_EXE) layout/render.py $(BUILD)/gds/comparator.gds doc/comparator_layout.png
+	$(PYTHON_EXE) flow/render.py $(BUILD)/flow doc/logic_layout.png
+	$(PYTHON) doc/plots.py --out doc \
+	  --linearity $(PLOT_RUN)/model_linearity/tt_sample_$(PLOT_SAMPLE) \
+	  --enob $(PLOT_RUN)/model_enob/slow_sample_$(PLOT_SAMPLE) \
+	  --trim tt=$(PLOT_RUN)/model_trim/tt_temp_27_vdd_1.2_sample_$(PLOT_SAMPLE) \
+	    slow=$(PLOT_RUN)/model_trim/slow_temp_27_vdd_1.2_sample_$(PLOT_SAMPLE) \
+	    fast=$(PLOT_RUN)/model_trim/fast_temp_27_vdd_1.2_sample_$(PLOT_SAMPLE)
+
+# control logic around the model and a scripted comparator, as RTL and as its netlist
 logic:
-	mkdir -p $(BUILD)/logic
-	iverilog -g2012 -o $(BUILD)/logic/tb_daltrim_ctrl.vvp rtl/daltrim_ctrl.sv tests/logic/tb_daltrim_ctrl.sv
-	vvp -n $(BUILD)/logic/tb_daltrim_ctrl.vvp
+	mkdir -p $(BUILD)/logic/bench
+	SIGNOFF_DIR=$(BUILD)/logic/bench $(PYTHON) benches/logic.py
 
 synth:
-	yosys -q -c tests/logic/synth.tcl
+	NETLIST_DIR=$(BUILD)/logic yosys -q -c tests/logic/netlist.tcl
 
 # logic through d_cosim, the kit's cells and ngspice
 cosim: rtl

@@ -61,7 +61,7 @@ def deck(header, netlist, logic, code, vdd, vref, vcm):
     conversions = len(INPUTS_V) + 1
     stop_ns = start_ns(conversions) + 60
     reads = []
-    for conversion in range(1, conversions):
+    for conversion in range(0, conversions):
         at = start_ns(conversion + 1) + PERIOD_NS / 2
         reads += [f"meas tran dout{conversion}_{bit} find v(dout{bit}) at={at:g}n" for bit in range(BITS - 1, -1, -1)]
         reads.append(f"meas tran drdy{conversion} find v(drdy) at={at:g}n")
@@ -139,14 +139,12 @@ def results(values, vdd, vref):
     return found
 
 
-def main():
-    folder, header_path, netlist = trim_search.bench_files()
-    header = header_path.read_text()
-    vdd, vref, vcm = (float(os.environ[name]) for name in ("SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_VCM"))
+class ConversionFailed(RuntimeError):
+    pass
 
-    code = trim_search.flip_code(header, netlist, folder / "trim")
-    print(f"trim_code = {code}")
 
+def convert(folder, header_path, netlist, code, vdd, vref, vcm):
+    """The whole converter's conversions at a trim code; returns the run's measures."""
     # the logic view names its compiled model by the project's root
     logic = folder / "daltrim_logic.spice"
     logic.write_text((ROOT / "cells" / "daltrim_logic.spice").read_text().replace("$ROOT", str(ROOT)))
@@ -156,8 +154,35 @@ def main():
     done = subprocess.run(["ngspice", "-b", "dc.sp"], cwd=run, capture_output=True, text=True)
     (run / "dc.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", done.stdout + done.stderr):
-        sys.exit(f"ngspice failed on the conversions; see {run / 'dc.log'}")
-    values = measures(done.stdout)
+        raise ConversionFailed(f"ngspice failed on the conversions; see {run / 'dc.log'}")
+    return measures(done.stdout)
+
+
+def warm_up(values, vdd, vref):
+    """Code and ideal code of the unjudged first conversion, or None where its DRDY is missing."""
+    levels = [values.get(f"dout0_{bit}", math.nan) for bit in range(BITS - 1, -1, -1)]
+    if not all(math.isfinite(level) for level in levels) or values.get("drdy0", 0.0) < vdd / 2:
+        return None
+    return code_from_bits(levels, vdd), ideal_code(WARM_UP_V, vref)
+
+
+def main():
+    folder, header_path, netlist = trim_search.bench_files()
+    header = header_path.read_text()
+    vdd, vref, vcm = (float(os.environ[name]) for name in ("SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_VCM"))
+
+    code = trim_search.flip_code(header, netlist, folder / "trim")
+    print(f"trim_code = {code}")
+
+    try:
+        values = convert(folder, header_path, netlist, code, vdd, vref, vcm)
+    except ConversionFailed as error:
+        sys.exit(str(error))
+
+    # the first conversion starts from the uic state and is reported beside the judged ones
+    if (first := warm_up(values, vdd, vref)) is not None:
+        print(f"warm_up_code = {first[0]}")
+        print(f"warm_up_code_error_lsb = {abs(first[0] - first[1])}")
 
     for conversion, (vdiff, code_out, expected) in enumerate(results(values, vdd, vref), start=1):
         print(f"input_{conversion}_v = {vdiff}")

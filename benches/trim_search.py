@@ -25,6 +25,18 @@ NEAR_FLIP_MV = 3.0
 STEP_GUESS_MV = 1.0
 WIDEST_MV = 160.0
 
+# noise runs: the first stage is held halfway down to the level where the second stage starts to
+# regenerate, through inductors that are open at every frequency of interest
+END_LEVEL = 0.5
+HOLD_LEVEL = 0.75
+HOLD_HENRY = 1e3
+OPEN_OHM = 1e15
+CLOSED_OHM = 1e-3
+CAPACITANCE_HZ = 1e6
+NOISE_LOWEST_HZ = 1e3
+NOISE_HIGHEST_HZ = 10e9
+NOISE_POINTS_PER_DECADE = 20
+
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                      r"interrupted due to error|unable to open|no such vector|undefined parameter")
 
@@ -65,9 +77,15 @@ def at_condition(header_text, vdd=None, temp=None):
     return text.rstrip("\n") + f"\n.param vdd={vdd:g}\n"
 
 
-def deck(header_path, netlist_path, vcm, vdd, code=0):
-    """Comparator and trim bank between the converter's real neighbours, held in reset at time zero."""
+def deck(header_path, netlist_path, vcm, vdd, code=0, characterise=False):
+    """Comparator and trim bank between the converter's real neighbours, held in reset at time zero.
+
+    characterise adds a 0 V source in series with each input, for its capacitance and for .noise,
+    and an open branch on each first-stage node that can hold it at the integration point.
+    """
     netlist_path = Path(netlist_path)
+    # the source resistors' own noise belongs to the sampled kT/C, not to the comparator
+    quiet = " noisy=0" if characterise else ""
     lines = ["comparator decision", f'.include "{header_path}"', f'.include "{netlist_path}"']
     if not re.search(r"(?im)^\.subckt\s+sg13g2_buf_2\b", netlist_path.read_text()):
         kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -75,12 +93,24 @@ def deck(header_path, netlist_path, vcm, vdd, code=0):
     lines += [
         "", "* supplies", f"vsup sup 0 {vdd:g}", "rsup sup vdda 1", f"vlog log 0 {vdd:g}", "rlog log vddl 1",
         "", "* inputs through the source resistance onto the dac top plates",
-        f"vinp srcp 0 dc {vcm:g}", "rinp srcp inp 1k", "xtopp inp 0 cap_cmim w=50u l=50u",
-        f"vinn srcn 0 dc {vcm:g}", "rinn srcn inn 1k", "xtopn inn 0 cap_cmim w=50u l=50u",
+        f"vinp srcp 0 dc {vcm:g}", f"rinp srcp inp 1k{quiet}", "xtopp inp 0 cap_cmim w=50u l=50u",
+        f"vinn srcn 0 dc {vcm:g}", f"rinn srcn inn 1k{quiet}", "xtopn inn 0 cap_cmim w=50u l=50u",
         "", "* comparator clock from a standard cell, 10 MHz",
         f"vclk clk0 0 pulse(0 {vdd:g} {CLOCK_DELAY_NS:g}n 1n 1n 48n 100n)", "rclk clk0 clk 50",
         "xclk clkc clk vddl 0 sg13g2_buf_2",
-        "", "xcmp inp inn clkc outp outn dip din trim5 trim4 trim3 trim2 trim1 trim0 vdda 0 comparator",
+    ]
+    if characterise:
+        lines += [
+            "", "* input probes and first-stage holds, open until a noise run closes them",
+            "vtestp inpc inp dc 0 ac 0", "vtestn innc inn dc 0 ac 0",
+            f"vhold hold 0 dc {HOLD_LEVEL * vdd:g}",
+            f"lholdp hold holdp {HOLD_HENRY:g}", f"rholdp holdp dip {OPEN_OHM:g} noisy=0",
+            f"lholdn hold holdn {HOLD_HENRY:g}", f"rholdn holdn din {OPEN_OHM:g} noisy=0",
+            "", "xcmp inpc innc clkc outp outn dip din trim5 trim4 trim3 trim2 trim1 trim0 vdda 0 comparator",
+        ]
+    else:
+        lines += ["", "xcmp inp inn clkc outp outn dip din trim5 trim4 trim3 trim2 trim1 trim0 vdda 0 comparator"]
+    lines += [
         "", "* static trim levels",
     ]
     for bit, level in zip(range(5, -1, -1), trim_pins(code)):
@@ -98,7 +128,7 @@ def deck(header_path, netlist_path, vcm, vdd, code=0):
 class Comparator:
     """One ngspice session on the deck; decide() runs a single evaluation."""
 
-    def __init__(self, header_text, netlist_path, folder, vdd=None, temp=None, name="decisions"):
+    def __init__(self, header_text, netlist_path, folder, vdd=None, temp=None, name="decisions", characterise=False):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         header = at_condition(header_text, vdd, temp)
@@ -107,7 +137,10 @@ class Comparator:
         header_path = self.folder / f"{name}.header.spice"
         header_path.write_text(header)
         deck_path = self.folder / f"{name}.sp"
-        deck_path.write_text(deck(header_path.resolve(), Path(netlist_path).resolve(), self.vcm, self.vdd))
+        deck_path.write_text(deck(header_path.resolve(), Path(netlist_path).resolve(), self.vcm, self.vdd,
+                                  characterise=characterise))
+        self.characterise = characterise
+        self.temp = TRIM_TEMP if temp is None else float(temp)
         self.log = open(self.folder / f"{name}.log", "w")
         self.process = subprocess.Popen(["ngspice", "-p", deck_path.name], cwd=self.folder, text=True, bufsize=1,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
@@ -152,11 +185,7 @@ class Comparator:
 
     def decide(self, code, vd):
         """+1 if OUTP is high with INP - INN = vd (volts) at trim code, -1 if low, 0 if unresolved."""
-        commands = []
-        if code != self.code:
-            for bit, level in zip(range(5, -1, -1), trim_pins(code)):
-                commands.append(f"alter vtrim{bit} dc = {level * self.vdd:g}")
-            self.code = code
+        commands = self._trim(code)
         stop_ns = CLOCK_DELAY_NS + DECISION_WINDOW_NS
         commands += [
             f"alter vinp dc = {self.vcm + vd / 2:.9g}",
@@ -174,6 +203,91 @@ class Comparator:
         text = self._command("\n".join(commands))
         self.runs += 1
         return decision(text, self.vdd, stop_ns * 1e-9)
+
+
+    def set_condition(self, vdd, temp):
+        """Moves the session to another supply and temperature; the mismatch sample stays."""
+        vdd, temp = float(vdd), float(temp)
+        self.vdd, self.temp = vdd, temp
+        # trim levels follow the supply
+        code, self.code = self.code, None
+        self._command("\n".join([
+            f"alter vsup dc = {vdd:g}",
+            f"alter vlog dc = {vdd:g}",
+            f"alter @vclk[pulse] = [ 0 {vdd:g} {CLOCK_DELAY_NS:g}n 1n 1n 48n 100n ]",
+            f"option temp = {temp:g}",
+            *([f"alter vhold dc = {HOLD_LEVEL * vdd:g}"] if self.characterise else []),
+            *self._trim(code),
+        ]))
+
+    def _trim(self, code):
+        """The alter commands that set the trim pins to a code, if they are not there yet."""
+        if code == self.code:
+            return []
+        self.code = code
+        return [f"alter vtrim{bit} dc = {level * self.vdd:g}" for bit, level in zip(range(5, -1, -1), trim_pins(code))]
+
+    def input_capacitance(self):
+        """Capacitance (F) into INP and into INN in reset, from a small-signal run at 1 MHz."""
+        if not self.characterise:
+            raise ValueError("the session was opened without input probes")
+        found = {}
+        for side, other in (("p", "n"), ("n", "p")):
+            text = self._command("\n".join([
+                f"alter vtest{side} ac = 1", f"alter vtest{other} ac = 0",
+                f"ac lin 1 {CAPACITANCE_HZ:g} {CAPACITANCE_HZ:g}",
+                f"let cin = abs(imag(i(vtest{side}))) / (2 * pi * {CAPACITANCE_HZ:g})",
+                "echo capacitance $&cin",
+                "destroy all",
+                f"alter vtest{side} ac = 0",
+            ]))
+            values = re.findall(r"(?m)^capacitance\s+(\S+)\s*$", text)
+            if len(values) != 1 or not math.isfinite(float(values[0])) or float(values[0]) <= 0:
+                raise SimulationFailed(f"the input capacitance run printed {values}")
+            found[side] = float(values[0])
+        return found["p"], found["n"]
+
+    def noise(self, code, folder):
+        """Input-referred rms noise (V) at a trim code and the session's condition, an estimate from .noise.
+
+        ngspice has no periodic noise analysis, so the first stage is held at the middle of its
+        integration and the input-referred density is weighted by the integrator's sinc-squared
+        response over the integration time of one clocked evaluation.
+        """
+        if not self.characterise:
+            raise ValueError("the session was opened without noise holds")
+        commands = self._trim(code)
+        vdd = self.vdd
+        text = self._command("\n".join(commands + [
+            f"alter vinp dc = {self.vcm:g}", f"alter vinn dc = {self.vcm:g}",
+            "save v(clkc) v(dip) v(din)",
+            "tran 0.1n 40n 0 50p",
+            f"meas tran clock_edge when v(clkc)={vdd / 2:g} rise=1",
+            f"meas tran fall_p when v(dip)={END_LEVEL * vdd:g} fall=1",
+            f"meas tran fall_n when v(din)={END_LEVEL * vdd:g} fall=1",
+            "destroy all",
+            f"alter rholdp = {CLOSED_OHM:g}", f"alter rholdn = {CLOSED_OHM:g}",
+            f"alter @vclk[pulse] = [ {vdd:g} {vdd:g} {CLOCK_DELAY_NS:g}n 1n 1n 48n 100n ]",
+            "delete all",
+            "save all",
+            f"noise v(dip,din) vtestp dec {NOISE_POINTS_PER_DECADE} {NOISE_LOWEST_HZ:g} {NOISE_HIGHEST_HZ:g} 1",
+            "print all",
+            "setplot noise1",
+            f"wrdata {Path(folder).resolve() / 'noise_spectrum.txt'} inoise_spectrum",
+            "destroy all",
+            f"alter rholdp = {OPEN_OHM:g}", f"alter rholdn = {OPEN_OHM:g}",
+            f"alter @vclk[pulse] = [ 0 {vdd:g} {CLOCK_DELAY_NS:g}n 1n 1n 48n 100n ]",
+            "delete all",
+            "save v(outp) v(outn) v(xcmp.ln)",
+        ]))
+        edges = {}
+        for name in ("clock_edge", "fall_p", "fall_n"):
+            values = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)
+            if len(values) != 1:
+                raise SimulationFailed(f"the noise run's measure {name} found nothing")
+            edges[name] = float(values[0])
+        window = min(edges["fall_p"], edges["fall_n"]) - edges["clock_edge"]
+        return text, window
 
 
 def decision(text, vdd, stop):

@@ -1,7 +1,9 @@
 yosys -import
 
+# the logic bench's own synthesis, written to the folder in NETLIST_DIR
 set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-file mkdir build/logic
+set folder $::env(NETLIST_DIR)
+file mkdir $folder
 
 read_slang rtl/daltrim_ctrl.sv
 synth -top daltrim_ctrl -flatten
@@ -21,12 +23,5 @@ opt_clean -purge
 select -assert-none {t:$*}
 select -assert-none {t:sg13g2_dl*}
 
-tee -o build/logic/daltrim_ctrl.stat stat -liberty $liberty
-write_verilog -noattr build/logic/daltrim_ctrl.v
-
-# count for the log
-tee -q -o build/logic/daltrim_ctrl.cells select -list {t:*}
-set handle [open build/logic/daltrim_ctrl.cells]
-set cells [llength [split [string trim [read $handle]] "\n"]]
-close $handle
-puts "cells = $cells"
+tee -o $folder/daltrim_ctrl.stat stat -liberty $liberty
+write_verilog -noattr $folder/daltrim_ctrl.v

@@ -1,0 +1,91 @@
+`timescale 1ns/1ps
+
+module dac #(
+  parameter int SIDE = 0
+) (
+  input  real         top_sampled,
+  input  logic        sample,
+  input  logic [11:0] code,
+  output real         top,
+  output real         lsb
+);
+
+  import analog_pkg::*;
+
+  // the p array carries the complement code, counts down and rests at vref
+  localparam logic [11:0] MIDSCALE = (SIDE == P) ? 12'h7ff : 12'h800;
+
+  // node capacitances
+  real c_t;
+  real c_l;
+  real c_b;
+  real determinant;
+
+  // sum of C over the set bits of each half of the code
+  real msb_sum [0:255];
+  real lsb_sum [0:15];
+
+  // lsb node reset level, where the half and quarter units also sit
+  real rest;
+  real fraction_charge;
+
+  real q_top;
+  real q_lsb;
+
+  initial begin
+    wait (loaded);
+    rest = (SIDE == P) ? vref : 0.0;
+
+    c_b = c_bridge[SIDE];
+    c_t = c_b + c_top_par[SIDE];
+    for (int k = 4; k < 12; k++)
+      c_t += c_bit[SIDE][k];
+    c_l = c_b + c_lsb_par[SIDE] + c_half[SIDE] + c_quarter[SIDE] + c_term[SIDE];
+    for (int j = 0; j < 4; j++)
+      c_l += c_bit[SIDE][j];
+    determinant = c_t * c_l - c_b * c_b;
+    fraction_charge = (c_half[SIDE] + c_quarter[SIDE]) * rest;
+
+    for (int bits = 0; bits < 256; bits++) begin
+      msb_sum[bits] = 0.0;
+      for (int k = 0; k < 8; k++)
+        if (bits[k])
+          msb_sum[bits] += c_bit[SIDE][k + 4];
+    end
+    for (int bits = 0; bits < 16; bits++) begin
+      lsb_sum[bits] = 0.0;
+      for (int j = 0; j < 4; j++)
+        if (bits[j])
+          lsb_sum[bits] += c_bit[SIDE][j];
+    end
+  end
+
+  // charges fixed at the hold instant, midscale trial on the bottom plates
+  //   Q_T = sum C_k (V_T - B_k) + C_bridge (V_T - V_L) + c_top_par V_T
+  //   Q_L = sum C_j (V_L - B_j) + C_bridge (V_L - V_T) + c_lsb_par V_L
+  // with B = vref on a set bit, the half and quarter units at rest and the termination at 0
+  always @(top_sampled or sample)
+    if (sample === 1'b0) begin
+      q_top = c_t * top_sampled - c_b * rest - vref * msb_sum[MIDSCALE[11:4]];
+      q_lsb = c_l * rest - c_b * top_sampled - vref * lsb_sum[MIDSCALE[3:0]] - fraction_charge;
+    end
+
+  // both nodes for the applied code
+  //   c_t V_T - C_bridge V_L = Q_T + sum C_k B_k
+  //   c_l V_L - C_bridge V_T = Q_L + sum C_j B_j
+  always @(q_top or q_lsb or code or sample or top_sampled) begin
+    real charge_top;
+    real charge_lsb;
+
+    if (sample !== 1'b0) begin
+      top = top_sampled;
+      lsb = rest;
+    end else begin
+      charge_top = q_top + vref * msb_sum[code[11:4]];
+      charge_lsb = q_lsb + vref * lsb_sum[code[3:0]] + fraction_charge;
+      top = (c_l * charge_top + c_b * charge_lsb) / determinant;
+      lsb = (c_t * charge_lsb + c_b * charge_top) / determinant;
+    end
+  end
+
+endmodule

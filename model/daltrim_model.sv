@@ -1,0 +1,100 @@
+`timescale 1ns/1ps
+
+module daltrim_model (
+  input  real         vinp,
+  input  real         vinn,
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic [5:0]  trim,
+  output logic [11:0] dout,
+  output logic        drdy
+);
+
+  import analog_pkg::*;
+
+  logic        sample;
+  logic        cmp_en;
+  logic        cmp;
+  logic [11:0] dac_p;
+  logic [11:0] dac_n;
+
+  real sampled_p;
+  real sampled_n;
+  real top_p;
+  real top_n;
+  real lsb_p;
+  real lsb_n;
+
+  // parameters and noise from the command line
+  initial begin
+    string path;
+    string text;
+    string rest;
+    int    noise;
+    longint seed;
+
+    if (!$value$plusargs("params=%s", path))
+      stop("+params=PATH is required");
+    load_params(path);
+
+    if ($value$plusargs("noise=%s", text)) begin
+      if ($sscanf(text, "%d%s", noise, rest) != 1 || (noise != 0 && noise != 1))
+        stop($sformatf("+noise=%s is neither 0 nor 1", text));
+      noise_on = (noise == 1);
+    end
+
+    if ($value$plusargs("seed=%s", text)) begin
+      if ($sscanf(text, "%d%s", seed, rest) != 1)
+        stop($sformatf("+seed=%s is not an integer", text));
+      seed_noise(seed);
+    end else if (noise_on) begin
+      stop("+seed=N is required with noise on");
+    end
+  end
+
+  sampler switches (
+    .vinp   (vinp),
+    .vinn   (vinn),
+    .sample (sample),
+    .top_p  (sampled_p),
+    .top_n  (sampled_n)
+  );
+
+  dac #(.SIDE(P)) array_p (
+    .top_sampled (sampled_p),
+    .sample      (sample),
+    .code        (dac_p),
+    .top         (top_p),
+    .lsb         (lsb_p)
+  );
+
+  dac #(.SIDE(N)) array_n (
+    .top_sampled (sampled_n),
+    .sample      (sample),
+    .code        (dac_n),
+    .top         (top_n),
+    .lsb         (lsb_n)
+  );
+
+  comparator latch (
+    .inp    (top_p),
+    .inn    (top_n),
+    .clk    (clk),
+    .cmp_en (cmp_en),
+    .trim   (trim),
+    .cmp    (cmp)
+  );
+
+  daltrim_ctrl control (
+    .clk    (clk),
+    .rst_n  (rst_n),
+    .cmp    (cmp),
+    .sample (sample),
+    .cmp_en (cmp_en),
+    .drdy   (drdy),
+    .dout   (dout),
+    .dac_p  (dac_p),
+    .dac_n  (dac_n)
+  );
+
+endmodule

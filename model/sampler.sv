@@ -1,0 +1,79 @@
+`timescale 1ns/1ps
+
+module sampler (
+  input  real  vinp,
+  input  real  vinn,
+  input  logic sample,
+  output real  top_p,
+  output real  top_n
+);
+
+  import analog_pkg::*;
+
+  real vd;
+  real error;
+
+  // tracking error at the input level
+  function automatic real tracking_error(input real vd);
+    return track[0] + track[1] * vd + track[2] * vd * vd + track[3] * vd * vd * vd;
+  endfunction
+
+  // share of the step from the previous sample still left when the switch opens,
+  // interpolated in ln between the measured input voltages and held at the ends
+  function automatic real settling_residue(input real v);
+    int point = 1;
+    if (v <= settle_v[0])
+      return $exp(settle_ln[0]);
+    if (v >= settle_v[SETTLE_POINTS - 1])
+      return $exp(settle_ln[SETTLE_POINTS - 1]);
+    while (v > settle_v[point])
+      point++;
+    return $exp(settle_ln[point - 1] + (settle_ln[point] - settle_ln[point - 1])
+                * (v - settle_v[point - 1]) / (settle_v[point] - settle_v[point - 1]));
+  endfunction
+
+  // the lsb node is held by its reset, so the bridge counts in full
+  function automatic real top_node_capacitance(input int side);
+    real total = c_bridge[side] + c_top_par[side];
+    for (int k = 4; k < 12; k++)
+      total += c_bit[side][k];
+    return total;
+  endfunction
+
+  function automatic real ktc_sigma(input int side);
+    return $sqrt(BOLTZMANN * (temp_c + KELVIN) / top_node_capacitance(side));
+  endfunction
+
+  // track
+  always @(sample or vinp or vinn)
+    if (sample === 1'b1) begin
+      top_p = vinp;
+      top_n = vinn;
+    end
+
+  // hold
+  // each plate starts its window where the last hold left it, since the bottom plates return to
+  // the midscale trial as sampling starts; the first sample after power-up starts settled
+  real held_p;
+  real held_n;
+  bit  held = 1'b0;
+
+  always @(negedge sample) begin
+    if (!held) begin
+      held_p = vinp;
+      held_n = vinn;
+      held = 1'b1;
+    end
+    vd = vinp - vinn;
+    error = tracking_error(vd);
+    top_p = vinp + error / 2.0 + settling_residue(vinp) * (held_p - vinp);
+    top_n = vinn - error / 2.0 + settling_residue(vinn) * (held_n - vinn);
+    if (noise_on) begin
+      top_p += ktc_sigma(P) * gaussian();
+      top_n += ktc_sigma(N) * gaussian();
+    end
+    held_p = top_p;
+    held_n = top_n;
+  end
+
+endmodule

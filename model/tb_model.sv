@@ -1,0 +1,255 @@
+`timescale 1ns/1ps
+
+module tb_model;
+
+  import analog_pkg::stop;
+  import analog_pkg::chomp;
+
+  localparam real PERIOD = 100.0;
+  localparam int  CYCLES = 26;
+  localparam real VCM    = 0.6;
+  localparam real PI     = 3.14159265358979323846;
+
+  real         vinp = VCM;
+  real         vinn = VCM;
+  logic        clk = 1'b0;
+  logic        rst_n = 1'b0;
+  logic [5:0]  trim = 6'b000000;
+  logic [11:0] dout;
+  logic        drdy;
+
+  daltrim_model dut (
+    .vinp  (vinp),
+    .vinn  (vinn),
+    .clk   (clk),
+    .rst_n (rst_n),
+    .trim  (trim),
+    .dout  (dout),
+    .drdy  (drdy)
+  );
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  int output_file;
+  int results = 0;
+
+  // command-line arguments
+  function automatic string text_arg(input string name);
+    string text;
+    if (!$value$plusargs({name, "=%s"}, text) || text.len() == 0)
+      stop($sformatf("+%s= is required", name));
+    return text;
+  endfunction
+
+  function automatic real real_arg(input string name);
+    string text = text_arg(name);
+    string rest;
+    real   value;
+    if ($sscanf(text, "%f%s", value, rest) != 1)
+      stop($sformatf("+%s=%s is not a number", name, text));
+    return value;
+  endfunction
+
+  function automatic int int_arg(input string name, input int least, input int most);
+    string text = text_arg(name);
+    string rest;
+    int    value;
+    if ($sscanf(text, "%d%s", value, rest) != 1 || value < least || value > most)
+      stop($sformatf("+%s=%s is not an integer from %0d to %0d", name, text, least, most));
+    return value;
+  endfunction
+
+  function automatic logic [5:0] trim_pins(input int code);
+    return {code < 0, 5'(code < 0 ? -code : code)};
+  endfunction
+
+  task automatic apply(input real vd);
+    vinp = VCM + vd / 2.0;
+    vinn = VCM - vd / 2.0;
+  endtask
+
+  // next result, read half a cycle after DRDY rises
+  task automatic next_result(output logic [11:0] code);
+    @(posedge drdy);
+    @(negedge clk);
+    code = dout;
+    results++;
+    if ($isunknown(code))
+      stop($sformatf("DOUT is unknown at result %0d", results));
+  endtask
+
+  task automatic record(input logic [11:0] code);
+    $fdisplay(output_file, "%0d", code);
+  endtask
+
+  // input list of the dc mode
+  real inputs[$];
+
+  task automatic read_inputs(input string path);
+    int    handle;
+    int    line_number = 0;
+    int    items;
+    string line;
+    string rest;
+    real   value;
+
+    handle = $fopen(path, "r");
+    if (handle == 0)
+      stop($sformatf("cannot open input list %s", path));
+    while ($fgets(line, handle) > 0) begin
+      line_number++;
+      items = $sscanf(line, "%s", rest);
+      if (items <= 0 || rest.substr(0, 0) == "#")
+        continue;
+      if ($sscanf(line, "%f %s", value, rest) != 1)
+        stop($sformatf("%s:%0d: expected one input in volts, read '%s'", path, line_number, chomp(line)));
+      inputs.push_back(value);
+    end
+    $fclose(handle);
+    if (inputs.size() == 0)
+      stop($sformatf("%s lists no inputs", path));
+  endtask
+
+  // tester's trim search
+  // every trim change comes right after DRDY, and the conversion in flight is discarded
+  int decisions;
+
+  task automatic visit(input int code, output int highs);
+    logic [11:0] result;
+    trim = trim_pins(code);
+    next_result(result);
+    highs = 0;
+    repeat (decisions) begin
+      next_result(result);
+      highs += result[11];
+    end
+    $fdisplay(output_file, "visited %0d %0d %0d", code, highs, decisions);
+  endtask
+
+  task automatic trim_search();
+    int below = -32;
+    int above = 32;
+    int middle;
+    int highs;
+    int chosen;
+    int best_distance;
+    int distance;
+
+    // least code whose decisions are mostly low
+    while (above - below > 1) begin
+      middle = (below + above) >>> 1;
+      visit(middle, highs);
+      if (2 * highs > decisions)
+        below = middle;
+      else
+        above = middle;
+    end
+
+    if (above > 31 || above == -31) begin
+      $fdisplay(output_file, "chosen none");
+      return;
+    end
+
+    // code nearest an even split, a tie going to the code nearer 0
+    chosen = 0;
+    best_distance = -1;
+    for (int code = (above - 2 < -31 ? -31 : above - 2); code <= (above + 2 > 31 ? 31 : above + 2); code++) begin
+      visit(code, highs);
+      distance = (2 * highs > decisions) ? 2 * highs - decisions : decisions - 2 * highs;
+      if (best_distance < 0 || distance < best_distance
+          || (distance == best_distance && (code < 0 ? -code : code) < (chosen < 0 ? -chosen : chosen))) begin
+        chosen = code;
+        best_distance = distance;
+      end
+    end
+    $fdisplay(output_file, "chosen %0d", chosen);
+  endtask
+
+  // no result for a whole conversion means the run is stuck
+  int seen;
+
+  initial forever begin
+    seen = results;
+    #(PERIOD * CYCLES * 2);
+    if (results == seen)
+      stop("no DRDY for two conversion times");
+  end
+
+  initial begin
+    string       mode;
+    string       path;
+    int          conversions;
+    real         start;
+    real         stop_v;
+    real         amplitude;
+    real         frequency;
+    logic [11:0] result;
+
+    mode = text_arg("mode");
+    path = text_arg("out");
+
+    if (mode == "ramp") begin
+      start = real_arg("start");
+      stop_v = real_arg("stop");
+      conversions = int_arg("conversions", 1, 100000000);
+    end else if (mode == "sine") begin
+      amplitude = real_arg("amplitude");
+      frequency = real_arg("frequency");
+      conversions = int_arg("conversions", 1, 100000000);
+    end else if (mode == "dc") begin
+      read_inputs(text_arg("inputs"));
+    end else if (mode == "trim") begin
+      decisions = int_arg("decisions", 1, 100000);
+    end else begin
+      stop($sformatf("+mode=%s is not ramp, sine, dc or trim", mode));
+    end
+
+    if (mode != "trim")
+      trim = trim_pins(int_arg("trim", -31, 31));
+    else if ($test$plusargs("trim="))
+      trim = trim_pins(int_arg("trim", -31, 31));
+
+    output_file = $fopen(path, "w");
+    if (output_file == 0)
+      stop($sformatf("cannot write %s", path));
+
+    // reset, then one warm-up conversion on the first input
+    if (mode == "ramp")
+      apply(start);
+    else if (mode == "dc")
+      apply(inputs[0]);
+    else
+      apply(0.0);
+    repeat (3) @(posedge clk);
+    @(negedge clk);
+    #10 rst_n = 1'b1;
+    next_result(result);
+
+    // each input is applied while its conversion samples
+    if (mode == "ramp") begin
+      for (int k = 0; k < conversions; k++) begin
+        apply(conversions > 1 ? start + (stop_v - start) * k / (conversions - 1) : start);
+        next_result(result);
+        record(result);
+      end
+    end else if (mode == "sine") begin
+      for (int k = 0; k < conversions; k++) begin
+        apply(amplitude * $sin(2.0 * PI * frequency * k * CYCLES * PERIOD * 1e-9));
+        next_result(result);
+        record(result);
+      end
+    end else if (mode == "dc") begin
+      foreach (inputs[k]) begin
+        apply(inputs[k]);
+        next_result(result);
+        record(result);
+      end
+    end else begin
+      trim_search();
+    end
+
+    $fclose(output_file);
+    $finish;
+  end
+
+endmodule
