@@ -102,11 +102,15 @@ xdut vinp vinn vref vdda 0 vddd 0 clk rst_n trim5 trim4 trim3 trim2 trim1 trim0 
 
 .control
 save v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(drdy)
-+ v(vdda) v(vref) i(vvdda) i(vvref) v(xdut.lsbp) v(xdut.lsbn)
++ v(vdda) v(vref) v(vddd) i(vvdda) i(vvref) i(vvddd) v(xdut.lsbp) v(xdut.lsbn)
 tran 0.2n {stop_ns:g}n uic
 {chr(10).join(reads)}
 let analog_power = -v(vdda)*i(vvdda) - v(vref)*i(vvref)
 meas tran power_avg avg analog_power {window}
+let reference_power = -v(vref)*i(vvref)
+meas tran reference_avg avg reference_power {window}
+let interface_power = -v(vddd)*i(vvddd)
+meas tran interface_avg avg interface_power {window}
 .endc
 .end
 """
@@ -126,7 +130,7 @@ def results(values, vdd, vref):
     """(input, code, ideal code) for each judged conversion, from the run's measures."""
     wanted = [f"dout{conversion}_{bit}" for conversion in range(1, len(INPUTS_V) + 1) for bit in range(BITS)]
     wanted += [f"drdy{conversion}" for conversion in range(1, len(INPUTS_V) + 1)]
-    wanted += ["power_avg"]
+    wanted += ["power_avg", "reference_avg", "interface_avg"]
     wanted += [f"{node}_{kind}{conversion}" for node in ("lsbp", "lsbn") for kind in ("max", "min") for conversion in range(1, len(INPUTS_V) + 1)]
     if missing := [name for name in wanted if not math.isfinite(values.get(name, math.nan))]:
         raise ValueError(f"measures found nothing: {', '.join(missing[:6])}")
@@ -159,11 +163,13 @@ def convert(folder, header_path, netlist, code, vdd, vref, vcm):
 
 
 def warm_up(values, vdd, vref):
-    """Code and ideal code of the unjudged first conversion, or None where its DRDY is missing."""
-    levels = [values.get(f"dout0_{bit}", math.nan) for bit in range(BITS - 1, -1, -1)]
-    if not all(math.isfinite(level) for level in levels) or values.get("drdy0", 0.0) < vdd / 2:
-        return None
-    return code_from_bits(levels, vdd), ideal_code(WARM_UP_V, vref)
+    """Code and ideal code of the unjudged first conversion, which must end in DRDY like every other."""
+    wanted = [f"dout0_{bit}" for bit in range(BITS - 1, -1, -1)] + ["drdy0"]
+    if missing := [name for name in wanted if not math.isfinite(values.get(name, math.nan))]:
+        raise ValueError(f"measures found nothing: {', '.join(missing[:6])}")
+    if values["drdy0"] < vdd / 2:
+        raise ValueError("DRDY is low where the first conversion should be ready")
+    return code_from_bits([values[name] for name in wanted[:-1]], vdd), ideal_code(WARM_UP_V, vref)
 
 
 def main():
@@ -180,11 +186,14 @@ def main():
         sys.exit(str(error))
 
     # the first conversion starts from the uic state and is reported beside the judged ones
-    if (first := warm_up(values, vdd, vref)) is not None:
-        print(f"warm_up_code = {first[0]}")
-        print(f"warm_up_code_error_lsb = {abs(first[0] - first[1])}")
+    try:
+        first, found = warm_up(values, vdd, vref), results(values, vdd, vref)
+    except ValueError as error:
+        sys.exit(f"dc: {error}")
+    print(f"warm_up_code = {first[0]}")
+    print(f"warm_up_code_error_lsb = {abs(first[0] - first[1])}")
 
-    for conversion, (vdiff, code_out, expected) in enumerate(results(values, vdd, vref), start=1):
+    for conversion, (vdiff, code_out, expected) in enumerate(found, start=1):
         print(f"input_{conversion}_v = {vdiff}")
         print(f"code_{conversion} = {code_out}")
         print(f"ideal_{conversion} = {expected}")
@@ -193,6 +202,9 @@ def main():
     if power <= 0:
         sys.exit(f"analog power came out as {power:.3g} uW, so a supply current has the wrong sign")
     print(f"analog_power_uw = {power:.4g}")
+    # by supply; the logic's own power is not simulated here, only the kit cells of its interface
+    print(f"reference_power_uw = {values['reference_avg'] * 1e6:.4g}")
+    print(f"interface_power_uw = {values['interface_avg'] * 1e6:.4g}")
     for node in ("lsbp", "lsbn"):
         for kind, pick in (("max", max), ("min", min)):
             extreme = pick(values[f"{node}_{kind}{conversion}"] for conversion in range(1, len(INPUTS_V) + 1))

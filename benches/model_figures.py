@@ -223,7 +223,9 @@ def even_code(visited, after=None):
 
     The neighbourhood is the last five visited codes, or every code visited after the first
     `after` (the bisection's), which holds fewer than five where the flip lies near an end of the
-    range. A tie goes to the code nearer 0, then to the lower code.
+    range. The crossing is the least code of the neighbourhood whose share is one half or less.
+    A tie goes to the code next to the crossing (crossing - 1 or the crossing itself), then to
+    the code nearer 0, then to the lower code.
     """
     if after is None:
         if len(visited) < NEIGHBOURHOOD:
@@ -234,7 +236,10 @@ def even_code(visited, after=None):
         if not neighbourhood:
             raise ValueError(f"no code visited after the first {after}")
     half = Fraction(1, 2)
-    return min(neighbourhood, key=lambda entry: (abs(Fraction(entry[1]) - half), abs(entry[0]), entry[0]))[0]
+    low = [code for code, share in neighbourhood if Fraction(share) <= half]
+    crossing = min(low) if low else max(code for code, _ in neighbourhood) + 1
+    return min(neighbourhood, key=lambda entry: (abs(Fraction(entry[1]) - half), abs(2 * (entry[0] - crossing) + 1),
+                                                 abs(entry[0]), entry[0]))[0]
 
 
 # trim law

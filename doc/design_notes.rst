@@ -93,3 +93,15 @@ Whole converter
 
 Operating point of the whole converter
    With every block connected, ngspice finds no operating point (gmin and source stepping both fail), although each block converges on its own bench. The sampler alone in hold, with ideal sources and 15 pF plates, fails the same way and converges once the two rail-side gate pull-ups are removed, so the failure follows the loop of a boosted rail, its precharge PMOS and its gate output, which has no DC path but subthreshold current. The dc bench starts its transient from zero (uic) with RST_N low for the first 180 ns, and discards the first conversion.
+
+Real-number model
+-----------------
+
+Static tracking error taken from a settling step
+   The first front-end deck sampled its five levels once each, in order from -0.9475 to +0.9475 V and then 0 V. At slow the 0 V level read 1.0 mV of differential error where the levels around it read under 0.2 mV. That sample started from the +0.9475 V plates, and at the common mode the transmission gate's 950 ohm and the 1 kohm source leave 1.4e-3 of a step after 200 ns, about 0.6 mV a side. The deck now samples every level twice. The second window gives the static error and the first, starting from the level before, gives the residue, which the model applies to each sample from the plate that the previous hold left (ln of the residue, interpolated over the five input voltages).
+
+Agreement at the common mode after a step
+   Without the residue the model read 2045 at 0 V after -0.475 V at slow, against 2043 on the transistors, with the other four codes equal (signoff sim of agreement at slow). With the residue taken from the same front-end deck the model reads 2044.
+
+Shares of 0 and 1 at two adjacent codes
+   The comparator's noise at the trim condition is about 110 uV rms and the trim step near code 0 is about 1.2 mV, so with 65 decisions a code the share of high decisions usually falls from 1 to 0 between two adjacent codes, and every code of the neighbourhood is then half a share from one half. The first search broke that tie toward the code nearer 0 over the whole neighbourhood. At fast sample 2 (signoff sim of model_trim) the shares were 1, 1, 0, 0, 0 at codes 1 to 5 and it chose code 1, two codes below the flip, where the transistors' code of least offset was 2. A tie now goes first to the two codes beside the crossing, and the same record gives code 2. Between those two the search still cannot tell which has the smaller offset, so it can land one code from the code of least offset (tt sample 1: least offset at -1, choice 0), which the row allows.

@@ -37,9 +37,9 @@ Search
 
 1. Bisection over the code range. Codes -32 and +32 stand for a high and a low end, so six codes are visited. At each code the tester takes the majority of N decisions (N = 65, odd so that there is no tie) and keeps the half in which the decisions change from mostly high to mostly low. The result is the least code whose decisions are mostly low.
 2. Neighbourhood. The codes from that code minus 2 to that code plus 2 (clipped to -31..+31) are measured again with N decisions each.
-3. Choice. The code whose share of high decisions is nearest one half is written to the part. A tie goes to the code nearer 0.
+3. Choice. The code whose share of high decisions is nearest one half is written to the part. The crossing is the least code of the neighbourhood whose share is one half or less. A tie goes to the code next to the crossing (the crossing or the code below it), and then to the code nearer 0.
 
-Because the comparator's noise (about 100 to 120 uV rms) is small against the trim step (0.6 to 1.1 mV), the share of high decisions falls from 1 to 0 within one or two codes. The neighbourhood then holds one code whose decisions split, or two adjacent codes at 1 and 0, either of which is within one code of the code of least offset.
+Because the comparator's noise (about 100 to 120 uV rms) is small against the trim step (0.6 to 1.1 mV), the share of high decisions falls from 1 to 0 within one or two codes. The neighbourhood then holds one code whose decisions split, or two adjacent codes at 1 and 0 with the flip between them. Either of those two is within one code of the code of least offset, which is why a tie is never resolved toward a code further from the crossing.
 
 Each of the eleven codes visited costs one discarded and 65 read conversions, 66 x 2.6 us, so the search takes 1.9 ms of conversion time per part, plus the tester's own settling after each TRIM change.
 

@@ -126,14 +126,37 @@ module tb_model;
     $fdisplay(output_file, "visited %0d %0d %0d", code, highs, decisions);
   endtask
 
+  // order of the neighbourhood: distance of the share from one half, then distance from the
+  // crossing (between crossing - 1 and crossing), then |code|, then the code itself
+  function automatic bit ranks_before(input int code, input int other, input int highs, input int other_highs,
+                                      input int crossing);
+    int split = 2 * highs - decisions;
+    int other_split = 2 * other_highs - decisions;
+    int side = 2 * (code - crossing) + 1;
+    int other_side = 2 * (other - crossing) + 1;
+    split = split < 0 ? -split : split;
+    other_split = other_split < 0 ? -other_split : other_split;
+    side = side < 0 ? -side : side;
+    other_side = other_side < 0 ? -other_side : other_side;
+    if (split != other_split)
+      return split < other_split;
+    if (side != other_side)
+      return side < other_side;
+    if ((code < 0 ? -code : code) != (other < 0 ? -other : other))
+      return (code < 0 ? -code : code) < (other < 0 ? -other : other);
+    return code < other;
+  endfunction
+
   task automatic trim_search();
     int below = -32;
     int above = 32;
     int middle;
     int highs;
     int chosen;
-    int best_distance;
-    int distance;
+    int first;
+    int last;
+    int crossing;
+    int shares [0:4];
 
     // least code whose decisions are mostly low
     while (above - below > 1) begin
@@ -150,17 +173,22 @@ module tb_model;
       return;
     end
 
-    // code nearest an even split, a tie going to the code nearer 0
-    chosen = 0;
-    best_distance = -1;
-    for (int code = (above - 2 < -31 ? -31 : above - 2); code <= (above + 2 > 31 ? 31 : above + 2); code++) begin
+    // code nearest an even split
+    // With noise well under the trim step the shares of two adjacent codes are often 1 and 0, so
+    // a tie goes to the code next to the neighbourhood's own crossing, then to the code nearer 0.
+    first = above - 2 < -31 ? -31 : above - 2;
+    last = above + 2 > 31 ? 31 : above + 2;
+    crossing = last + 1;
+    for (int code = first; code <= last; code++) begin
       visit(code, highs);
-      distance = (2 * highs > decisions) ? 2 * highs - decisions : decisions - 2 * highs;
-      if (best_distance < 0 || distance < best_distance
-          || (distance == best_distance && (code < 0 ? -code : code) < (chosen < 0 ? -chosen : chosen))) begin
+      shares[code - first] = highs;
+      if (crossing > last && 2 * highs <= decisions)
+        crossing = code;
+    end
+    chosen = first;
+    for (int code = first; code <= last; code++) begin
+      if (ranks_before(code, chosen, shares[code - first], shares[chosen - first], crossing))
         chosen = code;
-        best_distance = distance;
-      end
     end
     $fdisplay(output_file, "chosen %0d", chosen);
   endtask

@@ -37,7 +37,7 @@ def test_measures_parse_and_mark_garbage():
 
 
 def complete(codes, vdd=1.2):
-    values = {"power_avg": 1e-5}
+    values = {"power_avg": 1e-5, "reference_avg": 4e-6, "interface_avg": 2e-6}
     for conversion, code in enumerate(codes, start=1):
         for bit in range(dc.BITS):
             values[f"dout{conversion}_{bit}"] = vdd if (code >> bit) & 1 else 0.0
@@ -73,3 +73,17 @@ def test_inputs_change_half_a_conversion_before_sampling():
     assert times == sorted(times)
     assert times[1] == dc.start_ns(1) - dc.CYCLES * dc.PERIOD_NS / 2
     assert float(points[-1]) == pytest.approx(0.6 + 0.9475 / 2)
+
+
+def test_warm_up_reads_the_first_conversion():
+    values = complete([107, 1075, 2048, 3020, 3988])
+    for bit in range(dc.BITS):
+        values[f"dout0_{bit}"] = 1.2 if (2045 >> bit) & 1 else 0.0
+    values["drdy0"] = 1.2
+    assert dc.warm_up(values, 1.2, 1.0) == (2045, 2048)
+    values["drdy0"] = 0.0
+    with pytest.raises(ValueError):
+        dc.warm_up(values, 1.2, 1.0)
+    del values["dout0_3"]
+    with pytest.raises(ValueError):
+        dc.warm_up(values, 1.2, 1.0)

@@ -266,6 +266,16 @@ def test_even_code_needs_a_whole_neighbourhood():
     raises(ValueError, model_figures.even_code, [(0, Fraction(1, 2)), (1, Fraction(1, 4))])
 
 
+def test_even_code_tie_of_whole_shares_goes_next_to_the_crossing():
+    # noise well under the trim step: every share is 0 or 1, and the flip lies between 2 and 3
+    shares = [(1, Fraction(1)), (2, Fraction(1)), (3, Fraction(0)), (4, Fraction(0)), (5, Fraction(0))]
+    assert model_figures.even_code(shares) == 2
+    assert model_figures.even_code(shares[::-1]) == 2
+    shares = [(-6, Fraction(1)), (-5, Fraction(1)), (-4, Fraction(1)), (-3, Fraction(0)), (-2, Fraction(0))]
+    assert model_figures.even_code(shares) == -3
+    assert model_figures.even_code(shares[::-1]) == -3
+
+
 def test_even_code_after_the_bisection_near_the_end():
     # the flip at +31 leaves three neighbours, and the bisection's own code 30 split evenly
     shares = [(0, Fraction(1)), (16, Fraction(1)), (24, Fraction(1)), (28, Fraction(1)), (30, Fraction(1, 2)), (31, Fraction(0)),
