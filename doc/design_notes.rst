@@ -94,6 +94,9 @@ Whole converter
 Operating point of the whole converter
    With every block connected, ngspice finds no operating point (gmin and source stepping both fail), although each block converges on its own bench. The sampler alone in hold, with ideal sources and 15 pF plates, fails the same way and converges once the two rail-side gate pull-ups are removed, so the failure follows the loop of a boosted rail, its precharge PMOS and its gate output, which has no DC path but subthreshold current. The dc bench starts its transient from zero (uic) with RST_N low for the first 180 ns, and discards the first conversion.
 
+First conversion after power-up
+   The dc bench starts from zero with uic and discards its first conversion, at 0 V. That conversion read 2045 at every corner, supply and temperature of make test, the code of the judged 0 V conversion, so removing it was tried to save a sixth of the bench. Without it the first judged conversion, at -0.9475 V, read 116 instead of 99 at slow, 1.08 V and 0 C (the other slow conditions read 99 and 98, as before). The cause was not traced in simulation. The likely one is the start from zero, since the boosted rails and the LSB nodes charge for the first time during that conversion. The discarded first conversion was kept, and the datasheet tells the user to discard the first conversion after power-up.
+
 Real-number model
 -----------------
 

@@ -51,22 +51,22 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The trim correction scales with absolute temperature but the pair's threshold mismatch does not, so a trimmed 15 mV part moves 2.9 mV at 85 C.
      - minor
      - Drift budgeted as 19% of the trimmed amount and carried by the model. The datasheet gives the DC error of a trimmed 3-sigma part at 85 C as measured.
-     - offset_drift (reported).
+     - offset_drift (reported); the model scales its trim term by absolute temperature and takes the code-0 offset at the run's own supply and temperature, and agreement compares it with the transistors at each corner.
    * - R9
      - DRDY defined as rising when DOUT changes gives no pulse on a repeated code, so a tester waiting on it hangs during the trim search.
      - serious
      - DRDY pulses for one cycle at the end of every conversion and is low in reset. The trim procedure changes TRIM after a DRDY and reads the conversion after next.
-     - The Icarus testbench of the control logic checks one DRDY every 26 clocks with repeated codes and no unknown output after reset.
+     - The logic bench around the model, on the RTL and on its sg13g2_stdcell netlist, checks one DRDY every 26 clocks with repeated codes, a trim change right after DRDY, and no unknown output after reset (rows logic_bench and logic_reset).
    * - R10
      - With the transistors on the logarithmic trim law and the model on an even step, a seed at 7.66 mV lands 2 codes from the least-offset code.
      - serious
      - The model fits the logarithmic law per seed to offsets measured at codes 0, +31, -31 and the five codes around the flip.
-     - model_trim_landing (the model is not built yet, so the row is pending).
+     - model_trim_landing: the model_trim bench fits the law to those offsets from the same ngspice session that gives the transistors' code of least offset.
    * - R11
      - The LSB array, ramp counter, sequence and DOUT have no spare bit, so the 13-bit and 14-bit modes would need a new array.
      - minor
      - Half- and quarter-unit capacitors are in each LSB array now, held at the ramp's zero level in 12-bit mode. The ramp length is a parameter of the logic.
-     - dac_span and every converter bench run with the extra capacitors in place.
+     - dac_span and every converter bench run with the extra capacitors in place, and the model's arrays take them from the same simulation (rows dnl, missing_codes, inl). The modes themselves are not built (bit_shift in signoff/pending).
 
 Cases that were worked and held: an exact residue of 0 or 16 LSB at 0 V gives 2047 or 2048; an unresolved comparator leaves the SR latch at its previous decision and costs at most 1 LSB; an off driver PMOS keeps 80 mV of gate drive against VREF at 1.08 V; trim codes +0 and -0 give the same offset; a reset that cuts a CLKC pulse only disturbs the conversion it discards; the DC, ENOB, power and SAR step budgets close.
 

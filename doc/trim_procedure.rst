@@ -30,7 +30,7 @@ Pins and timing
 
 TRIM[5] is the sign and TRIM[4:0] the magnitude, so codes -31 to +31 are reachable and +0 and -0 are the same code. The offset rises with the code. The decision that the search reads is DOUT[11], the SAR's first decision at the midscale trial: with shorted inputs it is 1 when the comparator's offset is below zero and 0 when it is above.
 
-TRIM must not change during a conversion. The tester changes it right after a DRDY pulse, discards the conversion then in flight, and reads DOUT[11] from each of the conversions that follow, one every 26 clocks (2.6 us). DOUT is read on the clock edge after DRDY rises.
+TRIM must not change during a conversion. The tester changes it right after a DRDY pulse, discards the conversion then in flight, and reads DOUT[11] from each of the conversions that follow, one every 26 clocks (2.6 us). DOUT is read while DRDY is high or at any time before the next DRDY.
 
 Search
 ------
@@ -39,21 +39,55 @@ Search
 2. Neighbourhood. The codes from that code minus 2 to that code plus 2 (clipped to -31..+31) are measured again with N decisions each.
 3. Choice. The code whose share of high decisions is nearest one half is written to the part. The crossing is the least code of the neighbourhood whose share is one half or less. A tie goes to the code next to the crossing (the crossing or the code below it), and then to the code nearer 0.
 
-Because the comparator's noise (about 100 to 120 uV rms) is small against the trim step (0.6 to 1.1 mV), the share of high decisions falls from 1 to 0 within one or two codes. The neighbourhood then holds one code whose decisions split, or two adjacent codes at 1 and 0 with the flip between them. Either of those two is within one code of the code of least offset, which is why a tie is never resolved toward a code further from the crossing.
+Because the comparator's noise (about 100 to 120 uV rms) is small against the trim step (0.6 to 1.2 mV), the share of high decisions falls from 1 to 0 within one or two codes. The neighbourhood then holds one code whose decisions split, or two adjacent codes at 1 and 0 with the flip between them. Either of those two is within one code of the code of least offset, which is why a tie is never resolved toward a code further from the crossing.
 
 Each of the eleven codes visited costs one discarded and 65 read conversions, 66 x 2.6 us, so the search takes 1.9 ms of conversion time per part, plus the tester's own settling after each TRIM change.
 
 Log and rejection
 -----------------
 
-For every part the tester logs the part's identity, the eleven codes visited with the number of high decisions of 65 at each, and the chosen code. A part is rejected when no code from -31 to +31 gives mostly low decisions, or when every code does, since its offset then lies outside the trim range. It is also rejected if the neighbourhood holds no code with a share at or below one half and none at or above, which would mean a decision that does not move with the code.
+For every part the tester logs the part's identity, the eleven codes visited with the number of high decisions of 65 at each, and the chosen code. A part is rejected when no code from -31 to +31 gives mostly low decisions, or when every code does, since its offset then lies outside the trim range.
 
 Verification
 ------------
 
-The procedure is run twice in sign-off, on the same mismatch sample each time.
+The procedure is run by two benches of the sign-off.
 
 * On the noiseless transistors (the trim bench, comparator extracted), the search takes one decision per code and the flip code is the least code whose decision is low. The offsets at the flip code and two codes each side are then measured by bisection of the input, which gives the code of least offset (rows trim_landing and offset_trimmed).
 * On the real-number model with noise (the model_trim bench), the search runs as written above with N = 65, on a model whose comparator follows the logarithmic trim law fitted to that sample's offsets at codes 0, +31 and -31 and the five codes around the flip, measured in the same ngspice session as the transistors' code of least offset (row model_trim_landing).
 
-RESULTS_PLACEHOLDER
+Results
+-------
+
+From the sign-off run of signoff/daltrim.toml in ``make test`` on a clean clone of commit 92c84bd (2026-12-23), 16 mismatch samples at each of tt, slow and fast, at 27 C and 1.2 V:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Value
+     - Bench
+   * - Flip codes found
+     - -7 to +10
+     - model_trim (transistors, extracted)
+   * - Offset before trim (code 0)
+     - -9.42 to +7.67 mV
+     - trim (extracted)
+   * - Offset after trim, at the flip code
+     - at most 1.11 mV
+     - trim (extracted)
+   * - Flip code against the code of least offset, noiseless transistors
+     - 0 in 18 of 48 samples, 1 in 30
+     - trim (extracted)
+   * - Chosen code against the transistors' code of least offset, model with noise
+     - 0 in 35 of 48 samples, 1 in 13
+     - model_trim (model)
+   * - Comparator noise at the trim condition
+     - 98 to 116 uV rms
+     - model_trim (extracted, estimate from .noise)
+   * - Decisions per code, codes visited
+     - 65, 11
+     - model_trim (model)
+
+No part was rejected. In 23 of the 48 model searches the chosen code's share of high decisions was exactly 0 or 1, which is the case of two adjacent codes at 1 and 0 described above. The flip code and the least-offset code differ by one code when the least offset lies just below zero, since the flip code is by definition the first code whose decision is low. The row limit is one code in both cases (trim_landing and model_trim_landing).

@@ -25,6 +25,8 @@ Full scale is plus or minus VREF = 1.0 V differential about a 0.6 V common mode,
 | clock_gate | cells/clock_gate.spice | logic clock buffer and the comparator clock CLKC = CMP_EN and not CLK |
 | daltrim_ctrl | rtl/daltrim_ctrl.sv | sequencer, SAR register, ramp counter and output register |
 | top level | cells/daltrim.spice | instantiates the blocks, and the logic view cells/daltrim_logic.spice (d_cosim with the kit's standard cells at its outputs) |
+| model | model/*.sv | real-number SystemVerilog model of the sampler, both DAC sides and the comparator around the unchanged rtl/daltrim_ctrl.sv, run in Icarus |
+| flow | flow/ | the control logic through the stock OpenROAD flow on sg13g2_stdcell, and its slack at the slow and fast corners |
 
 ## Pins
 
@@ -42,7 +44,7 @@ Full scale is plus or minus VREF = 1.0 V differential about a 0.6 V common mode,
 
 ## Results
 
-Every figure below comes from the `signoff run` of signoff/daltrim.toml and signoff/core.toml in `make test` on a clean clone, on 2026-12-23, with 16 mismatch samples at each corner for the trim rows and 4 for the drift row. The comparator with its trim bank is drawn, and every comparator figure, and the comparator inside the dc, sampling, dac_span and hold benches, comes from its extraction (capacitance only). The other blocks are schematics with junction areas and estimated wire loads. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs), and the DC row adds 1.08 and 1.32 V at 0 and 85 C at each of them. The schematic column gives the figure of the same row on the first cut's schematic, with estimated wire loads, from its `make test` run of 2026-12-22.
+Every figure below comes from the `signoff run` of signoff/daltrim.toml and signoff/core.toml in `make test` on a clean clone of commit 92c84bd, on 2026-12-23 (51.3 minutes on 8 cores). Rows with mismatch use 16 fixed samples at each corner (4 for the drift row). The comparator with its trim bank is drawn, and every comparator figure, the comparator inside the converter benches and the comparator figures of the model come from its extraction (capacitance only). The other blocks are schematics with junction areas and estimated wire loads. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs), and the DC rows add 1.08 and 1.32 V at 0 and 85 C at each of them. The schematic column gives the figure of the same row on the first cut's schematic, from its `make test` run of 2026-12-22.
 
 | row | limit | worst figure | where | netlist | schematic | status |
 |---|---|---|---|---|---|---|
@@ -59,7 +61,18 @@ Every figure below comes from the `signoff run` of signoff/daltrim.toml and sign
 | offset_drift | reported | -0.66 to +1.36 mV | tt, 4 samples, 1.08 and 1.32 V, 0 and 85 C | extracted | -1.64 to +1.03 mV | reported |
 | comparator_noise | at most 250 uV | 121.0 uV, estimate from .noise | slow, 85 C | extracted | 117.8 uV | met |
 | core_noise (core) | at most 250 uV | 121.0 uV, estimate from .noise | slow, 85 C | extracted | | met |
-| logic_reset | 0 outputs | 0 | Icarus | | | met |
+| dnl | at least -1 LSB | -0.704 LSB | tt, sample 2 | model | | met |
+| missing_codes | 0 codes | 0 | every sample | model | | met |
+| inl | at most 2 LSB | 1.045 LSB | fast, sample 4 | model | | met |
+| enob | at least 10.3 bits | 11.24 bits (11.24 to 11.50) | slow, sample 3 | model | | met |
+| enob_stretch | at least 11 bits | 11.24 bits | slow, sample 3 | model | | met (stretch) |
+| model_trim_landing | at most 1 code | 1 code | every corner | model, comparator extracted | | met |
+| model_agreement | at most 2 LSB | 1 LSB (0 at tt) | slow and fast | model against transistors | | met |
+| logic_bench | 0 checks | 0 | Icarus, RTL and netlist | | | met |
+| logic_reset | 0 outputs | 0 | Icarus, RTL and netlist | | | met |
+| flow_routing | 0 violations | 0 | stock flow | | | met |
+| flow_setup_slow, flow_setup_fast | at least 0 ns | 19.37 ns, 19.74 ns | 5% derate | routed | | met |
+| flow_hold_slow, flow_hold_fast | at least 0 ns | 0.342 ns, 0.144 ns | 5% derate | routed | | met |
 | lsb_span, lsb_span_p | 0.995 to 1.0 units | 0.9971 units | fast, P side | schematic | 0.9971 units | met |
 | top_plate_gain_error | at most 0.4% | 0.334% | fast | comparator extracted | 0.262% | met |
 | driver_tau | at most 5 ns | 3.00 ns | slow | schematic | 3.00 ns | met |
@@ -72,11 +85,15 @@ Every figure below comes from the `signoff run` of signoff/daltrim.toml and sign
 | clkc_edge, clkc_edge_fall | at most 1 ns | 0.099 ns | slow | comparator extracted | | met |
 | clkc_glitch, clkc_missing | 0 pulses | 0 | every corner | comparator extracted | | met |
 
-The drawn core is clean in DRC and matches its schematic in LVS, and signoff/core.toml signs it off (SIGNOFF PASS). The rows of the real-number model (dnl, missing_codes, inl, enob, model_trim_landing, model_agreement), the logic bench around the model and the flow rows are not built yet and stand in signoff/pending. The rows from lsb_span down are the project's own, kept with the blocks that they guard. sampling_error_tt_fast records that the sampler's injection cancellation, sized at slow where the specification judges sampling, leaves 0.62 LSB at typical and 1.17 LSB at fast. It is open in signoff/pending. The sampler's on-resistance at slow is 120, 950 and 160 ohm at 0.1, 0.6 and 1.1 V (ratio 7.9), and the reported step that ends at the common mode settles to -3.2 LSB there.
+The drawn core is clean in DRC and matches its schematic in LVS, and signoff/core.toml signs it off (SIGNOFF PASS). signoff/daltrim.toml ends SIGNOFF OPEN: every locked row is measured and met, and the one failing item is the project's own row sampling_error_tt_fast, which records that the sampler's injection cancellation, sized at slow where the specification judges sampling, leaves 0.62 LSB at typical and 1.17 LSB at fast. The rows from lsb_span down are the project's own, kept with the blocks that they guard. The sampler's on-resistance at slow is 120, 950 and 160 ohm at 0.1, 0.6 and 1.1 V (ratio 7.9), and the reported step that ends at the common mode settles to -3.2 LSB there.
 
-At typical the five inputs give codes 98, 1069, 2045, 3021 and 3992 against ideal codes of 107, 1075, 2048, 3020 and 3988. The pattern is an offset of about -2 LSB and a gain error of about 0.3%, the top-plate parasitics' share.
+At typical the five inputs give codes 98, 1069, 2045, 3021 and 3992 against ideal codes of 107, 1075, 2048, 3020 and 3988. The pattern is an offset of about -2 LSB and a gain error of about 0.3%, the top-plate parasitics' share. The model gives the same five codes at typical, and differs by 1 LSB at slow (0 V after -0.475 V, where the transmission gate's settling residue acts) and at fast (+0.9475 V).
 
-The planted faults are a DAC bridge of one MSB unit, which lsb_span catches, and a layout whose trim-bank loop draws every bit one unit short, which LVS of the core catches. Each block's shortest bench was also run at four crossings of process, passives, supply and temperature outside CI (doc/crossings.rst, `make crossings` of 2026-12-23), and every row judged there was met. The mean trim step at the crossing of ff transistors with wcs passives is 0.889 mV, above the 0.84 mV that the specification sets at typical alone, where it is 0.801 mV.
+The planted faults are a DAC bridge of one MSB unit, which lsb_span catches, a bit-8 array drawn one unit short, which moves the model's arrays and drops its ENOB to about 7 bits so that enob catches it, a ramp that holds at the count whose decision was low instead of one count below, which logic_bench catches, and a layout whose trim-bank loop draws every bit one unit short, which LVS of the core catches. Each block's shortest bench was also run at four crossings of process, passives, supply and temperature outside CI (doc/crossings.rst, `make crossings` of 2026-12-23), and every row judged there was met. The mean trim step at the crossing of ff transistors with wcs passives is 0.889 mV, above the 0.84 mV that the specification sets at typical alone, where it is 0.801 mV.
+
+## Model
+
+The real-number model in model/ runs in Icarus around the unchanged rtl/daltrim_ctrl.sv. The sampler holds each input with its static tracking error, a cubic in the differential level, plus the residue of the step from the previous sample, and a kT/C draw on each side. Each DAC side solves the charge on its top node and its LSB node with every bit's capacitance as simulated, the bridge, and both nodes' parasitics. The comparator decides on each falling clock edge with its offset on the logarithmic trim law, the trim term scaled by absolute temperature, and a gaussian draw of its .noise estimate. Every model bench first simulates the blocks at its own corner and sample (benches/model_blocks.py): one front-end transient of the sampler, both arrays and the drivers that switch, which samples five levels twice each and steps one MSB bit and the LSB count on each side, and lists every array capacitor as drawn for the sample, and one ngspice session of the extracted comparator, which gives the tester's search, the offsets at codes 0, +31, -31 and the five codes around the flip (fitted to the law), the offset at code 0 at the run's supply and temperature, its input capacitance and its noise. model/nominal.params holds the nominal parameters that the logic bench uses.
 
 ## Drawn core
 
@@ -84,49 +101,73 @@ The planted faults are a DAC bridge of one MSB unit, which lsb_span catches, and
 
 The comparator with its trim bank is one cell of 88.1 x 27.9 um (2456.6 um2), drawn by layout/core.py with the PDK's PCells and mirrored about its vertical axis. The input pair is one row A-B-B-A with dummies and a substrate ring. Each first-stage node carries its integration capacitor and its bank of 31 trim units under one TopMetal1 sheet, each unit its own cap_cmim with its own switch finger and each bit on its own Metal5 bottom plate. The latch nodes lp and ln are labelled for the benches that probe them.
 
+## Routed logic
+
+![routed conversion control](doc/logic_layout.png)
+
+The conversion control goes through the stock OpenROAD flow on sg13g2_stdcell by flow/run_flow.py: 271 cells (4162 um2 of cells, 45 flip-flops) in a 140 x 140 um block, with the kit's slow and fast Liberty as the flow's two corners. The constraints in flow/constraint.sdc come from the analog side: the comparator's decision arrives 20 ns after the falling edge, the DAC codes must arrive within 20 ns of the rising edge so that the drivers settle before the next falling edge, and SAMPLE and CMP_EN must change while CLK is high. OpenSTA times the routed block one corner at a time with a 5% derate. report_power gives 36.9 uW at 10 MHz with the typical Liberty and an input activity of 0.1, an estimate.
+
 ## Use
 
 A conversion of the five DC inputs at typical, printing each code beside its ideal code:
 
     make convert
 
-The drawn comparator, written to build/gds/comparator.gds by layout/core.py in KLayout with the PDK's PCells:
+The drawn comparator, written to build/gds/comparator.gds by layout/core.py in KLayout with the PDK's PCells, and the control logic through the stock flow into build/flow:
 
     make layout
+    make flow
 
-The tests, as CI runs them (builds the co-simulation model and the layout, runs the logic testbench, synthesis, the co-simulation smoke test, the measurement code's unit tests, and the whole sign-off run of signoff/daltrim.toml and then of signoff/core.toml):
+The logic bench around the model, on the RTL and on its sg13g2_stdcell netlist:
+
+    make logic
+
+The tests, as CI runs them (builds the co-simulation model and the layout, runs the logic bench, synthesis, the co-simulation smoke test, the measurement code's unit tests, and the whole sign-off run of signoff/daltrim.toml and then of signoff/core.toml):
 
     make test
+
+The committed pictures (the drawn core, the routed logic, DNL and INL, the sine's spectrum and the trim transfer), from the run folders of the last `make signoff` (PLOT_RUN and PLOT_SAMPLE choose another run and sample):
+
+    make plots
 
 Each block's shortest bench at the crossings of process, passives, supply and temperature that the three sign-off corners leave out, outside CI, written to doc/crossings.rst:
 
     make crossings
 
-`make test` needs the `signoff` command, the project's sign-off tool, installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is in signoff/pending with its reason. The other tools are ngspice 45 with d_cosim and the Icarus library, Icarus Verilog 13, Yosys with read_slang, KLayout 0.30 with the IHP SG13G2 PDK under $PDK_ROOT, and /usr/bin/python3 with NumPy and pytest (Debian's python3-pytest and python3-numpy, which .ci/run installs). `make plots` redraws doc/comparator_layout.png from the layout with layout/render.py and the klayout module of $PYTHON_EXE.
+`make test` needs the `signoff` command, the project's sign-off tool, installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is in signoff/pending with its reason. The other tools are ngspice 45 with d_cosim and the Icarus library, Icarus Verilog 13, Yosys with read_slang, OpenROAD with the stock OpenROAD-flow-scripts under $FLOW_HOME, KLayout 0.30 with the IHP SG13G2 PDK under $PDK_ROOT, and /usr/bin/python3 with NumPy and pytest (Debian's python3-pytest and python3-numpy, which .ci/run installs). `make plots` also needs Debian's python3-matplotlib for /usr/bin/python3 and the klayout module of $PYTHON_EXE.
 
 ## Benches
 
-CPU time is the wall time of one single-threaded run, read from the run folders of the `make test` run above, with eight runs sharing the eight cores. The budget is the CPU table of the daltrim architecture (section Budgets).
+CPU time is the wall time of one single-threaded run, read from the run folders of the `make test` run above, with eight runs sharing the eight cores. The budget is the CPU table of the daltrim architecture (section Budgets), with the model runs at 60 s.
 
 | bench | kind | runs | CPU a run | budget a run | rows |
 |---|---|---|---|---|---|
-| trim | command: trim search, then offsets at the flip code and two codes each side | 48 | 33 s (51 s at most) | 30 s | offset_trimmed, trim_landing, offset_untrimmed |
+| trim | command: trim search, then offsets at the flip code and two codes each side | 48 | 38 s (53 s at most) | 30 s | offset_trimmed, trim_landing, offset_untrimmed |
 | trim_range | command: offsets at codes -31, 0 and +31 | 3 | 24 s | 1 min | trim_range_positive, trim_range_negative, trim_step |
-| drift | command: trim at 27 C and 1.2 V, offset at the condition | 16 | 14 s | 30 s | offset_drift |
+| drift | command: trim at 27 C and 1.2 V, offset at the condition | 16 | 13 s | 30 s | offset_drift |
 | noise | command: .noise at the first stage's integration point | 1 | 9 s | 1 min | comparator_noise, and core_noise in signoff/core.toml |
-| dc | command: trim search, then the whole converter with the logic co-simulated, one unjudged conversion and the five inputs | 13 | 599 s (655 s at most) | 5 min | conversion_typical, dc_conversion, analog_power |
-| sampling | deck: full-scale steps both ways and a step ending at the common mode | 3 | 27 s | 1 min | sampling_error, sampling_error_tt_fast |
+| dc | command: trim search, then the whole converter with the logic co-simulated, one unjudged conversion and the five inputs | 13 | 687 s (737 s at most) | 5 min | conversion_typical, dc_conversion, analog_power |
+| model_linearity | command: block runs, then a code-density ramp of 70000 conversions on the model with noise | 48 | 52 s (63 s at most) | 60 s | dnl, missing_codes, inl |
+| model_enob | command: block runs, then an 8192-point sine at 986.0 Hz and -1 dBFS on the model with noise | 16 | 26 s | 60 s | enob, enob_stretch |
+| model_trim | command: block runs with the transistors' search, then the noisy search on the model, 65 decisions a code | 48 | 57 s (75 s at most) | 60 s | model_trim_landing |
+| agreement | command: block runs, the whole converter's five conversions as in dc, and the model on the same inputs with noise off | 3 | 694 s | 10 min | model_agreement |
+| logic | command: synthesis, then the testbenches around the model and the scripted comparator on the RTL and the netlist | 1 | 13 s (two threads) | | logic_bench, logic_reset |
+| flow | command: the stock OpenROAD flow and one OpenSTA session a corner | 1 | 69 s (two threads) | | flow_routing, flow_setup_*, flow_hold_* |
+| sampling | deck: full-scale steps both ways and a step ending at the common mode | 3 | 33 s | 1 min | sampling_error, sampling_error_tt_fast |
 | dac_span | deck: LSB array span, gain error and driver time constant | 3 | 14 s | | lsb_span, lsb_span_p, top_plate_gain_error, driver_tau |
 | sampler_switch | deck: switch on-resistance at 0.1, 0.6 and 1.1 V and top-plate load | 3 | 1 s | | sampler_ron_rail, sampler_ron_mid, sampler_top_load |
-| hold | deck: top-plate drift over 24 cycles of hold | 1 | 12 s | | hold_droop |
-| soa | deck: worst voltage across any terminal pair of every sampler device over sampling and hold with full-scale inputs of both signs | 4 | 74 s | | soa_max_v |
-| clock_gate | deck: CLKC and CLKL edges and every CLKC pulse over a conversion and the start of the next | 3 | 100 s | | clkc_edge, clkc_edge_fall, clkc_glitch, clkc_missing |
-| logic | command: Icarus testbench with a scripted comparator | 1 | under 1 s | | logic_reset |
+| hold | deck: top-plate drift over 24 cycles of hold | 1 | 13 s | | hold_droop |
+| soa | deck: worst voltage across any terminal pair of every sampler device over sampling and hold with full-scale inputs of both signs | 4 | 71 s | | soa_max_v |
+| clock_gate | deck: CLKC and CLKL edges and every CLKC pulse over a conversion and the start of the next | 3 | 106 s | | clkc_edge, clkc_edge_fall, clkc_glitch, clkc_missing |
 
-The dc and trim benches are over their CPU lines, which are listed in signoff/pending. On the extraction, Magic gives every switch finger of the trim bank as its own transistor (214 MOS against 102 in the schematic), which makes every comparator run about 1.7 times slower than on the schematic. The whole `make test` took 25.7 minutes on 8 cores (176 CPU-minutes), of which the sign-off of signoff/daltrim.toml took 24.4. The dc bench weighs most, 13 runs of about 10 minutes.
+The benches took 326 CPU-minutes in all. The whole `make test` took 51.3 minutes on 8 cores, of which the sign-off of signoff/daltrim.toml took 46.5 (and its planted faults 3.3). Two benches weigh most. The dc bench's 13 runs took 149 CPU-minutes and agreement's three runs 35, because each whole-converter transient is about 16 us of every block in transistors with the logic co-simulated, on a comparator whose extraction (every trim switch finger its own transistor, 214 MOS against 102) runs about 1.7 times slower than its schematic. These 16 runs of 11 to 12 minutes are the longest of the sign-off. Next come model_trim (45 CPU-minutes) and model_linearity (42), each about 55 s a run. In a model_trim run the comparator session (the transistors' search and the offsets for the law, 55 decisions on the extraction) takes about 39 s and the front-end transient 12 s. In a model_linearity run the comparator session takes 9 s, the front end 12 s and the model's ramp of 70000 conversions in Icarus 30 s.
+
+The dc bench's unjudged first conversion cannot go. The benches start the whole converter from zero (uic) with RST_N low. The first conversion, at 0 V, reads 2045 at every corner, the same code as the judged 0 V conversion. With it removed, the first judged input, -0.9475 V, read 116 instead of 99 at slow, 1.08 V and 0 C (`signoff sim` of dc at slow, the other slow conditions unchanged), so the first conversion after power-up is discarded in the benches and the datasheet tells the user to discard it too (doc/design_notes.rst, First conversion after power-up). The dc, trim and agreement benches are over their CPU lines, which are listed in signoff/pending.
 
 ## Documents
 
+- doc/datasheet.rst: the macro's pins, operating conditions, timing, electrical characteristics over the corners, power by block, area, trim transfer and curves.
+- doc/trim_procedure.rst: the tester's trim procedure at 27 C and 1.2 V, with its time per part, log and rejection rule.
 - doc/design_review.rst: the design review of the architecture and of the first cut, each finding with its fix and the test that covers it.
 - doc/design_notes.rst: design failures met, with cause and fix.
 - doc/crossings.rst: each block's shortest bench at the crossings, generated by crossings/run_crossings.py.
