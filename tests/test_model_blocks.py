@@ -1,0 +1,214 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import model_blocks  # noqa: E402
+import model_figures  # noqa: E402
+
+UNIT = 55e-15
+
+
+def nominal_caps(top_wiring=8e-15, lsb_wiring=4e-15):
+    caps = {f"b{bit}": UNIT * 2 ** (bit - 4) for bit in range(4, 12)}
+    caps.update({f"b{bit}": UNIT * 2 ** bit for bit in range(4)})
+    caps.update(bh=UNIT / 2, bq=UNIT / 4, bt=UNIT / 4, bridge=UNIT * 16 / 15, top_wiring=top_wiring, lsb_wiring=lsb_wiring)
+    return caps
+
+
+def step_gains(caps, top_parasitic, lsb_parasitic):
+    """Top-node gains of a step on bit 10 and on the count, from the two-node charge equations."""
+    total_top = sum(caps[f"b{bit}"] for bit in range(4, 12)) + caps["bridge"] + top_parasitic
+    total_lsb = sum(caps[name] for name in model_blocks.LSB_NAMES) + caps["bridge"] + lsb_parasitic
+    determinant = total_top * total_lsb - caps["bridge"] ** 2
+    count = sum(caps[f"b{bit}"] for bit in range(4))
+    return caps["b10"] * total_lsb / determinant, count * caps["bridge"] / determinant
+
+
+# node parasitics
+
+def test_parasitics_from_known_gains():
+    caps = nominal_caps()
+    for top, lsb in ((43e-15, 4.5e-15), (20e-15, 9e-15)):
+        found = model_blocks.node_parasitics(caps, *step_gains(caps, top, lsb))
+        assert found[0] == pytest.approx(top, abs=1e-18)
+        assert found[1] == pytest.approx(lsb, abs=1e-18)
+
+
+def test_parasitics_swapped_gains_are_not_a_fit():
+    caps = nominal_caps()
+    gain_msb, gain_count = step_gains(caps, 43e-15, 4.5e-15)
+    top, lsb = model_blocks.node_parasitics(caps, gain_count, gain_msb)
+    assert lsb < 0 or top < 0
+
+
+def test_parasitics_refuse_a_dead_step():
+    caps = nominal_caps()
+    with pytest.raises(model_blocks.BlockRunFailed):
+        model_blocks.node_parasitics(caps, 0.25, 0.0)
+    with pytest.raises(model_blocks.BlockRunFailed):
+        model_blocks.node_parasitics(caps, -0.25, 0.0036)
+
+
+# capacitor listing
+
+SHOWN = """
+ Capacitor: Fixed capacitor
+     device   c.xarrp.xcb11_0.c1   c.xarrp.xcb11_1.c1   c.xarrp.xwtop.c1
+      model            cmim_core            cmim_core                    C
+capacitance          5.49529e-14          5.48127e-14                8e-15
+
+ Capacitor: Fixed capacitor
+     device   c.xarrp.xcbridge.c1   c.xarrn.xcb11_0.c1
+      model             cmim_core            cmim_core
+capacitance            5.8694e-14          5.5e-14
+"""
+
+
+def test_shown_capacitances_read_every_table():
+    values = model_blocks.shown_capacitances(SHOWN)
+    assert values["c.xarrp.xcb11_1.c1"] == pytest.approx(5.48127e-14)
+    assert values["c.xarrp.xcbridge.c1"] == pytest.approx(5.8694e-14)
+    assert len(values) == 5
+
+
+def test_shown_capacitances_refuse_garbled_rows():
+    with pytest.raises(model_blocks.BlockRunFailed):
+        model_blocks.shown_capacitances(SHOWN.replace("5.48127e-14                8e-15", "5.48127e-14"))
+    with pytest.raises(model_blocks.BlockRunFailed):
+        model_blocks.shown_capacitances("no capacitor here\n")
+
+
+def listing(instance, caps_per_unit=UNIT):
+    values = {}
+    for bit in range(4, 12):
+        for unit in range(2 ** (bit - 4)):
+            values[f"c.{instance}.xcb{bit}_{unit}.c1"] = caps_per_unit
+    for bit in range(4):
+        for unit in range(2 ** bit):
+            values[f"c.{instance}.xcb{bit}_{unit}.c1"] = caps_per_unit
+    values.update({f"c.{instance}.xcbh.c1": UNIT / 2, f"c.{instance}.xcbq.c1": UNIT / 4, f"c.{instance}.xcterm.c1": UNIT / 4,
+                   f"c.{instance}.xcbridge.c1": UNIT, f"c.{instance}.xwtop.c1": 8e-15, f"c.{instance}.xwlsb.c1": 4e-15,
+                   f"c.{instance}.xwb11.c1": 40e-15})
+    return values
+
+
+def test_array_capacitances_sum_each_bit():
+    values = listing("xarrn")
+    values.update(listing("xarrp", caps_per_unit=2 * UNIT))
+    caps = model_blocks.array_capacitances(values, "xarrn")
+    assert caps["b11"] == pytest.approx(128 * UNIT)
+    assert caps["b4"] == pytest.approx(UNIT)
+    assert caps["b3"] == pytest.approx(8 * UNIT)
+    assert caps["bt"] == pytest.approx(UNIT / 4)
+    assert model_blocks.array_capacitances(values, "xarrp")["b11"] == pytest.approx(256 * UNIT)
+
+
+def test_array_capacitances_refuse_a_missing_bit_or_a_stranger():
+    values = listing("xarrn")
+    del values["c.xarrn.xcb4_0.c1"]
+    with pytest.raises(model_blocks.BlockRunFailed):
+        model_blocks.array_capacitances(values, "xarrn")
+    values = listing("xarrn")
+    values["c.xarrn.xextra.c1"] = 1e-15
+    with pytest.raises(model_blocks.BlockRunFailed):
+        model_blocks.array_capacitances(values, "xarrn")
+
+
+# sampler tracking
+
+def tracking_values(error, residue, vcm=0.6):
+    """Measures of the front-end deck for a static error e(vd) and a residue r(v) of each side's step."""
+    values = {}
+    held = {"p": vcm + model_blocks.START_LEVEL_V / 2, "n": vcm - model_blocks.START_LEVEL_V / 2}
+    for index, level in enumerate(model_blocks.LEVELS_V):
+        for side, sign in (("p", 1), ("n", -1)):
+            source = vcm + sign * level / 2
+            static = source + sign * error(level) / 2
+            first = static + residue(source) * (held[side] - static)
+            second = static + residue(source) * (first - static)
+            values[f"source_{side}{2 * index}"] = values[f"source_{side}{2 * index + 1}"] = source
+            values[f"held_{side}{2 * index}"], values[f"held_{side}{2 * index + 1}"] = first, second
+            held[side] = second
+    return values
+
+
+def test_tracking_recovers_the_static_error_and_the_residue():
+    def error(vd):
+        return 1e-4 + 3e-4 * vd - 2e-4 * vd ** 3
+
+    def residue(volts):
+        return 1e-5 + 1.4e-3 * math.exp(-((volts - 0.6) / 0.1) ** 2)
+
+    found = model_blocks.tracking(tracking_values(error, residue), 0.6)
+    # the second window still holds the residue of the first window's own residue, under 1 uV here
+    for vd, value in zip(found["levels"], found["errors"]):
+        assert value == pytest.approx(error(vd), abs=1e-6)
+    for volts, logarithm in found["settling"]:
+        assert math.exp(logarithm) == pytest.approx(residue(volts), rel=2e-3)
+    # the common mode settles slowest
+    assert max(found["settling"], key=lambda point: point[1])[0] == pytest.approx(0.6)
+
+
+def test_tracking_refuses_a_level_without_a_step():
+    values = tracking_values(lambda vd: 0.0, lambda volts: 1e-4)
+    for side in ("p", "n"):
+        values[f"held_{side}1"] = values[f"held_{side}2"]
+        values[f"held_{side}3"] = values[f"held_{side}2"]
+    with pytest.raises(model_blocks.BlockRunFailed):
+        model_blocks.tracking(values, 0.6)
+
+
+# trip search about an estimate
+
+class Offset:
+    def __init__(self, trip):
+        self.trip = trip
+
+    def decide(self, code, vd):
+        return 1 if vd > self.trip else -1
+
+
+@pytest.mark.parametrize("trip", [24.3e-3, 22.0e-3, 27.9e-3, 10e-3])
+def test_trip_near_finds_the_trip_inside_and_outside_the_bracket(trip):
+    found = model_blocks.trip_near(Offset(trip).decide, 31, 24.5e-3)
+    assert abs(found - trip) <= model_blocks.LAW_RESOLUTION_V
+
+
+# parameter file against the model
+
+def blocks():
+    caps = nominal_caps()
+    front = {"tracking": [0.0, 3e-4, 0.0, -2e-4], "errors": [1e-4] * 5,
+             "settling": [(0.12625, -11.0), (0.3625, -10.0), (0.6, -6.6), (0.8375, -9.3), (1.07375, -10.4)]}
+    for side in ("p", "n"):
+        front[side] = {"caps": caps, "top_parasitic": 30e-15, "lsb_parasitic": 4.5e-15}
+    comparator = {"input_capacitance": (11e-15, 11e-15), "offset_0": 2e-3, "noise": 110e-6,
+                  "law_points": {0: 1.9e-3, 31: 26e-3, -31: -22e-3, 1: 3e-3, 2: 4.1e-3}, "decisions": 40}
+    return front, comparator
+
+
+def test_parameters_name_every_value_once():
+    front, comparator = blocks()
+    law = model_figures.TrimLaw(1.9e-3, 0.033, 0.035, 0.034, 5e-5, 1e-4)
+    text = model_blocks.parameters(front, comparator, 1.08, 0.0, 1.0, law)
+    names = [line.split()[0] for line in text.splitlines() if line and not line.startswith("#")]
+    assert len(names) == len(set(names)) == 59
+    values = dict(line.split() for line in text.splitlines() if line and not line.startswith("#"))
+    # the law's intercept moves by the drift of the code-0 offset
+    assert float(values["cmp_offset_v"]) == pytest.approx(1.9e-3 + (2e-3 - 1.9e-3))
+    assert float(values["c_p_top_par"]) == pytest.approx(41e-15)
+
+
+def test_the_model_reads_the_parameters_that_the_benches_write(tmp_path):
+    front, comparator = blocks()
+    model = model_blocks.Model(tmp_path, model_blocks.parameters(front, comparator, 1.2, 27.0, 1.0))
+    (tmp_path / "inputs.txt").write_text("-0.9475\n0\n0.9475\n")
+    codes = model.codes("dc", "dc", 1, noise=False, inputs=tmp_path / "inputs.txt")
+    assert len(codes) == 3 and codes[0] < 200 and 2040 <= codes[1] <= 2050 and codes[2] > 3900
+    broken = (tmp_path / "model.params").read_text().replace("track_2", "track_two")
+    (tmp_path / "model.params").write_text(broken)
+    with pytest.raises(model_blocks.BlockRunFailed):
+        model.codes("dc", "dc", 1, noise=False, inputs=tmp_path / "inputs.txt")
