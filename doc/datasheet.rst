@@ -365,7 +365,7 @@ Area
      - routed by the stock OpenROAD flow, no violation
    * - Sampler, DAC arrays, drivers, clock gate
      - not drawn
-     - each DAC side holds 256 units of 6 x 6 um cap_cmim
+     - each DAC side holds 270 cap_cmim units of 6 x 6 um, the half, quarter and termination units and the bridge
 
 Trim transfer
 -------------
