@@ -440,7 +440,9 @@ class Model:
         (self.folder / f"{name}.log").write_text(" ".join(command) + "\n" + done.stdout + done.stderr)
         if done.returncode != 0 or not out.exists():
             raise BlockRunFailed(f"the model's {mode} run failed; see {self.folder / (name + '.log')}")
-        return out.read_text().split("\n")[:-1] if out.read_text().endswith("\n") else out.read_text().split("\n")
+        text = out.read_text()
+        lines = text.split("\n")
+        return lines[:-1] if text.endswith("\n") else lines
 
     def codes(self, mode, name, seed, noise, trim=0, **arguments):
         lines = self.run(mode, name, seed, noise, trim, **arguments)
