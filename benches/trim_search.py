@@ -8,7 +8,11 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import noise  # noqa: E402
 
 TRIM_VDD = 1.2
 TRIM_TEMP = 27.0
@@ -25,17 +29,11 @@ NEAR_FLIP_MV = 3.0
 STEP_GUESS_MV = 1.0
 WIDEST_MV = 160.0
 
-# noise runs: the first stage is held halfway down to the level where the second stage starts to
-# regenerate, through inductors that are open at every frequency of interest
-END_LEVEL = 0.5
-HOLD_LEVEL = 0.75
-HOLD_HENRY = 1e3
+# noise runs: the bias point, its inductive holds and the band are the noise bench's, so that the
+# model's noise and comparator_noise are one estimate; the holds hang on switched resistors here
 OPEN_OHM = 1e15
 CLOSED_OHM = 1e-3
 CAPACITANCE_HZ = 1e6
-NOISE_LOWEST_HZ = 1e3
-NOISE_HIGHEST_HZ = 10e9
-NOISE_POINTS_PER_DECADE = 20
 
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                      r"interrupted due to error|unable to open|no such vector|undefined parameter")
@@ -103,9 +101,9 @@ def deck(header_path, netlist_path, vcm, vdd, code=0, characterise=False):
         lines += [
             "", "* input probes and first-stage holds, open until a noise run closes them",
             "vtestp inpc inp dc 0 ac 0", "vtestn innc inn dc 0 ac 0",
-            f"vhold hold 0 dc {HOLD_LEVEL * vdd:g}",
-            f"lholdp hold holdp {HOLD_HENRY:g}", f"rholdp holdp dip {OPEN_OHM:g} noisy=0",
-            f"lholdn hold holdn {HOLD_HENRY:g}", f"rholdn holdn din {OPEN_OHM:g} noisy=0",
+            f"vhold hold 0 dc {noise.BIAS_LEVEL * vdd:g}",
+            f"lholdp hold holdp {noise.HOLD_HENRY:g}", f"rholdp holdp dip {OPEN_OHM:g} noisy=0",
+            f"lholdn hold holdn {noise.HOLD_HENRY:g}", f"rholdn holdn din {OPEN_OHM:g} noisy=0",
             "", "xcmp inpc innc clkc outp outn dip din trim5 trim4 trim3 trim2 trim1 trim0 vdda 0 comparator",
         ]
     else:
@@ -216,7 +214,7 @@ class Comparator:
             f"alter vlog dc = {vdd:g}",
             f"alter @vclk[pulse] = [ 0 {vdd:g} {CLOCK_DELAY_NS:g}n 1n 1n 48n 100n ]",
             f"option temp = {temp:g}",
-            *([f"alter vhold dc = {HOLD_LEVEL * vdd:g}"] if self.characterise else []),
+            *([f"alter vhold dc = {noise.BIAS_LEVEL * vdd:g}"] if self.characterise else []),
             *self._trim(code),
         ]))
 
@@ -263,14 +261,14 @@ class Comparator:
             "save v(clkc) v(dip) v(din)",
             "tran 0.1n 40n 0 50p",
             f"meas tran clock_edge when v(clkc)={vdd / 2:g} rise=1",
-            f"meas tran fall_p when v(dip)={END_LEVEL * vdd:g} fall=1",
-            f"meas tran fall_n when v(din)={END_LEVEL * vdd:g} fall=1",
+            f"meas tran fall_p when v(dip)={noise.END_LEVEL * vdd:g} fall=1",
+            f"meas tran fall_n when v(din)={noise.END_LEVEL * vdd:g} fall=1",
             "destroy all",
             f"alter rholdp = {CLOSED_OHM:g}", f"alter rholdn = {CLOSED_OHM:g}",
             f"alter @vclk[pulse] = [ {vdd:g} {vdd:g} {CLOCK_DELAY_NS:g}n 1n 1n 48n 100n ]",
             "delete all",
             "save all",
-            f"noise v(dip,din) vtestp dec {NOISE_POINTS_PER_DECADE} {NOISE_LOWEST_HZ:g} {NOISE_HIGHEST_HZ:g} 1",
+            f"noise v(dip,din) vtestp dec {noise.POINTS_PER_DECADE} {noise.LOWEST_HZ:g} {noise.HIGHEST_HZ:g} 1",
             "print all",
             "setplot noise1",
             f"wrdata {Path(folder).resolve() / 'noise_spectrum.txt'} inoise_spectrum",
