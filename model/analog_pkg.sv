@@ -166,6 +166,15 @@ package analog_pkg;
     loaded = 1'b1;
   endfunction
 
+  // capacitance on a side's top node with its lsb node held: the msb bits, the bridge and the
+  // node's parasitics
+  function automatic real top_node_capacitance(input int side);
+    real total = c_bridge[side] + c_top_par[side];
+    for (int k = 4; k < 12; k++)
+      total += c_bit[side][k];
+    return total;
+  endfunction
+
   // noise source: L'Ecuyer's MRG32k3a, exact in double precision, and Box-Muller
   // the 64-bit seed is spread over the six state words by splitmix64, once
   localparam real M1 = 4294967087.0;

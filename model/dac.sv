@@ -37,9 +37,7 @@ module dac #(
     rest = (SIDE == P) ? vref : 0.0;
 
     c_b = c_bridge[SIDE];
-    c_t = c_b + c_top_par[SIDE];
-    for (int k = 4; k < 12; k++)
-      c_t += c_bit[SIDE][k];
+    c_t = top_node_capacitance(SIDE);
     c_l = c_b + c_lsb_par[SIDE] + c_half[SIDE] + c_quarter[SIDE] + c_term[SIDE];
     for (int j = 0; j < 4; j++)
       c_l += c_bit[SIDE][j];

@@ -33,13 +33,6 @@ module sampler (
   endfunction
 
   // the lsb node is held by its reset, so the bridge counts in full
-  function automatic real top_node_capacitance(input int side);
-    real total = c_bridge[side] + c_top_par[side];
-    for (int k = 4; k < 12; k++)
-      total += c_bit[side][k];
-    return total;
-  endfunction
-
   function automatic real ktc_sigma(input int side);
     return $sqrt(BOLTZMANN * (temp_c + KELVIN) / top_node_capacitance(side));
   endfunction
