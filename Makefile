@@ -62,9 +62,9 @@ cosim: rtl
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# one conversion run at typical, printing the codes
+# one conversion run at typical, 1.2 V and 27 C, printing each code beside its ideal code
 convert: rtl layout
-	$(SIGNOFF) sim $(CONFIG) dc --corner tt -j 2
+	$(SIGNOFF) sim $(CONFIG) dc --corner tt --at vdd=1.2 --at temp=27 -j 1
 
 # the models configuration, then the drawn core's own
 signoff: rtl layout

@@ -64,13 +64,15 @@ module daltrim_ctrl #(
 
   // reset parks the sequence in its last cycle, so the first edge after
   // release starts a conversion, and conversion_valid keeps that edge from
-  // raising drdy or loading dout
+  // raising drdy or loading dout. Reset holds the sampler open, because its
+  // boosted rails precharge only in hold and the first sample after power-up
+  // would otherwise run on an uncharged NMOS gate rail.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       cycle            <= CYCLE_BITS'(LAST_CYCLE);
       ramp_stopped     <= 1'b0;
       conversion_valid <= 1'b0;
-      sample           <= 1'b1;
+      sample           <= 1'b0;
       cmp_en           <= 1'b0;
       drdy             <= 1'b0;
       dout             <= '0;

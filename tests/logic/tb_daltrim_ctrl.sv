@@ -78,7 +78,7 @@ module tb_daltrim_ctrl;
   end
 
   task automatic check_reset_state(input string where);
-    check(sample === 1'b1, {where, ": sample high in reset"});
+    check(sample === 1'b0, {where, ": sample low in reset"});
     check(cmp_en === 1'b0, {where, ": cmp_en low in reset"});
     check(drdy === 1'b0, {where, ": drdy low in reset"});
     check(dout === 12'h000, {where, ": dout zero in reset"});

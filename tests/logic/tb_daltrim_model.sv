@@ -196,7 +196,7 @@ module tb_daltrim_model;
   end
 
   task automatic check_reset_state(input string where);
-    check(dut.sample === 1'b1, {where, ": sample high in reset"});
+    check(dut.sample === 1'b0, {where, ": sample low in reset"});
     check(dut.cmp_en === 1'b0, {where, ": cmp_en low in reset"});
     check(drdy === 1'b0, {where, ": drdy low in reset"});
     check(dout === 12'h000, {where, ": dout zero in reset"});
