@@ -1,4 +1,4 @@
-"""Whole-converter DC bench: trim search on the comparator, then six conversions on the transistors."""
+"""Whole-converter DC bench: trim search on the comparator, then five conversions on the transistors from power-up."""
 
 import math
 import os
@@ -13,9 +13,14 @@ import trim_search  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD_NS = 100
 CYCLES = 26
-FIRST_EDGE_NS = 250
+# supplies and reference ramp from zero with RST_N low, which is released after them, and the first
+# rising clock edge after release starts the first conversion
+RAMP_NS = 1000
+RESET_RELEASE_NS = 1180
+FIRST_EDGE_NS = 1250
+# a larger step cap lets the second-stage latch sit at balance (1 ns missed 20 uV at slow)
+MAX_STEP_NS = 0.5
 INPUTS_V = [-0.9475, -0.475, 0.0, 0.475, 0.9475]
-WARM_UP_V = 0.0
 BITS = 12
 
 
@@ -40,10 +45,9 @@ def code_from_bits(levels, vdd):
 
 
 def input_pwl(sign, vcm):
-    """PWL points for one input pin: each input is applied half a conversion before its sampling starts."""
-    levels = [WARM_UP_V, *INPUTS_V]
-    points = [(0.0, vcm + sign * levels[0] / 2)]
-    for conversion, vdiff in enumerate(levels[1:], start=1):
+    """PWL points for one input pin: the first input from power-up, each later one half a conversion before its sampling starts."""
+    points = [(0.0, vcm + sign * INPUTS_V[0] / 2)]
+    for conversion, vdiff in enumerate(INPUTS_V[1:], start=1):
         change = start_ns(conversion) - CYCLES * PERIOD_NS / 2
         points.append((change, points[-1][1]))
         points.append((change + 5, vcm + sign * vdiff / 2))
@@ -58,16 +62,16 @@ def trim_sources(code, vdd):
 
 
 def deck(header, netlist, logic, code, vdd, vref, vcm):
-    conversions = len(INPUTS_V) + 1
+    conversions = len(INPUTS_V)
     stop_ns = start_ns(conversions) + 60
     reads = []
-    for conversion in range(0, conversions):
+    for conversion in range(conversions):
         at = start_ns(conversion + 1) + PERIOD_NS / 2
         reads += [f"meas tran dout{conversion}_{bit} find v(dout{bit}) at={at:g}n" for bit in range(BITS - 1, -1, -1)]
         reads.append(f"meas tran drdy{conversion} find v(drdy) at={at:g}n")
-    window = f"from={start_ns(1):g}n to={start_ns(conversions):g}n"
+    window = f"from={start_ns(0):g}n to={start_ns(conversions):g}n"
     # lsb nodes only while they float, from the end of sampling to the next sample
-    for conversion in range(1, conversions):
+    for conversion in range(conversions):
         phase = f"from={start_ns(conversion) + 2 * PERIOD_NS:g}n to={start_ns(conversion + 1):g}n"
         reads += [f"meas tran {node}_{kind}{conversion} {kind} v(xdut.{node}) {phase}" for node in ("lsbp", "lsbn") for kind in ("max", "min")]
     pins = " ".join(f"dout{bit}" for bit in range(BITS - 1, -1, -1))
@@ -77,18 +81,18 @@ def deck(header, netlist, logic, code, vdd, vref, vcm):
 .include {logic}
 .include {ROOT}/cells/daltrim.spice
 
-* supplies and reference
-vvdda vdda_s 0 {vdd}
+* supplies and reference from zero
+vvdda vdda_s 0 pwl(0 0 {RAMP_NS}n {vdd})
 rvdda vdda_s vdda 1
-vvddd vddd_s 0 {vdd}
+vvddd vddd_s 0 pwl(0 0 {RAMP_NS}n {vdd})
 rvddd vddd_s vddd 1
-vvref vref_s 0 {vref}
+vvref vref_s 0 pwl(0 0 {RAMP_NS}n {vref})
 rvref vref_s vref 10
 
 * clock, reset and trim
 vclk clk_s 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 rclk clk_s clk 50
-vrst rst_s 0 pwl(0 0 180n 0 181n {vdd})
+vrst rst_s 0 pwl(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + 1}n {vdd})
 rrst rst_s rst_n 1k
 {trim_sources(code, vdd)}
 
@@ -103,7 +107,7 @@ xdut vinp vinn vref vdda 0 vddd 0 clk rst_n trim5 trim4 trim3 trim2 trim1 trim0 
 .control
 save v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(drdy)
 + v(vdda) v(vref) v(vddd) i(vvdda) i(vvref) i(vvddd) v(xdut.lsbp) v(xdut.lsbn)
-tran 0.2n {stop_ns:g}n uic
+tran 0.2n {stop_ns:g}n 0 {MAX_STEP_NS:g}n uic
 {chr(10).join(reads)}
 let analog_power = -v(vdda)*i(vvdda) - v(vref)*i(vvref)
 meas tran power_avg avg analog_power {window}
@@ -127,15 +131,16 @@ def measures(text):
 
 
 def results(values, vdd, vref):
-    """(input, code, ideal code) for each judged conversion, from the run's measures."""
-    wanted = [f"dout{conversion}_{bit}" for conversion in range(1, len(INPUTS_V) + 1) for bit in range(BITS)]
-    wanted += [f"drdy{conversion}" for conversion in range(1, len(INPUTS_V) + 1)]
+    """(input, code, ideal code) for each conversion from power-up, from the run's measures."""
+    conversions = range(len(INPUTS_V))
+    wanted = [f"dout{conversion}_{bit}" for conversion in conversions for bit in range(BITS)]
+    wanted += [f"drdy{conversion}" for conversion in conversions]
     wanted += ["power_avg", "reference_avg", "interface_avg"]
-    wanted += [f"{node}_{kind}{conversion}" for node in ("lsbp", "lsbn") for kind in ("max", "min") for conversion in range(1, len(INPUTS_V) + 1)]
+    wanted += [f"{node}_{kind}{conversion}" for node in ("lsbp", "lsbn") for kind in ("max", "min") for conversion in conversions]
     if missing := [name for name in wanted if not math.isfinite(values.get(name, math.nan))]:
         raise ValueError(f"measures found nothing: {', '.join(missing[:6])}")
     found = []
-    for conversion, vdiff in enumerate(INPUTS_V, start=1):
+    for conversion, vdiff in enumerate(INPUTS_V):
         if values[f"drdy{conversion}"] < vdd / 2:
             raise ValueError(f"DRDY is low where conversion {conversion} should be ready")
         code = code_from_bits([values[f"dout{conversion}_{bit}"] for bit in range(BITS - 1, -1, -1)], vdd)
@@ -162,16 +167,6 @@ def convert(folder, header_path, netlist, code, vdd, vref, vcm):
     return measures(done.stdout)
 
 
-def warm_up(values, vdd, vref):
-    """Code and ideal code of the unjudged first conversion, which must end in DRDY like every other."""
-    wanted = [f"dout0_{bit}" for bit in range(BITS - 1, -1, -1)] + ["drdy0"]
-    if missing := [name for name in wanted if not math.isfinite(values.get(name, math.nan))]:
-        raise ValueError(f"measures found nothing: {', '.join(missing[:6])}")
-    if values["drdy0"] < vdd / 2:
-        raise ValueError("DRDY is low where the first conversion should be ready")
-    return code_from_bits([values[name] for name in wanted[:-1]], vdd), ideal_code(WARM_UP_V, vref)
-
-
 def main():
     folder, header_path, netlist = trim_search.bench_files()
     header = header_path.read_text()
@@ -185,13 +180,10 @@ def main():
     except ConversionFailed as error:
         sys.exit(str(error))
 
-    # the first conversion starts from the uic state and is reported beside the judged ones
     try:
-        first, found = warm_up(values, vdd, vref), results(values, vdd, vref)
+        found = results(values, vdd, vref)
     except ValueError as error:
         sys.exit(f"dc: {error}")
-    print(f"warm_up_code = {first[0]}")
-    print(f"warm_up_code_error_lsb = {abs(first[0] - first[1])}")
 
     for conversion, (vdiff, code_out, expected) in enumerate(found, start=1):
         print(f"input_{conversion}_v = {vdiff}")
@@ -207,7 +199,7 @@ def main():
     print(f"interface_power_uw = {values['interface_avg'] * 1e6:.4g}")
     for node in ("lsbp", "lsbn"):
         for kind, pick in (("max", max), ("min", min)):
-            extreme = pick(values[f"{node}_{kind}{conversion}"] for conversion in range(1, len(INPUTS_V) + 1))
+            extreme = pick(values[f"{node}_{kind}{conversion}"] for conversion in range(len(INPUTS_V)))
             print(f"{node}_{kind}_v = {extreme:.4f}")
 
 

@@ -141,7 +141,7 @@ A conversion is 26 clock cycles, counted from the rising edge r0 at which DRDY o
    * - r26 = r0
      - DOUT takes the result, DRDY pulses for one clock and the next sample starts.
 
-DOUT is stable from one DRDY to the next and can be read at any rising edge while DRDY is high. The first conversion after RST_N is released starts at the first rising edge and ends in a DRDY like every other. The first conversion after power-up must be discarded: started from zero, it read 116 instead of 99 for -0.9475 V at slow, 1.08 V and 0 C (signoff sim of the dc bench at slow with its discarded first conversion taken out), while the conversions that follow are within the DC rows. TRIM may change only in the cycle after DRDY, and the conversion then in flight must be discarded.
+DOUT is stable from one DRDY to the next and can be read at any rising edge while DRDY is high. While RST_N is low, SAMPLE and CMP_EN are low, the DAC holds the midscale trial, DOUT is zero and DRDY is low. The sampler is open in reset, so the boosted gate rails of its switches precharge, and RST_N may be released once the supplies and VREF have settled (the converter benches release it 180 ns after a 1 us ramp of both supplies and VREF from zero). The first conversion starts at the first rising edge after release and is valid, including the first after power-up. TRIM may change only in the cycle after DRDY, and the conversion then in flight must be discarded.
 
 Electrical characteristics
 --------------------------

@@ -92,10 +92,13 @@ Whole converter
 ---------------
 
 Operating point of the whole converter
-   With every block connected, ngspice finds no operating point (gmin and source stepping both fail), although each block converges on its own bench. The sampler alone in hold, with ideal sources and 15 pF plates, fails the same way and converges once the two rail-side gate pull-ups are removed, so the failure follows the loop of a boosted rail, its precharge PMOS and its gate output, which has no DC path but subthreshold current. The dc bench starts its transient from zero (uic) with RST_N low for the first 180 ns, and discards the first conversion.
+   With every block connected, ngspice finds no operating point (gmin and source stepping both fail), although each block converges on its own bench. The sampler alone in hold, with ideal sources and 15 pF plates, fails the same way and converges once the two rail-side gate pull-ups are removed, so the failure follows the loop of a boosted rail, its precharge PMOS and its gate output, which has no DC path but subthreshold current. The dc and agreement benches start their transient from zero (uic) and ramp the supplies and the reference with RST_N low.
 
 First conversion after power-up
-   The dc bench starts from zero with uic and discards its first conversion, at 0 V. That conversion read 2045 at every corner, supply and temperature of make test, the code of the judged 0 V conversion, so removing it was tried to save a sixth of the bench. Without it the first judged conversion, at -0.9475 V, read 116 instead of 99 at slow, 1.08 V and 0 C (the other slow conditions read 99 and 98, as before). The cause was not traced in simulation. The likely one is the start from zero, since the boosted rails and the LSB nodes charge for the first time during that conversion. The discarded first conversion was kept, and the datasheet tells the user to discard the first conversion after power-up.
+   With RST_N low the logic held SAMPLE high, so the sampler stayed in its sampling phase through reset and into the first conversion. The NMOS gate rail is precharged to VDDA only in hold, through a PMOS gated by the switch gate it feeds, so after power-up it reached only VDDA less a threshold through that device's well junction. Saved waveforms of a copy of the dc deck cut to that one conversion, at slow, 1.08 V and 0 C with -0.9475 V in (VINP at 0.126 V) showed the rail and the NMOS gate at 0.72 V during the first sampling phase, against 1.25 V in every later one, and TOPP 5.2 mV above VINP at the end of it. That conversion read 116 instead of 99. The benches hid it behind a discarded first conversion at 0 V, which precharged the rail. Reset now holds SAMPLE low, so both rails precharge in hold before the first sampling phase. The same deck then gave the NMOS gate 1.25 V, TOPP within 2 uV of VINP and the code 99. The dc and agreement benches start from a 1 us ramp of VDDA, VDDD and VREF with RST_N low and judge every conversion from the first one after release.
+
+Step cap of the whole-converter transient
+   The whole-converter deck took 0.2 ns as its largest step, because ngspice caps the step at TSTEP when no TMAX is given. A larger cap saves Newton iterations, but with large Gear steps the second-stage latch can stay at balance. Decisions of the extracted comparator near its trip point (trip found with a 100 ps cap, then inputs 5, 20 and 100 uV each side of it) were all correct with a 500 ps cap at slow, 1.08 V and 0 C, and only the 5 uV pair was swapped at fast, 1.32 V and 85 C. With a 1 ns cap the decision 20 uV above the trip was wrong at slow, with 700 ps the 5 and 20 uV decisions above the trip were wrong at fast, and with 2 ns every decision at slow was inverted. The whole-converter benches cap the step at 0.5 ns, where the error is a few microvolts against the 488 uV LSB.
 
 Real-number model
 -----------------

@@ -23,7 +23,7 @@ Conditions
    * - Clock
      - 10 MHz on CLK, conversions running continuously (one every 26 clocks)
    * - Reset
-     - RST_N released before the search; the first conversion after release is discarded
+     - RST_N released before the search
 
 Pins and timing
 ---------------

@@ -38,7 +38,7 @@ def test_measures_parse_and_mark_garbage():
 
 def complete(codes, vdd=1.2):
     values = {"power_avg": 1e-5, "reference_avg": 4e-6, "interface_avg": 2e-6}
-    for conversion, code in enumerate(codes, start=1):
+    for conversion, code in enumerate(codes):
         for bit in range(dc.BITS):
             values[f"dout{conversion}_{bit}"] = vdd if (code >> bit) & 1 else 0.0
         values[f"drdy{conversion}"] = vdd
@@ -55,7 +55,7 @@ def test_results_pair_each_code_with_its_input():
 
 def test_a_missing_measure_fails():
     values = complete([107, 1075, 2048, 3020, 3988])
-    del values["dout3_4"]
+    del values["dout2_4"]
     with pytest.raises(ValueError):
         dc.results(values, 1.2, 1.0)
 
@@ -75,15 +75,25 @@ def test_inputs_change_half_a_conversion_before_sampling():
     assert float(points[-1]) == pytest.approx(0.6 + 0.9475 / 2)
 
 
-def test_warm_up_reads_the_first_conversion():
-    values = complete([107, 1075, 2048, 3020, 3988])
-    for bit in range(dc.BITS):
-        values[f"dout0_{bit}"] = 1.2 if (2045 >> bit) & 1 else 0.0
-    values["drdy0"] = 1.2
-    assert dc.warm_up(values, 1.2, 1.0) == (2045, 2048)
+def test_the_first_conversion_is_judged():
+    values = complete([116, 1075, 2048, 3020, 3988])
+    found = dc.results(values, 1.2, 1.0)
+    assert found[0] == (-0.9475, 116, 107)
     values["drdy0"] = 0.0
     with pytest.raises(ValueError):
-        dc.warm_up(values, 1.2, 1.0)
-    del values["dout0_3"]
-    with pytest.raises(ValueError):
-        dc.warm_up(values, 1.2, 1.0)
+        dc.results(values, 1.2, 1.0)
+
+
+def test_reset_is_released_after_the_supplies_and_before_a_rising_edge():
+    assert dc.RAMP_NS < dc.RESET_RELEASE_NS < dc.FIRST_EDGE_NS
+    # rising clock edges at 50 ns and every period after
+    assert (dc.FIRST_EDGE_NS - 50) % dc.PERIOD_NS == 0
+    assert dc.FIRST_EDGE_NS - dc.PERIOD_NS < dc.RESET_RELEASE_NS
+
+
+def test_deck_reads_each_conversion_once_and_ramps_the_supplies():
+    text = dc.deck("header.spice", "cells.spice", "logic.spice", 3, 1.2, 1.0, 0.6)
+    assert [line.split()[2] for line in text.splitlines() if line.startswith("meas tran drdy")] == [f"drdy{k}" for k in range(5)]
+    assert f"vvdda vdda_s 0 pwl(0 0 {dc.RAMP_NS}n 1.2)" in text
+    assert f"vvref vref_s 0 pwl(0 0 {dc.RAMP_NS}n 1.0)" in text
+    assert f"tran 0.2n {dc.start_ns(5) + 60:g}n 0 0.5n uic" in text
