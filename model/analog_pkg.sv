@@ -49,6 +49,76 @@ package analog_pkg;
     return line.substr(0, last);
   endfunction
 
+  // text fields
+  // $sscanf is kept to single fields that are known to hold a number, because simulators disagree
+  // on its count when a line ends before the format does
+  function automatic bit is_space(input byte character);
+    return character == " " || character == "\t" || character == 8'h0a || character == 8'h0d;
+  endfunction
+
+  // the index-th whitespace-separated word of a line, empty past the last
+  function automatic string word(input string line, input int index);
+    int first = 0;
+    int last;
+    for (int count = 0; ; count++) begin
+      while (first < line.len() && is_space(line[first]))
+        first++;
+      if (first >= line.len())
+        return "";
+      last = first;
+      while (last + 1 < line.len() && !is_space(line[last + 1]))
+        last++;
+      if (count == index)
+        return line.substr(first, last);
+      first = last + 1;
+    end
+  endfunction
+
+  function automatic bit is_digit(input byte character);
+    return character >= "0" && character <= "9";
+  endfunction
+
+  // [+-]digits[.digits][e[+-]digits], at least one digit before the exponent
+  function automatic bit is_real(input string text);
+    int place = 0;
+    int digits = 0;
+    if (place < text.len() && (text[place] == "+" || text[place] == "-"))
+      place++;
+    while (place < text.len() && is_digit(text[place])) begin
+      place++;
+      digits++;
+    end
+    if (place < text.len() && text[place] == ".") begin
+      place++;
+      while (place < text.len() && is_digit(text[place])) begin
+        place++;
+        digits++;
+      end
+    end
+    if (digits == 0)
+      return 1'b0;
+    if (place < text.len() && (text[place] == "e" || text[place] == "E")) begin
+      place++;
+      if (place < text.len() && (text[place] == "+" || text[place] == "-"))
+        place++;
+      if (!(place < text.len() && is_digit(text[place])))
+        return 1'b0;
+      while (place < text.len() && is_digit(text[place]))
+        place++;
+    end
+    return place == text.len();
+  endfunction
+
+  function automatic bit is_integer(input string text);
+    int place = (text.len() > 0 && (text[0] == "+" || text[0] == "-")) ? 1 : 0;
+    if (place >= text.len())
+      return 1'b0;
+    for (; place < text.len(); place++)
+      if (!is_digit(text[place]))
+        return 1'b0;
+    return 1'b1;
+  endfunction
+
   function automatic void stop(input string message);
     $display("model: %s", message);
     $fatal(1, "model: stopped");
@@ -91,11 +161,9 @@ package analog_pkg;
     bit     seen [0:PARAM_COUNT-1];
     int     handle;
     int     line_number = 0;
-    int     items;
     int     index;
     string  line;
     string  name;
-    string  extra;
     real    value;
 
     foreach (seen[index]) seen[index] = 1'b0;
@@ -106,10 +174,10 @@ package analog_pkg;
 
     while ($fgets(line, handle) > 0) begin
       line_number++;
-      items = $sscanf(line, "%s %f %s", name, value, extra);
-      if (items <= 0 || name.substr(0, 0) == "#")
+      name = word(line, 0);
+      if (name.len() == 0 || name[0] == "#")
         continue;
-      if (items != 2)
+      if (!is_real(word(line, 1)) || $sscanf(word(line, 1), "%f", value) != 1 || word(line, 2) != "")
         stop($sformatf("%s:%0d: expected 'name value', read '%s'", path, line_number, chomp(line)));
       index = param_index(name);
       if (index < 0)

@@ -27,10 +27,9 @@ module daltrim_model (
 
   // parameters and noise from the command line
   initial begin
-    string path;
-    string text;
-    string rest;
-    int    noise;
+    string  path;
+    string  text;
+    longint noise;
     longint seed;
 
     if (!$value$plusargs("params=%s", path))
@@ -38,13 +37,13 @@ module daltrim_model (
     load_params(path);
 
     if ($value$plusargs("noise=%s", text)) begin
-      if ($sscanf(text, "%d%s", noise, rest) != 1 || (noise != 0 && noise != 1))
+      if (!is_integer(text) || $sscanf(text, "%d", noise) != 1 || (noise != 0 && noise != 1))
         stop($sformatf("+noise=%s is neither 0 nor 1", text));
       noise_on = (noise == 1);
     end
 
     if ($value$plusargs("seed=%s", text)) begin
-      if ($sscanf(text, "%d%s", seed, rest) != 1)
+      if (!is_integer(text) || $sscanf(text, "%d", seed) != 1)
         stop($sformatf("+seed=%s is not an integer", text));
       seed_noise(seed);
     end else if (noise_on) begin

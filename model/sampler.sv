@@ -38,10 +38,13 @@ module sampler (
   endfunction
 
   // track
+  bit tracking = 1'b0;
+
   always @(sample or vinp or vinn)
     if (sample === 1'b1) begin
       top_p = vinp;
       top_n = vinn;
+      tracking = 1'b1;
     end
 
   // hold
@@ -51,7 +54,10 @@ module sampler (
   real held_n;
   bit  held = 1'b0;
 
-  always @(negedge sample) begin
+  // SAMPLE going from unknown to low in reset is no hold: a four-state simulator sees a falling
+  // edge there and a two-state one does not, so only a window that tracked is held
+  always @(negedge sample) if (tracking) begin
+    tracking = 1'b0;
     if (!held) begin
       held_p = vinp;
       held_n = vinn;

@@ -4,6 +4,9 @@ module tb_model;
 
   import analog_pkg::stop;
   import analog_pkg::chomp;
+  import analog_pkg::word;
+  import analog_pkg::is_real;
+  import analog_pkg::is_integer;
 
   localparam real PERIOD = 100.0;
   localparam int  CYCLES = 26;
@@ -43,18 +46,16 @@ module tb_model;
 
   function automatic real real_arg(input string name);
     string text = text_arg(name);
-    string rest;
     real   value;
-    if ($sscanf(text, "%f%s", value, rest) != 1)
+    if (!is_real(text) || $sscanf(text, "%f", value) != 1)
       stop($sformatf("+%s=%s is not a number", name, text));
     return value;
   endfunction
 
   function automatic int int_arg(input string name, input int least, input int most);
-    string text = text_arg(name);
-    string rest;
-    int    value;
-    if ($sscanf(text, "%d%s", value, rest) != 1 || value < least || value > most)
+    string  text = text_arg(name);
+    longint value;
+    if (!is_integer(text) || $sscanf(text, "%d", value) != 1 || value < least || value > most)
       stop($sformatf("+%s=%s is not an integer from %0d to %0d", name, text, least, most));
     return value;
   endfunction
@@ -88,9 +89,8 @@ module tb_model;
   task automatic read_inputs(input string path);
     int    handle;
     int    line_number = 0;
-    int    items;
     string line;
-    string rest;
+    string first;
     real   value;
 
     handle = $fopen(path, "r");
@@ -98,10 +98,10 @@ module tb_model;
       stop($sformatf("cannot open input list %s", path));
     while ($fgets(line, handle) > 0) begin
       line_number++;
-      items = $sscanf(line, "%s", rest);
-      if (items <= 0 || rest.substr(0, 0) == "#")
+      first = word(line, 0);
+      if (first.len() == 0 || first[0] == "#")
         continue;
-      if ($sscanf(line, "%f %s", value, rest) != 1)
+      if (!is_real(first) || $sscanf(first, "%f", value) != 1 || word(line, 1) != "")
         stop($sformatf("%s:%0d: expected one input in volts, read '%s'", path, line_number, chomp(line)));
       inputs.push_back(value);
     end
