@@ -241,7 +241,7 @@ module tb_model;
     if (output_file == 0)
       stop($sformatf("cannot write %s", path));
 
-    // reset, then one warm-up conversion on the first input
+    // reset on the first input, whose conversion is the first recorded
     if (mode == "ramp")
       apply(start);
     else if (mode == "dc")
@@ -251,7 +251,6 @@ module tb_model;
     repeat (3) @(posedge clk);
     @(negedge clk);
     #10 rst_n = 1'b1;
-    next_result(result);
 
     // each input is applied while its conversion samples
     if (mode == "ramp") begin
