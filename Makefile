@@ -10,7 +10,7 @@ JOBS ?= $(shell nproc)
 export PDK ?= ihp-sg13g2
 export TMPDIR := /tmp
 
-.PHONY: all rtl layout flow plots logic synth cosim unit test signoff convert crossings clean
+.PHONY: all rtl model layout flow plots logic synth cosim unit test signoff convert crossings clean
 
 all: rtl
 
@@ -20,6 +20,18 @@ $(BUILD)/rtl/daltrim_cosim.vvp: rtl/daltrim_ctrl.sv rtl/daltrim_cosim.sv
 	iverilog -g2012 -o $@ rtl/daltrim_cosim.sv rtl/daltrim_ctrl.sv
 
 rtl: $(BUILD)/rtl/daltrim_cosim.vvp
+
+# real-number model around the control logic, compiled for long records; its parameters are read
+# at run time. The C++ is built at -O2, at half the run time of Verilator's -Os, and never with
+# -march=native, under which gcc 12 miscompiles on some hosts.
+MODEL_SOURCES := $(sort $(wildcard model/*.sv)) rtl/daltrim_ctrl.sv
+$(BUILD)/model/daltrim_model: $(MODEL_SOURCES)
+	mkdir -p $(@D)
+	rm -f $@
+	verilator --binary --timing -O3 -CFLAGS -O2 -Wno-fatal -Wno-lint -Wno-style -j 2 \
+	  --top-module tb_model --Mdir $(@D) -o $(@F) $(MODEL_SOURCES)
+
+model: $(BUILD)/model/daltrim_model
 
 # drawn comparator with its trim bank
 $(BUILD)/gds/comparator.gds: layout/core.py
@@ -59,7 +71,7 @@ cosim: rtl
 	tests/logic/run_cosim_smoke.sh
 
 # measurement code
-unit:
+unit: model
 	$(PYTHON) -m pytest -q tests
 
 # one conversion run at typical, 1.2 V and 27 C, printing each code beside its ideal code
@@ -67,7 +79,7 @@ convert: rtl layout
 	$(SIGNOFF) sim $(CONFIG) dc --corner tt --at vdd=1.2 --at temp=27 -j 1
 
 # the models configuration, then the drawn core's own
-signoff: rtl layout
+signoff: rtl layout model
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 	$(SIGNOFF) run $(CORE) -j $(JOBS)
 

@@ -415,25 +415,55 @@ def parameters(front, comparator, vdd, temp, vref, law=None):
     return "\n".join(lines)
 
 
-class Model:
-    """The real-number model compiled once into a run folder, run by mode."""
+COMPILED_MODEL = ROOT / "build" / "model" / "daltrim_model"
 
-    def __init__(self, folder, params_text):
+
+def model_sources():
+    return sorted((ROOT / "model").glob("*.sv")) + [ROOT / "rtl" / "daltrim_ctrl.sv"]
+
+
+def compiled_model(binary=COMPILED_MODEL):
+    """The Verilator build of the model, refused when missing or older than a source."""
+    binary = Path(binary)
+    if not binary.is_file():
+        raise BlockRunFailed(f"the compiled model {binary} is missing; build it with 'make model'")
+    built = binary.stat().st_mtime
+    if newer := [path.name for path in model_sources() if path.stat().st_mtime > built]:
+        raise BlockRunFailed(f"the compiled model {binary} is older than {', '.join(newer)}; rebuild it with 'make model'")
+    return binary
+
+
+class Model:
+    """The real-number model on one parameter file, run by mode.
+
+    The compiled build runs by default. With simulator="icarus" the same sources are compiled into
+    the folder with iverilog and run by vvp, which gives the same codes at a thirtieth of the rate.
+    """
+
+    def __init__(self, folder, params_text, simulator="compiled", binary=COMPILED_MODEL):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.params = self.folder / "model.params"
         self.params.write_text(params_text)
-        self.binary = self.folder / "model.vvp"
-        sources = sorted(str(path) for path in (ROOT / "model").glob("*.sv")) + [str(ROOT / "rtl" / "daltrim_ctrl.sv")]
-        done = subprocess.run(["iverilog", "-g2012", "-o", str(self.binary), *sources], capture_output=True, text=True)
-        (self.folder / "compile.log").write_text(done.stdout + done.stderr)
-        if done.returncode != 0:
-            raise BlockRunFailed(f"the model did not compile; see {self.folder / 'compile.log'}")
+        self.simulator = simulator
+        if simulator == "compiled":
+            self.command = [str(compiled_model(binary))]
+        elif simulator == "icarus":
+            compiled = self.folder / "model.vvp"
+            done = subprocess.run(["iverilog", "-g2012", "-o", str(compiled), *map(str, model_sources())],
+                                  capture_output=True, text=True)
+            (self.folder / "compile.log").write_text(done.stdout + done.stderr)
+            if done.returncode != 0:
+                raise BlockRunFailed(f"the model did not compile; see {self.folder / 'compile.log'}")
+            self.command = ["vvp", "-n", str(compiled)]
+        else:
+            raise ValueError(f"no simulator {simulator!r}; the model runs compiled or in icarus")
 
     def run(self, mode, name, seed, noise, trim=0, **arguments):
         """Runs one mode and returns the lines that it wrote."""
         out = self.folder / f"{name}.txt"
-        command = ["vvp", "-n", str(self.binary), f"+params={self.params}", f"+seed={int(seed)}", f"+noise={int(bool(noise))}",
+        out.unlink(missing_ok=True)
+        command = [*self.command, f"+params={self.params}", f"+seed={int(seed)}", f"+noise={int(bool(noise))}",
                    f"+trim={int(trim)}", f"+mode={mode}", f"+out={out}"]
         command += [f"+{key}={value}" for key, value in arguments.items()]
         done = subprocess.run(command, cwd=self.folder, capture_output=True, text=True)
@@ -464,6 +494,8 @@ def bench_condition():
 
 def characterise(search):
     """Every block run that the model needs at this run's corner and sample, and its parameters."""
+    # refuse a missing build before minutes of block runs
+    compiled_model()
     folder, header_path, netlist = trim_search.bench_files()
     vdd, temp, vref, vcm, seed = bench_condition()
     header = header_path.read_text()
