@@ -1,4 +1,9 @@
-"""Model linearity bench: block runs at the corner and sample, then a code-density ramp on the model with noise on."""
+"""Model linearity bench: block runs at the corner and sample, then code-density ramps on the compiled model.
+
+The judged figures come from a ramp with noise off and at least 64 hits a code. With the sampler's
+and the comparator's noise on and 16 hits a code, the estimator itself spreads about 0.13 LSB a
+code, so that ramp is printed beside the judged one under names of its own and gates nothing.
+"""
 
 import sys
 from pathlib import Path
@@ -9,29 +14,51 @@ import model_figures  # noqa: E402
 
 # the ramp passes both ends by about 20 LSB, which covers the array's gain error
 RAMP_V = 1.01
-CONVERSIONS = 70000
-MIN_HITS = 16
+CONVERSIONS = 270000
+MIN_HITS = 64
+NOISE_CONVERSIONS = 70000
+NOISE_MIN_HITS = 16
+
+
+def write_table(path, linearity):
+    with open(path, "w") as table:
+        table.write("code,hits,dnl_lsb,inl_lsb\n")
+        for code, (dnl, inl) in enumerate(zip(linearity.dnl, linearity.inl), start=1):
+            table.write(f"{code},{linearity.hits[code]},{dnl:.5f},{inl:.5f}\n")
+
+
+def figures(linearity, conversions, suffix=""):
+    return [f"ramp{suffix}_conversions = {conversions}",
+            f"mean_hits{suffix} = {float(linearity.hits[1:-1].mean()):.4g}",
+            f"dnl{suffix}_min_lsb = {linearity.least_dnl:.4f}",
+            f"dnl{suffix}_max_lsb = {float(linearity.dnl.max()):.4f}",
+            f"missing_codes{suffix} = {linearity.missing_codes}",
+            f"inl{suffix}_max_lsb = {linearity.worst_inl:.4f}"]
+
+
+def judged_ramp(model, seed):
+    codes = model.codes("ramp", "ramp", seed, noise=False, start=-RAMP_V, stop=RAMP_V, conversions=CONVERSIONS)
+    return codes, model_figures.code_density(codes, min_hits=MIN_HITS)
+
+
+def noisy_ramp(model, seed):
+    codes = model.codes("ramp", "ramp_noise", seed, noise=True, start=-RAMP_V, stop=RAMP_V, conversions=NOISE_CONVERSIONS)
+    return codes, model_figures.code_density(codes, min_hits=NOISE_MIN_HITS)
 
 
 def main():
     try:
         folder, front, comparator, law, model, seed = model_blocks.characterise(search=False)
-        codes = model.codes("ramp", "ramp", seed, noise=True, start=-RAMP_V, stop=RAMP_V, conversions=CONVERSIONS)
-        linearity = model_figures.code_density(codes, min_hits=MIN_HITS)
+        codes, linearity = judged_ramp(model, seed)
+        noisy_codes, noisy = noisy_ramp(model, seed)
     except (model_blocks.BlockRunFailed, model_blocks.trim_search.SimulationFailed, ValueError) as error:
         sys.exit(f"model_linearity: {error}")
 
-    with open(folder / "linearity.csv", "w") as table:
-        table.write("code,hits,dnl_lsb,inl_lsb\n")
-        for code, (dnl, inl) in enumerate(zip(linearity.dnl, linearity.inl), start=1):
-            table.write(f"{code},{linearity.hits[code]},{dnl:.5f},{inl:.5f}\n")
+    write_table(folder / "linearity.csv", linearity)
+    write_table(folder / "linearity_noise.csv", noisy)
 
-    print(f"ramp_conversions = {len(codes)}")
-    print(f"mean_hits = {float(linearity.hits[1:-1].mean()):.4g}")
-    print(f"dnl_min_lsb = {linearity.least_dnl:.4f}")
-    print(f"dnl_max_lsb = {float(linearity.dnl.max()):.4f}")
-    print(f"missing_codes = {linearity.missing_codes}")
-    print(f"inl_max_lsb = {linearity.worst_inl:.4f}")
+    for line in figures(linearity, len(codes)) + figures(noisy, len(noisy_codes), "_noise"):
+        print(line)
     for line in model_blocks.block_figures(front, comparator):
         print(line)
 
