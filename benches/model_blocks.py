@@ -437,7 +437,7 @@ class Model:
     """The real-number model on one parameter file, run by mode.
 
     The compiled build runs by default. With simulator="icarus" the same sources are compiled into
-    the folder with iverilog and run by vvp, which gives the same codes at a thirtieth of the rate.
+    the folder with iverilog and run by vvp, which gives the same codes about 25 times slower.
     """
 
     def __init__(self, folder, params_text, simulator="compiled", binary=COMPILED_MODEL):

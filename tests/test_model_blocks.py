@@ -202,9 +202,10 @@ def test_parameters_name_every_value_once():
     assert float(values["c_p_top_par"]) == pytest.approx(41e-15)
 
 
-def test_the_model_reads_the_parameters_that_the_benches_write(tmp_path):
+@pytest.mark.parametrize("simulator", ["compiled", "icarus"])
+def test_the_model_reads_the_parameters_that_the_benches_write(tmp_path, simulator):
     front, comparator = blocks()
-    model = model_blocks.Model(tmp_path, model_blocks.parameters(front, comparator, 1.2, 27.0, 1.0))
+    model = model_blocks.Model(tmp_path, model_blocks.parameters(front, comparator, 1.2, 27.0, 1.0), simulator=simulator)
     (tmp_path / "inputs.txt").write_text("-0.9475\n0\n0.9475\n")
     codes = model.codes("dc", "dc", 1, noise=False, inputs=tmp_path / "inputs.txt")
     assert len(codes) == 3 and codes[0] < 200 and 2040 <= codes[1] <= 2050 and codes[2] > 3900

@@ -4,6 +4,7 @@ from fractions import Fraction
 from pathlib import Path
 
 import numpy as np
+import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import model_figures  # noqa: E402
@@ -72,6 +73,18 @@ def test_missing_code_then_wide_code():
     assert figures.dnl[999] == -1.0 and figures.dnl[1000] == 1.0
     assert figures.inl[1000] == -1.0
     assert figures.missing_codes == 1 and figures.worst_inl == 1.0
+
+
+def test_a_zero_width_code_at_midscale_is_missing():
+    # bit 11 1.3 LSB light: code 2048 begins 0.3 LSB below code 2047, which is never produced,
+    # and code 2046 ends where code 2048 begins
+    transitions = IDEAL_TRANSITIONS.copy()
+    transitions[2047:] -= 1.3
+    transitions[2046] = transitions[2047]
+    figures = model_figures.code_density(ramp_codes(transitions))
+    assert figures.hits[2047] == 0 and figures.hits[2046] == round(0.7 * 64)
+    assert figures.missing_codes == 1 and figures.least_dnl == figures.dnl[2046] == -1.0
+    assert figures.dnl[2045] == pytest.approx(-0.3, abs=0.02)
 
 
 def test_least_dnl_and_worst_inl_first():
