@@ -51,13 +51,41 @@ def test_a_noisy_sine_is_the_same_in_both(tmp_path):
     assert max(found) - min(found) > 3500
 
 
+def offset_text(volts):
+    text = re.sub(r"(?m)^cmp_offset_v 0$", f"cmp_offset_v {volts}", NOMINAL.read_text())
+    assert text != NOMINAL.read_text()
+    return text
+
+
+def test_a_noisy_trim_search_and_the_dc_mode_are_the_same_in_both(tmp_path):
+    icarus, compiled = both(tmp_path, offset_text(0.004))
+    expected = icarus.run("trim", "trim", SEED, noise=True, decisions=65)
+    assert compiled.run("trim", "trim", SEED, noise=True, decisions=65) == expected
+    assert expected[-1] != "chosen 0"
+    (tmp_path / "inputs.txt").write_text("-0.9475\n-0.475\n0\n0.475\n0.9475\n")
+    expected = icarus.codes("dc", "dc", SEED, noise=False, trim=-3, inputs=tmp_path / "inputs.txt")
+    assert compiled.codes("dc", "dc", SEED, noise=False, trim=-3, inputs=tmp_path / "inputs.txt") == expected
+
+
+def conversions_run(log):
+    """Conversion times from reset to the end of an Icarus run."""
+    finish = re.search(r"\$finish called at (\d+) \(1ps\)", log.read_text())
+    assert finish, "vvp printed no finish time"
+    return int(finish[1]) / 1000 / (CYCLES * PERIOD_NS)
+
+
 def test_the_record_starts_at_the_first_conversion_after_reset(tmp_path):
     icarus = model_blocks.Model(tmp_path, NOMINAL.read_text(), simulator="icarus")
     icarus.codes("ramp", "ramp", SEED, noise=False, start=-0.5, stop=0.5, conversions=20)
-    finish = re.search(r"\$finish called at (\d+) \(1ps\)", (tmp_path / "ramp.log").read_text())
-    assert finish, "vvp printed no finish time"
     # reset and half a cycle of read-out come on top of exactly 20 conversions
-    assert 20 * CYCLES * PERIOD_NS < int(finish[1]) / 1000 < 21 * CYCLES * PERIOD_NS
+    assert 20 < conversions_run(tmp_path / "ramp.log") < 21
+
+
+def test_the_trim_search_discards_one_conversion_after_each_change(tmp_path):
+    icarus = model_blocks.Model(tmp_path, offset_text(0.004), simulator="icarus")
+    visits = sum(line.startswith("visited") for line in icarus.run("trim", "trim", SEED, noise=True, decisions=9))
+    assert visits >= 8
+    assert visits * 10 < conversions_run(tmp_path / "trim.log") < visits * 10 + 1
 
 
 # parameter file and build
