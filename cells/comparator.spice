@@ -107,10 +107,11 @@ xen0d enn0 bitb0 en0m VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p 
 * bank on DIP
 * an enabled bit grounds its plates. A disabled bit is shorted to the node by its pmos,
 * so no plate floats while the node integrates down from the precharge level.
-* one minimum switch finger per unit, so the off residue and the rc scale with the bit
+* switch width scales with the bit, so the off residue and the rc scale with it
+* one finger a bit, since the extraction splits a finger-per-unit switch into a transistor a finger
 * units of the least cap_cmim that meets the 1.3 um2 area rule
-xgp4 bp4 enp4 VSSA VSSA sg13_lv_nmos w=2.4u l=0.13u ng=16 as=0.816p ad=0.816p ps=15.68u pd=15.68u
-xhp4 bp4 enp4 DIP VDDA sg13_lv_pmos w=2.4u l=0.13u ng=16 as=0.816p ad=0.816p ps=15.68u pd=15.68u
+xgp4 bp4 enp4 VSSA VSSA sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xhp4 bp4 enp4 DIP VDDA sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 xcp4_0 DIP bp4 cap_cmim w=1.14u l=1.15u
 xcp4_1 DIP bp4 cap_cmim w=1.14u l=1.15u
 xcp4_2 DIP bp4 cap_cmim w=1.14u l=1.15u
@@ -127,8 +128,8 @@ xcp4_12 DIP bp4 cap_cmim w=1.14u l=1.15u
 xcp4_13 DIP bp4 cap_cmim w=1.14u l=1.15u
 xcp4_14 DIP bp4 cap_cmim w=1.14u l=1.15u
 xcp4_15 DIP bp4 cap_cmim w=1.14u l=1.15u
-xgp3 bp3 enp3 VSSA VSSA sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
-xhp3 bp3 enp3 DIP VDDA sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
+xgp3 bp3 enp3 VSSA VSSA sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xhp3 bp3 enp3 DIP VDDA sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xcp3_0 DIP bp3 cap_cmim w=1.14u l=1.15u
 xcp3_1 DIP bp3 cap_cmim w=1.14u l=1.15u
 xcp3_2 DIP bp3 cap_cmim w=1.14u l=1.15u
@@ -137,14 +138,14 @@ xcp3_4 DIP bp3 cap_cmim w=1.14u l=1.15u
 xcp3_5 DIP bp3 cap_cmim w=1.14u l=1.15u
 xcp3_6 DIP bp3 cap_cmim w=1.14u l=1.15u
 xcp3_7 DIP bp3 cap_cmim w=1.14u l=1.15u
-xgp2 bp2 enp2 VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u
-xhp2 bp2 enp2 DIP VDDA sg13_lv_pmos w=0.6u l=0.13u ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u
+xgp2 bp2 enp2 VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xhp2 bp2 enp2 DIP VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xcp2_0 DIP bp2 cap_cmim w=1.14u l=1.15u
 xcp2_1 DIP bp2 cap_cmim w=1.14u l=1.15u
 xcp2_2 DIP bp2 cap_cmim w=1.14u l=1.15u
 xcp2_3 DIP bp2 cap_cmim w=1.14u l=1.15u
-xgp1 bp1 enp1 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.102p ps=1.96u pd=1.96u
-xhp1 bp1 enp1 DIP VDDA sg13_lv_pmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.102p ps=1.96u pd=1.96u
+xgp1 bp1 enp1 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xhp1 bp1 enp1 DIP VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcp1_0 DIP bp1 cap_cmim w=1.14u l=1.15u
 xcp1_1 DIP bp1 cap_cmim w=1.14u l=1.15u
 xgp0 bp0 enp0 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -153,8 +154,8 @@ xhp0 bp0 enp0 DIP VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=
 xcp0_0 DIP bp0 cap_cmim w=1.14u l=1.33u
 
 * bank on DIN
-xgn4 bn4 enn4 VSSA VSSA sg13_lv_nmos w=2.4u l=0.13u ng=16 as=0.816p ad=0.816p ps=15.68u pd=15.68u
-xhn4 bn4 enn4 DIN VDDA sg13_lv_pmos w=2.4u l=0.13u ng=16 as=0.816p ad=0.816p ps=15.68u pd=15.68u
+xgn4 bn4 enn4 VSSA VSSA sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xhn4 bn4 enn4 DIN VDDA sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 xcn4_0 DIN bn4 cap_cmim w=1.14u l=1.15u
 xcn4_1 DIN bn4 cap_cmim w=1.14u l=1.15u
 xcn4_2 DIN bn4 cap_cmim w=1.14u l=1.15u
@@ -171,8 +172,8 @@ xcn4_12 DIN bn4 cap_cmim w=1.14u l=1.15u
 xcn4_13 DIN bn4 cap_cmim w=1.14u l=1.15u
 xcn4_14 DIN bn4 cap_cmim w=1.14u l=1.15u
 xcn4_15 DIN bn4 cap_cmim w=1.14u l=1.15u
-xgn3 bn3 enn3 VSSA VSSA sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
-xhn3 bn3 enn3 DIN VDDA sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.408p ad=0.408p ps=7.84u pd=7.84u
+xgn3 bn3 enn3 VSSA VSSA sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xhn3 bn3 enn3 DIN VDDA sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xcn3_0 DIN bn3 cap_cmim w=1.14u l=1.15u
 xcn3_1 DIN bn3 cap_cmim w=1.14u l=1.15u
 xcn3_2 DIN bn3 cap_cmim w=1.14u l=1.15u
@@ -181,14 +182,14 @@ xcn3_4 DIN bn3 cap_cmim w=1.14u l=1.15u
 xcn3_5 DIN bn3 cap_cmim w=1.14u l=1.15u
 xcn3_6 DIN bn3 cap_cmim w=1.14u l=1.15u
 xcn3_7 DIN bn3 cap_cmim w=1.14u l=1.15u
-xgn2 bn2 enn2 VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u
-xhn2 bn2 enn2 DIN VDDA sg13_lv_pmos w=0.6u l=0.13u ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u
+xgn2 bn2 enn2 VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xhn2 bn2 enn2 DIN VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xcn2_0 DIN bn2 cap_cmim w=1.14u l=1.15u
 xcn2_1 DIN bn2 cap_cmim w=1.14u l=1.15u
 xcn2_2 DIN bn2 cap_cmim w=1.14u l=1.15u
 xcn2_3 DIN bn2 cap_cmim w=1.14u l=1.15u
-xgn1 bn1 enn1 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.102p ps=1.96u pd=1.96u
-xhn1 bn1 enn1 DIN VDDA sg13_lv_pmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.102p ps=1.96u pd=1.96u
+xgn1 bn1 enn1 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xhn1 bn1 enn1 DIN VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcn1_0 DIN bn1 cap_cmim w=1.14u l=1.15u
 xcn1_1 DIN bn1 cap_cmim w=1.14u l=1.15u
 xgn0 bn0 enn0 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u

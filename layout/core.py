@@ -62,6 +62,15 @@ class Canvas:
             top.shapes(pin).insert(self.t * db.DBox(snap(x - width / 2), snap(y - height / 2), snap(x + width / 2), snap(y + height / 2)))
         top.shapes(layout.layer(PIN[name], 25)).insert(db.DText(text, self.t * db.DTrans(db.DVector(snap(x), snap(y)))))
 
+    def switch(self, kind, x, y, w):
+        # a single finger turned a quarter, with its gate along the row and x at its centre
+        cell = layout.create_cell(kind, "SG13_dev", {"w": f"{w:g}u", "l": "0.13u", "ng": "1"})
+        turn = db.DTrans(db.DTrans.R90)
+        activ = turn * db.Region(cell.begin_shapes_rec(layer["activ"])).bbox().to_dtype(layout.dbu)
+        trans = db.DTrans(db.DTrans.R90, db.DVector(snap(x - activ.center().x), snap(y - activ.bottom)))
+        top.insert(db.DCellInstArray(cell.cell_index(), self.t * trans))
+        return Switch(cell, trans)
+
     def mos(self, kind, x, y, w, l, ng=1):
         cell = self.place(kind, x, y, w=f"{w:g}u", l=f"{l:g}u", ng=ng)
         return Device(cell, x, y)
@@ -89,7 +98,6 @@ class Canvas:
             self.box("m1", x - 0.08, y, x + 0.08, device.bottom + 0.1 if y < device.bottom else device.top - 0.1)
 
     def bar(self, device, strips, y):
-        # pads of 0.3 um square keep the 0.15 um fingers' strips over the Metal1 area rule
         for index in strips:
             self.via(1, device.strips[index], y, (0.3, 0.3))
         xs = [device.strips[index] for index in strips]
@@ -119,6 +127,17 @@ class Device:
         self.middle = snap((self.bottom + self.top) / 2)
 
 
+class Switch:
+    def __init__(self, cell, trans):
+        def boxes(name):
+            region = db.Region(cell.begin_shapes_rec(layer[name])).merged()
+            return sorted((trans * polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()), key=lambda box: box.bottom)
+
+        self.strips = boxes("m1")
+        self.poly = boxes("poly")[0]
+        self.activ = trans * db.Region(cell.begin_shapes_rec(layer["activ"])).bbox().to_dtype(layout.dbu)
+
+
 center = Canvas()
 sides = {"n": Canvas(), "p": Canvas(mirror=True)}
 
@@ -130,9 +149,9 @@ INPUT_Y = 6.05
 LOGIC_N = 6.6
 VSS_RAIL = (7.3, 8.1)
 SWITCH_N = 8.5
-SWITCH_P = 9.72
+SWITCH_P = 10.0
 DIP_Y = 10.33
-VDD_SWITCH = (10.8, 11.8)
+VDD_SWITCH = (11.3, 12.3)
 PLATE_Y = 12.4
 HALF = 43.8
 SIDE = 7.5
@@ -222,35 +241,43 @@ PLATE_MARGIN = 0.6
 
 
 def half(canvas):
-    cursor = SIDE
+    # plate columns, one bottom plate a bit
+    columns = {0: 1, 1: 1, 2: 2, 3: 4, 4: 8}
+    lefts, widths = {}, {}
+    left = SIDE + 1.8
+    for bit in range(5):
+        lefts[bit] = left
+        widths[bit] = columns[bit] * UNIT_W + (columns[bit] - 1) * GAP
+        left += widths[bit] + 3 * PLATE_MARGIN + (RISER_GAP if bit == 0 else 0)
+
+    # one switch pair a bit, under the middle of its plate
     switch_gates = {}
     risers = {}
+    strips = []
     for bit in range(5):
-        fingers = 2 ** bit
-        gate_x = cursor + 0.3
-        n = canvas.mos("nmos", cursor + 0.9, SWITCH_N, 0.15 * fingers, 0.13, fingers)
-        p = canvas.mos("pmos", cursor + 0.9, SWITCH_P, 0.15 * fingers, 0.13, fingers)
-        odd, even = list(range(1, fingers + 1, 2)), list(range(0, fingers + 1, 2))
-        canvas.strap(n, even, VSS_RAIL[1] - 0.2)
-        canvas.bar(n, odd, n.middle)
-        canvas.bar(p, even, p.middle)
-        canvas.strap(p, odd, DIP_Y - 0.13)
-        bar_y = canvas.gate(n, list(range(fingers)), "n")
-        canvas.box("poly", n.fingers[0] - 0.15, bar_y, n.fingers[-1] + 0.15, p.bottom - 0.16)
-        for x in p.fingers:
-            canvas.box("poly", x - p.length / 2, p.bottom - 0.16, x + p.length / 2, p.bottom)
-        canvas.box("m1", gate_x, bar_y - 0.13, n.fingers[0], bar_y + 0.13)
-        canvas.stack(gate_x, bar_y, 1, 3)
-        join = p.right + 0.35
-        canvas.hwire("m2", n.strips[odd[-1]], join, n.middle, 0.29)
-        canvas.hwire("m2", p.strips[even[-1]], join, p.middle, 0.29)
-        canvas.vwire("m2", join, n.middle, p.middle, 0.29)
-        switch_gates[bit] = (gate_x, bar_y)
-        risers[bit] = p
-        cursor = p.right + 0.9 + (RISER_GAP if bit == 0 else 0)
+        x = lefts[bit] + widths[bit] / 2
+        n = canvas.switch("nmos", x, SWITCH_N, 0.15 * 2 ** bit)
+        p = canvas.switch("pmos", x, SWITCH_P, 0.15 * 2 ** bit)
+        source, drain = n.strips
+        canvas.box("m1", source.left, VSS_RAIL[1] - 0.2, source.right, source.top)
+        canvas.box("m1", drain.left, drain.bottom, p.strips[0].right, p.strips[0].top)
+        strips.append(p.strips[1])
+
+        # gates joined by a poly column on the inner side, contacted between the rows
+        column = n.poly.left
+        gate_x, gate_y = column - 0.4, (n.activ.top + p.activ.bottom) / 2
+        canvas.box("poly", column - 0.16, n.poly.bottom, column + 0.02, p.poly.top)
+        canvas.pad(gate_x, gate_y, column - 0.07)
+        canvas.stack(gate_x, gate_y, 1, 3)
+        switch_gates[bit] = (gate_x, gate_y)
+
+        risers[bit] = (x, (drain.bottom + p.strips[0].top) / 2)
+        canvas.stack(*risers[bit], 1, 3)
 
     # dip strap and switch well
-    canvas.box("m1", SIDE + 0.2, DIP_Y - 0.13, cursor - 0.9, DIP_Y + 0.13)
+    strap = (min(box.bottom for box in strips), max(box.top for box in strips))
+    canvas.box("m1", SIDE + 0.2, strap[0], max(box.right for box in strips), strap[1])
+    canvas.box("m1", SIDE + 0.2, DIP_Y - 0.13, SIDE + 0.8, strap[1])
     canvas.place("ntap1", SIDE, VDD_SWITCH[0], w=f"{HALF - SIDE:g}u", l="1u")
     canvas.box("nwell", SIDE, SWITCH_P - 0.31, HALF, VDD_SWITCH[1])
 
@@ -262,26 +289,20 @@ def half(canvas):
 
     # capacitor banks, each bit on its own bottom plate
     row_y = [PLATE_Y + PLATE_MARGIN, PLATE_Y + PLATE_MARGIN + UNIT_L + GAP]
-    columns = {0: 1, 1: 1, 2: 2, 3: 4, 4: 8}
-    left = SIDE + 1.8
     for bit in range(5):
         count = 2 ** bit
         rows = 1 if count == 1 else 2
-        width = columns[bit] * UNIT_W + (columns[bit] - 1) * GAP
+        left, width = lefts[bit], widths[bit]
         length = BIT0_L if bit == 0 else UNIT_L
         plate = (left - PLATE_MARGIN, PLATE_Y, left + width + PLATE_MARGIN, row_y[rows - 1] + length + PLATE_MARGIN)
         canvas.box("m5", *plate)
         for unit in range(count):
             column, row = unit % columns[bit], unit // columns[bit]
             canvas.place("cmim", left + column * (UNIT_W + GAP), row_y[row], w=f"{UNIT_W:g}u", l=f"{length:g}u")
-        p = risers[bit]
-        riser_x = max(p.left + 0.2, min(p.right - 0.2, (plate[0] + plate[2]) / 2))
-        riser_x = min(max(riser_x, plate[0] + 0.3), plate[2] - 0.3)
-        canvas.via(2, riser_x, p.middle)
-        canvas.vwire("m3", riser_x, p.middle, PLATE_Y + 0.3)
+        riser_x, riser_y = risers[bit]
+        canvas.vwire("m3", riser_x, riser_y, PLATE_Y + 0.3)
         canvas.stack(riser_x, PLATE_Y + 0.3, 3, 5)
-        left += width + 3 * PLATE_MARGIN + (RISER_GAP if bit == 0 else 0)
-    bank_right = left - 3 * PLATE_MARGIN
+    bank_right = lefts[4] + widths[4]
 
     # integration capacitor above the bank, bottom plate to VSSA down the column edge
     cap_y = row_y[1] + UNIT_L + 3 * PLATE_MARGIN
@@ -303,8 +324,8 @@ def half(canvas):
     riser_x = SIDE + 1.8 + UNIT_W + PLATE_MARGIN + (GAP + RISER_GAP) / 2
     riser_y = row_y[0] + UNIT_L / 2
     canvas.via(1, SIDE + 0.5, DIP_Y)
-    canvas.via(1, riser_x, DIP_Y)
-    canvas.vwire("m2", riser_x, DIP_Y, riser_y)
+    canvas.via(1, riser_x, sum(strap) / 2)
+    canvas.vwire("m2", riser_x, sum(strap) / 2, riser_y)
     canvas.stack(riser_x, riser_y, 2, 5)
     canvas.rect("m5", riser_x, riser_y, 0.62, 0.62)
     canvas.rect("tv1", riser_x, riser_y, 0.42, 0.42)
