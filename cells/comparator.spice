@@ -12,9 +12,9 @@ xm2 DIN INN cs VSSA sg13_lv_nmos w=8u l=0.2u ng=2 as=2.72p ad=1.52p ps=17.36u pd
 xmr1 DIP CLKC VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmr2 DIN CLKC VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * integration capacitance, sized with the trim bank's residue so one trim unit is about 2.1% of the node
-* 4.085 um square, since the drawn wiring of the node and of the off bottom plates comes to 22 fF
-xcp DIP VSSA cap_cmim w=4.085u l=4.085u
-xcn DIN VSSA cap_cmim w=4.085u l=4.085u
+* 4.8 um square, since the drawn wiring of the node and of the off bottom plates comes to 17 fF
+xcp DIP VSSA cap_cmim w=4.8u l=4.8u
+xcn DIN VSSA cap_cmim w=4.8u l=4.8u
 
 * second stage clock
 xmci clkb CLKC VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
