@@ -50,7 +50,7 @@ Operating point of the trim decks
    In one mismatch sample at slow, neither gmin nor source stepping found the comparator deck's operating point, and ngspice's transient fallback left the second-stage latch high, so the decision run stopped at its first point. The deck now gives the reset state as a nodeset (first-stage nodes at the supply, latch nodes low). With it no decision run of the 16 samples at slow fell back to source stepping or to the transient operating point.
 
 Trim steps too large at the carries
-   With equal switches on every bit, bit 0 was worth only 0.72 of a unit and the carries gave steps of 1.5 to 1.7 mV. Each unit capacitor now has its own minimum switch finger, so the off-state residue scales with the bit. The carry steps are 0.67 to 0.80 mV.
+   With equal switches on every bit, bit 0 was worth only 0.72 of a unit and the carries gave steps of 1.5 to 1.7 mV. Each bit's switch is now as wide as its units (0.15 um a unit), so the off-state residue scales with the bit. The carry steps are 0.67 to 0.80 mV.
 
 Floating off plates
    A disabled trim capacitor with a floating plate was pulled below ground during evaluation and leaked during reset, so its weight depended on history. A PMOS now shorts each disabled plate to its node.
@@ -74,7 +74,10 @@ Trim step above the schematic
    The sheet couples onto each unit's bottom plate, so with the node matched the extracted trim step and range are 5 to 8% above the schematic (trim_step 0.798 mV at typical, trim_range_positive 23.91 mV at slow, each from one signoff sim run of trim_range on the extraction). The node was kept matched.
 
 Trim bench time on the extraction
-   Magic extracts every switch finger of the trim bank as its own transistor, 214 MOS against 102 in the schematic, and the wiring capacitors add about 15%. A trim run takes 27 to 33 s on the extraction (17 s on the schematic) against the 30 s line of the architecture's CPU budget.
+   Magic extracts every finger of a multi-finger device as its own transistor, and the trim bank's switches were drawn with one 0.15 um finger a unit, so the extracted comparator held 206 MOS against 102 in the schematic. A trim run took 27 to 35 s on the extraction against the 30 s line of the architecture's CPU budget, and a whole-converter conversion with the fingers merged into one device a bit in the extracted netlist took 80 s of analysis against 140 s, with the same codes. Each bit's NMOS and PMOS switch is now one finger of 0.15 um a unit (2.4 um for bit 4), turned a quarter and placed under the middle of its own plate, so the extraction holds 102 MOS. A trim run at typical took 18.1 s against 35.0 s on the earlier layout (signoff sim of trim, 16 samples each).
+
+Trim step after the switch redraw
+   With the switches redrawn alone, trim_step rose from 0.801 to 0.902 mV at typical, over its 0.84 mV limit. The shorter switch wiring cut the drawn capacitance of the first-stage node and the disabled bits' bottom plates from 22.3 to 16.9 fF, and the single fingers roughly halved the junction perimeter on the bottom plates, so both the node and the off-state residue fell. The integration capacitors went from 4.085 to 4.8 um square to restore the node. trim_step is 0.806 mV at typical and trim_range 23.84 mV at slow (signoff sim of trim_range), offset_trimmed at most 1.016 mV over 16 samples at typical (signoff sim of trim), and the first stage integrates for 8.25 ns at slow and 85 C against 7.86 ns before.
 
 Bit 0 of the trim bank light on the extraction
    On the first drawn bank the trim steps at the carries were 1.31 to 1.41 mV at typical (steps of 0.89 to 1.03 mV elsewhere), in one mismatch sample and again with the MOS mismatch taken out, so the error was systematic. Bit 0 sits alone on its own bottom plate, whose fixed share of plate parasitics to VSSA and VDDA (0.70 fF against 0.40 fF a unit on bit 1) made it about 14% light against the other bits. The worst offset after trim was 1.39 mV at typical and fast over 16 samples, against 1.5 mV. The bit-0 unit of each bank is now 1.14 x 1.33 um in the schematic and the layout. The worst offset after trim at typical over the same 16 samples fell to 1.11 mV (signoff sim of trim and trim_range at tt, 16 samples), with trim_step 0.801 mV.
@@ -111,3 +114,12 @@ Agreement at the common mode after a step
 
 Shares of 0 and 1 at two adjacent codes
    The comparator's noise at the trim condition is about 110 uV rms and the trim step near code 0 is about 1.2 mV, so with 65 decisions a code the share of high decisions usually falls from 1 to 0 between two adjacent codes, and every code of the neighbourhood is then half a share from one half. The first search broke that tie toward the code nearer 0 over the whole neighbourhood. At fast sample 2 (signoff sim of model_trim) the shares were 1, 1, 0, 0, 0 at codes 1 to 5 and it chose code 1, two codes below the flip, where the transistors' code of least offset was 2. A tie now goes first to the two codes beside the crossing, and the same record gives code 2. Between those two the search still cannot tell which has the smaller offset, so it can land one code from the code of least offset (tt sample 1: least offset at -1, choice 0), which the row allows.
+
+Linearity estimate spread by noise
+   dnl, missing_codes and inl were read from a code-density ramp of 70,000 conversions with noise on, about 17 hits a code, where about 0.25 LSB of decision noise spreads the estimate itself by about 0.13 LSB a code. At typical, sample 1, that ramp gave DNL -0.407 to +0.542 LSB and INL 0.737 LSB, and a noise-off ramp of 270,000 conversions (65 hits a code) on the same parameters -0.093 to +0.322 and 0.454 LSB (signoff sim of model_linearity at tt, samples 1 and 2, before the trim switch redraw). The rows are now judged on the noise-off ramp, run on the model compiled by Verilator (about 59,000 conversions a CPU-second against 2,300 to 3,400 in Icarus), and the noisy figures are printed beside them.
+
+Number parsing under Verilator
+   Verilator's $sscanf returns -1, not the count of fields matched, when a line ends before its format does, so the compiled model stopped at once with a parameter reported missing. The model now splits each line of the parameter file and each plusarg into words itself, checks the form of each number, and hands $sscanf only a single word known to hold one.
+
+Hold after power-up in two simulators
+   Icarus is four-state and took SAMPLE going from unknown to low in reset as a falling edge, so its sampler held (and drew noise) once before the first conversion, while two-state Verilator did not. The sampler now holds only after a window in which it tracked. Both simulators then give the same codes with noise on (the ramp, sine, dc and trim tests of the compiled model).

@@ -93,13 +93,13 @@ The planted faults are a DAC bridge of one MSB unit, which lsb_span catches, a b
 
 ## Model
 
-The real-number model in model/ runs in Icarus around the unchanged rtl/daltrim_ctrl.sv. The sampler holds each input with its static tracking error, a cubic in the differential level, plus the residue of the step from the previous sample, and a kT/C draw on each side. Each DAC side solves the charge on its top node and its LSB node with every bit's capacitance as simulated, the bridge, and both nodes' parasitics. The comparator decides on each falling clock edge with its offset on the logarithmic trim law, the trim term scaled by absolute temperature, and a gaussian draw of its .noise estimate. Every model bench first simulates the blocks at its own corner and sample (benches/model_blocks.py): one front-end transient of the sampler, both arrays and the drivers that switch, which samples five levels twice each and steps one MSB bit and the LSB count on each side, and lists every array capacitor as drawn for the sample, and one ngspice session of the extracted comparator, which gives the tester's search, the offsets at codes 0, +31, -31 and the five codes around the flip (fitted to the law), the offset at code 0 at the run's supply and temperature, its input capacitance and its noise. model/nominal.params holds the nominal parameters that the logic bench uses.
+The real-number model in model/ runs around the unchanged rtl/daltrim_ctrl.sv, compiled by Verilator from the same sources into build/model/daltrim_model (`make model`) for the benches' records, and in Icarus for the logic bench, which must see unknown values. Both give the same codes on a ramp, a sine, the trim search and the DC inputs with noise on (tests/test_model_compiled.py). Reset holds the sampler open, and every record starts at the first conversion after reset. The sampler holds each input with its static tracking error, a cubic in the differential level, plus the residue of the step from the previous sample, and a kT/C draw on each side. Each DAC side solves the charge on its top node and its LSB node with every bit's capacitance as simulated, the bridge, and both nodes' parasitics. The comparator decides on each falling clock edge with its offset on the logarithmic trim law, the trim term scaled by absolute temperature, and a gaussian draw of its .noise estimate. Every model bench first simulates the blocks at its own corner and sample (benches/model_blocks.py): one front-end transient of the sampler, both arrays and the drivers that switch, which samples five levels twice each and steps one MSB bit and the LSB count on each side, and lists every array capacitor as drawn for the sample, and one ngspice session of the extracted comparator, which gives the tester's search, the offsets at codes 0, +31, -31 and the five codes around the flip (fitted to the law), the offset at code 0 at the run's supply and temperature, its input capacitance and its noise. model/nominal.params holds the nominal parameters that the logic bench uses.
 
 ## Drawn core
 
 ![comparator layout](doc/comparator_layout.png)
 
-The comparator with its trim bank is one cell of 88.1 x 27.9 um (2456.6 um2), drawn by layout/core.py with the PDK's PCells and mirrored about its vertical axis. The input pair is one row A-B-B-A with dummies and a substrate ring. Each first-stage node carries its integration capacitor and its bank of 31 trim units under one TopMetal1 sheet, each unit its own cap_cmim with its own switch finger and each bit on its own Metal5 bottom plate. The latch nodes lp and ln are labelled for the benches that probe them.
+The comparator with its trim bank is one cell of 88.1 x 27.9 um (2456.6 um2), drawn by layout/core.py with the PDK's PCells and mirrored about its vertical axis. The input pair is one row A-B-B-A with dummies and a substrate ring. Each first-stage node carries its integration capacitor and its bank of 31 trim units under one TopMetal1 sheet, each unit its own cap_cmim and each bit on its own Metal5 bottom plate. Each bit's NMOS and PMOS switch is one finger of 0.15 um a unit, turned a quarter under the middle of its plate, because the extraction would split a multi-finger switch into one transistor a finger. The latch nodes lp and ln are labelled for the benches that probe them.
 
 ## Routed logic
 
@@ -109,9 +109,13 @@ The conversion control goes through the stock OpenROAD flow on sg13g2_stdcell by
 
 ## Use
 
-A conversion of the five DC inputs at typical, printing each code beside its ideal code:
+One dc bench run at typical, 1.2 V and 27 C: the trim search, then the whole converter from power-up through the five DC inputs, printing each code beside its ideal code:
 
     make convert
+
+The model compiled by Verilator, which the model benches and the unit tests run:
+
+    make model
 
 The drawn comparator, written to build/gds/comparator.gds by layout/core.py in KLayout with the PDK's PCells, and the control logic through the stock flow into build/flow:
 
