@@ -146,7 +146,7 @@ DOUT is stable from one DRDY to the next and can be read at any rising edge whil
 Electrical characteristics
 --------------------------
 
-Every figure comes from the sign-off run of signoff/daltrim.toml in ``make test`` on a clean clone of commit 92c84bd (2026-12-23), unless a row names another run. The corners are tt (1.2 V, 27 C), slow (ss transistors, 1.08 V, 0 C, wcs passives) and fast (ff transistors, 1.32 V, 85 C, bcs passives). The DC rows add 1.08 and 1.32 V at 0 and 85 C at each of them. Rows with mismatch use 16 fixed samples at each corner (4 for drift). Min and max are over every corner and sample of the row, and typ is the tt figure or, for sampled rows, the mean. The source column says what was simulated: *model* is the real-number model fed by block simulations of the same run, *extracted* is the drawn comparator's extraction (capacitance only), and *schematic* is a schematic with junction areas and estimated wire loads. The converter benches simulate every block but the comparator as schematic, with the comparator extracted.
+Every figure comes from the sign-off run of signoff/daltrim.toml in ``.ci/run`` on a clean clone of commit 3d30808 (2026-12-23), unless a row names another run. The corners are tt (1.2 V, 27 C), slow (ss transistors, 1.08 V, 0 C, wcs passives) and fast (ff transistors, 1.32 V, 85 C, bcs passives). The DC rows add 1.08 and 1.32 V at 0 and 85 C at each of them. Rows with mismatch use 16 fixed samples at each corner (4 for drift). Min and max are over every corner and sample of the row, and typ is the tt figure or, for sampled rows, the mean. The source column says what was simulated: *model* is the real-number model fed by block simulations of the same run, *extracted* is the drawn comparator's extraction (capacitance only), and *schematic* is a schematic with junction areas and estimated wire loads. The converter benches simulate every block but the comparator as schematic, with the comparator extracted.
 
 .. list-table::
    :header-rows: 1
@@ -188,17 +188,17 @@ Every figure comes from the sign-off run of signoff/daltrim.toml in ``make test`
      - %
      - schematic, comparator extracted
    * - DNL, least over codes 1 to 4094
-     - code-density ramp, 16.6 hits a code, noise on
-     - -0.70
-     - -0.46
-     - -0.35
+     - noise-off code-density ramp, 65 hits a code
+     - -0.51
+     - -0.12
+     - -0.02
      - LSB
      - model
    * - INL, largest magnitude, endpoint fit
      - same ramp
-     - 0.48
-     - 0.71
-     - 1.05
+     - 0.29
+     - 0.46
+     - 0.72
      - LSB
      - model
    * - Missing codes
@@ -212,13 +212,13 @@ Every figure comes from the sign-off run of signoff/daltrim.toml in ``make test`
      - 986.0 Hz at -1 dBFS, 8192 samples, slow corner
      - 11.24
      - 11.43
-     - 11.50
+     - 11.51
      - bits
      - model
    * - Comparator input-referred noise
      - slow, 85 C, estimate from .noise
      -
-     - 121
+     - 119
      -
      - uV rms
      - extracted
@@ -230,38 +230,38 @@ Every figure comes from the sign-off run of signoff/daltrim.toml in ``make test`
      - uV rms
      - model (array capacitances simulated)
    * - Comparator offset before trim
-     - trim code 0, 27 C, 1.2 V, 48 samples (sigma 4.7 mV)
-     - -9.42
-     - -0.39
-     - 7.67
+     - trim code 0, 27 C, 1.2 V, 48 samples (sigma 5.7 mV)
+     - -10.67
+     - -0.82
+     - 7.30
      - mV
      - extracted
    * - Comparator offset after trim
      - flip code of the search, 27 C, 1.2 V, 48 samples
      - 0.02
-     - 0.59
-     - 1.11
+     - 0.52
+     - 1.30
      - mV
      - extracted
    * - Trim range, each direction
      - code 0 to +31 and to -31, 27 C, 1.2 V
-     - 24.0
-     - 24.8
-     - 24.8
+     - 23.8
+     - 25.0
+     - 25.2
      - mV
      - extracted
    * - Mean trim step
      - tt, 27 C, 1.2 V
      -
-     - 0.80
+     - 0.81
      -
      - mV
      - extracted
    * - Drift of the trimmed offset
      - tt, 1.08 and 1.32 V, 0 and 85 C, 4 samples
-     - -0.66
-     - 0.12
-     - 1.36
+     - -0.89
+     - -0.01
+     - 0.80
      - mV
      - extracted
    * - Sampling error, full-scale step through 1 kohm
@@ -294,9 +294,9 @@ Every figure comes from the sign-off run of signoff/daltrim.toml in ``make test`
      - schematic
    * - Analog power, VDDA and VREF
      - whole conversions, every corner, supply and temperature
-     - 11.0
-     - 12.7
-     - 14.6
+     - 10.3
+     - 12.0
+     - 14.0
      - uW
      - schematic, comparator extracted
    * - Trim landing, search against least-offset code
@@ -309,7 +309,7 @@ Every figure comes from the sign-off run of signoff/daltrim.toml in ``make test`
    * - Model against transistors, five DC codes
      - noise off, tt, slow, fast
      - 0
-     - 0
+     - 1
      - 1
      - LSB
      - model and schematic
@@ -325,19 +325,19 @@ Power by block
      - Power (uW)
      - Source
    * - VREF: DAC reference charge
-     - 9.05
+     - 8.21
      - dc bench at tt
    * - VDDA: sampler with its boosted rails, bottom-plate drivers, comparator, clock gate
-     - 3.64
+     - 3.75
      - dc bench at tt (analog power less VREF)
    * - VDDD: the kit cells between the logic and the analog blocks
-     - 0.18
+     - 0.17
      - dc bench at tt
    * - VDDD: conversion control
      - 36.9
      - estimate, OpenROAD report_power on the routed block with the typical Liberty at 10 MHz and an input activity of 0.1
    * - Whole macro
-     - 49.8
+     - 49.0
      -
 
 The logic's figure is a static estimate with an assumed activity and dominates the sum, so it should be taken as an upper guide. The specification's analog power row (at most 50 uW) covers VDDA and VREF only.
@@ -345,7 +345,7 @@ The logic's figure is a static estimate with an assumed activity and dominates t
 Figure of merit
 ---------------
 
-The Walden figure of merit P / (2^ENOB x fs), with the least ENOB at slow (11.24 bits) and fs = 384.6 kS/s, is 13.6 fJ per conversion step for the analog power alone (12.69 uW) and 53.5 fJ per conversion step for the whole macro with the logic's estimate (49.8 uW).
+The Walden figure of merit P / (2^ENOB x fs), with the least ENOB at slow (11.24 bits) and fs = 384.6 kS/s, is 12.9 fJ per conversion step for the analog power alone (11.96 uW) and 52.7 fJ per conversion step for the whole macro with the logic's estimate (49.0 uW).
 
 Area
 ----
@@ -370,14 +370,14 @@ Area
 Trim transfer
 -------------
 
-The trim moves the offset by n UT ln(1 + m u) for code m, with n UT about 28 to 34 mV and the unit u about 3.2 to 4% of the first-stage node in the fits to the extraction. The step is about 1.2 mV near code 0 and 0.6 mV near code 31, with a mean of 0.80 mV at typical. The curve below is the law fitted to one sample's offsets at each process corner, with the transistor offsets it was fitted to. The tester's procedure is in the trim procedure.
+The trim moves the offset by n UT ln(1 + m u) for code m, with n UT from 30 to 40 mV and the unit u from 2.8 to 4.0% of the first-stage node in the fits to the extraction (48 samples of model_trim). The step is about 1.2 mV near code 0 and 0.6 mV near code 31, with a mean of 0.81 mV at typical. The curve below is the law fitted to one sample's offsets at each process corner, with the transistor offsets it was fitted to. The tester's procedure is in the trim procedure.
 
 .. image:: trim_transfer.png
 
 Curves
 ------
 
-DNL and INL over codes of one sample at tt (model):
+DNL and INL over codes of one sample at tt, from the noise-off ramp (model):
 
 .. image:: dnl_inl.png
 

@@ -134,3 +134,33 @@ The revised plan was read with short hand-level decks of the sampler (ideal gate
      - serious
      - One leaf cell, comparator, holding the trim bank and the TRIM pins, drawn and extracted as one.
      - core configuration (DRC, LVS, core_noise on the extraction) and every comparator row on the extraction.
+
+Review of the drawn core, the model and the flow
+------------------------------------------------
+
+The landings with the drawn core, the model and the flow were read as a designer would, with a clean CI run, runs of the whole-converter deck at different step caps and model runs with noise on and off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - The first conversion after power-up read -0.9475 V as 116 instead of 99 at slow, 1.08 V and 0 C, and the benches hid it behind a discarded first conversion. Reset held SAMPLE high, so the NMOS gate rail, which precharges only in hold, stood at 0.72 V through the first sampling phase.
+     - serious
+     - Reset holds SAMPLE low, so both boosted rails precharge before the first sample. The dc and agreement benches start from a 1 us ramp of VDDA, VDDD and VREF with RST_N low, judge every conversion from the first, and have no warm-up conversion. The datasheet no longer asks for the first conversion to be discarded.
+     - dc at all 13 conditions, whose first conversion (-0.9475 V) reads 97 to 99; agreement at each process corner from the same ramp; the logic bench checks SAMPLE low in reset on the RTL and the netlist.
+   * - R20
+     - dnl, missing_codes and inl came from a noisy ramp of about 17 hits a code, where the estimator alone spreads about 0.13 LSB a code, so the judged figures were mostly the estimator's.
+     - serious
+     - The rows are judged on a noise-off ramp of 270,000 conversions (65 hits a code) on the model compiled by Verilator from the same sources, and the noisy ramp's figures are printed beside them.
+     - dnl, missing_codes and inl; tests/test_model_compiled.py (the same codes in Icarus and the compiled model on a ramp, a sine, the trim search and the DC inputs, and a bit 11 made 1.3 LSB light found missing on the judged ramp); a unit test in which a code of zero width is found missing.
+   * - R21
+     - CI took 271 CPU-minutes, more than the 200 that a 2-core machine allows within CI's 120 minutes.
+     - serious
+     - The trim switches drawn one finger a bit (extracted comparator 206 MOS to 102), the warm-up conversion dropped after R19, the whole-converter step capped at 0.5 ns after a check of decisions near the trip point, and the model's records compiled.
+     - The README's CPU-minutes of the clean-clone .ci/run (148.1 for 3d30808) and each bench's CPU a run.

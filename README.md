@@ -25,7 +25,7 @@ Full scale is plus or minus VREF = 1.0 V differential about a 0.6 V common mode,
 | clock_gate | cells/clock_gate.spice | logic clock buffer and the comparator clock CLKC = CMP_EN and not CLK |
 | daltrim_ctrl | rtl/daltrim_ctrl.sv | sequencer, SAR register, ramp counter and output register |
 | top level | cells/daltrim.spice | instantiates the blocks, and the logic view cells/daltrim_logic.spice (d_cosim with the kit's standard cells at its outputs) |
-| model | model/*.sv | real-number SystemVerilog model of the sampler, both DAC sides and the comparator around the unchanged rtl/daltrim_ctrl.sv, run in Icarus |
+| model | model/*.sv | real-number SystemVerilog model of the sampler, both DAC sides and the comparator around the unchanged rtl/daltrim_ctrl.sv, compiled by Verilator for the benches and run in Icarus for the logic bench |
 | flow | flow/ | the control logic through the stock OpenROAD flow on sg13g2_stdcell, and its slack at the slow and fast corners |
 
 ## Pins
@@ -44,30 +44,32 @@ Full scale is plus or minus VREF = 1.0 V differential about a 0.6 V common mode,
 
 ## Results
 
-Every figure below comes from the `signoff run` of signoff/daltrim.toml and signoff/core.toml in `make test` on a clean clone of commit 92c84bd, on 2026-12-23 (51.3 minutes on 8 cores). A second clean-clone `.ci/run` of commit fbd8a34, whose changes since 92c84bd are documents and unit tests, gave every figure of both configurations the same. Rows with mismatch use 16 fixed samples at each corner (4 for the drift row). The comparator with its trim bank is drawn, and every comparator figure, the comparator inside the converter benches and the comparator figures of the model come from its extraction (capacitance only). The other blocks are schematics with junction areas and estimated wire loads. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs), and the DC rows add 1.08 and 1.32 V at 0 and 85 C at each of them. The schematic column gives the figure of the same row on the first cut's schematic, from its `make test` run of 2026-12-22.
+Every figure below comes from the `signoff run` of signoff/daltrim.toml and signoff/core.toml in `.ci/run` (which runs `make test`) on a clean clone of commit 3d30808 with an empty HOME, on 2026-12-23 (23.6 minutes and 148.1 CPU-minutes on 8 cores). Later commits change only documents, plots and the pending list. Rows with mismatch use 16 fixed samples at each corner (4 for the drift row). The comparator with its trim bank is drawn, and every comparator figure, the comparator inside the converter benches and the comparator figures of the model come from its extraction (capacitance only). The other blocks are schematics with junction areas and estimated wire loads. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs), and the DC rows add 1.08 and 1.32 V at 0 and 85 C at each of them. The whole-converter benches start from a 1 us ramp of the supplies and VREF with RST_N low and judge every conversion from the first one after release. The schematic column gives the figure of the same row on the first cut's schematic, from its `make test` run of 2026-12-22.
 
 | row | limit | worst figure | where | netlist | schematic | status |
 |---|---|---|---|---|---|---|
 | conversion_typical | at most 20 LSB | 9 LSB | tt | comparator extracted | 6 LSB | met |
 | dc_conversion | at most 20 LSB | 10 LSB | fast, 1.08 V, 85 C | comparator extracted | 7 LSB | met |
-| analog_power | at most 50 uW | 12.69 uW | tt | comparator extracted | 12.45 uW | met |
+| analog_power | at most 50 uW | 11.96 uW | tt | comparator extracted | 12.45 uW | met |
 | sampling_error | at most 0.5 LSB | 0.029 LSB | slow | comparator extracted | 0.110 LSB | met |
-| offset_trimmed | at most 1.5 mV | 1.109 mV | tt, sample 4 of 16 | extracted | 0.879 mV | met |
+| offset_trimmed | at most 1.5 mV | 1.297 mV | fast, sample 1 of 16 | extracted | 0.879 mV | met |
 | trim_landing | at most 1 code | 1 code | every corner | extracted | 1 code | met |
-| offset_untrimmed | reported | -9.42 to 7.67 mV, sigma 4.7 mV | 16 samples, each corner | extracted | -6.3 to 12.9 mV | reported |
-| trim_range_positive | at least 20 mV | 24.00 mV | slow | extracted | 22.09 mV | met |
-| trim_range_negative | at least 20 mV | 24.00 mV | slow | extracted | 22.09 mV | met |
-| trim_step | 0.56 to 0.84 mV | 0.801 mV | tt | extracted | 0.751 mV | met |
-| offset_drift | reported | -0.66 to +1.36 mV | tt, 4 samples, 1.08 and 1.32 V, 0 and 85 C | extracted | -1.64 to +1.03 mV | reported |
-| comparator_noise | at most 250 uV | 121.0 uV, estimate from .noise | slow, 85 C | extracted | 117.8 uV | met |
-| core_noise (core) | at most 250 uV | 121.0 uV, estimate from .noise | slow, 85 C | extracted | | met |
-| dnl | at least -1 LSB | -0.704 LSB | tt, sample 2 | model | | met |
-| missing_codes | 0 codes | 0 | every sample | model | | met |
-| inl | at most 2 LSB | 1.045 LSB | fast, sample 4 | model | | met |
-| enob | at least 10.3 bits | 11.24 bits (11.24 to 11.50) | slow, sample 3 | model | | met |
+| offset_untrimmed | reported | -10.67 to 7.30 mV, sigma 5.7 mV | 16 samples, each corner | extracted | -6.3 to 12.9 mV | reported |
+| trim_range_positive | at least 20 mV | 23.88 mV | slow | extracted | 22.09 mV | met |
+| trim_range_negative | at least 20 mV | 23.84 mV | slow | extracted | 22.09 mV | met |
+| trim_step | 0.56 to 0.84 mV | 0.806 mV | tt | extracted | 0.751 mV | met |
+| offset_drift | reported | -0.89 to +0.80 mV | tt, 4 samples, 1.08 and 1.32 V, 0 and 85 C | extracted | -1.64 to +1.03 mV | reported |
+| comparator_noise | at most 250 uV | 118.6 uV, estimate from .noise | slow, 85 C | extracted | 117.8 uV | met |
+| core_noise (core) | at most 250 uV | 118.6 uV, estimate from .noise | slow, 85 C | extracted | | met |
+| dnl | at least -1 LSB | -0.508 LSB | fast, sample 2 | model, noise-off ramp of 65 hits a code | | met |
+| missing_codes | 0 codes | 0 | every sample | model, noise-off ramp | | met |
+| inl | at most 2 LSB | 0.716 LSB | slow, sample 3 | model, noise-off ramp | | met |
+| enob | at least 10.3 bits | 11.24 bits (11.24 to 11.51) | slow, sample 3 | model | | met |
 | enob_stretch | at least 11 bits | 11.24 bits | slow, sample 3 | model | | met (stretch) |
 | model_trim_landing | at most 1 code | 1 code | every corner | model, comparator extracted | | met |
-| model_agreement | at most 2 LSB | 1 LSB (0 at tt) | slow and fast | model against transistors | | met |
+| model_agreement | at most 2 LSB | 1 LSB (0 at slow) | tt and fast | model against transistors | | met |
+| dnl_noise_min_lsb (own) | reported | -0.763 LSB | tt, sample 2 | model, noisy ramp of 17 hits a code | | reported |
+| inl_noise_max_lsb (own) | reported | 0.981 LSB | tt, sample 3 | model, noisy ramp | | reported |
 | logic_bench | 0 checks | 0 | Icarus, RTL and netlist | | | met |
 | logic_reset | 0 outputs | 0 | Icarus, RTL and netlist | | | met |
 | flow_routing | 0 violations | 0 | stock flow | | | met |
@@ -85,11 +87,11 @@ Every figure below comes from the `signoff run` of signoff/daltrim.toml and sign
 | clkc_edge, clkc_edge_fall | at most 1 ns | 0.099 ns | slow | comparator extracted | | met |
 | clkc_glitch, clkc_missing | 0 pulses | 0 | every corner | comparator extracted | | met |
 
-The drawn core is clean in DRC and matches its schematic in LVS, and signoff/core.toml signs it off (SIGNOFF PASS). signoff/daltrim.toml ends SIGNOFF OPEN: every locked row is measured and met, and the one failing item is the project's own row sampling_error_tt_fast, which records that the sampler's injection cancellation, sized at slow where the specification judges sampling, leaves 0.62 LSB at typical and 1.17 LSB at fast. The rows from lsb_span down are the project's own, kept with the blocks that they guard. The sampler's on-resistance at slow is 120, 950 and 160 ohm at 0.1, 0.6 and 1.1 V (ratio 7.9), and the reported step that ends at the common mode settles to -3.2 LSB there.
+The drawn core is clean in DRC and matches its schematic in LVS, and signoff/core.toml signs it off (SIGNOFF PASS). signoff/daltrim.toml ends SIGNOFF OPEN: every locked row that is built is measured and met. The four rows of the 13-bit and 14-bit modes fail because their modes bench is not built yet, and they are listed in signoff/pending. The other failing item is the project's own row sampling_error_tt_fast, which records that the sampler's injection cancellation, sized at slow where the specification judges sampling, leaves 0.62 LSB at typical and 1.17 LSB at fast. The rows from lsb_span down are the project's own, kept with the blocks that they guard. The sampler's on-resistance at slow is 120, 950 and 160 ohm at 0.1, 0.6 and 1.1 V (ratio 7.9), and the reported step that ends at the common mode settles to -3.2 LSB there.
 
-At typical the five inputs give codes 98, 1069, 2045, 3021 and 3992 against ideal codes of 107, 1075, 2048, 3020 and 3988. The pattern is an offset of about -2 LSB and a gain error of about 0.3%, the top-plate parasitics' share. The model gives the same five codes at typical, and differs by 1 LSB at slow (0 V after -0.475 V, where the transmission gate's settling residue acts) and at fast (+0.9475 V).
+At typical the five inputs give codes 98, 1069, 2045, 3021 and 3992 against ideal codes of 107, 1075, 2048, 3020 and 3988. The pattern is an offset of about -2 LSB and a gain error of about 0.3%, the top-plate parasitics' share. The first conversion after power-up, at -0.9475 V, reads 97 to 99 at all 13 conditions, as every later conversion at that input did in earlier runs. The model gives the same five codes at slow, and differs by 1 LSB at typical (-0.475 V) and at fast (+0.9475 V). The noisy ramp's figures (own rows) show what the estimator's spread adds with about 17 hits a code.
 
-The planted faults are a DAC bridge of one MSB unit, which lsb_span catches, a bit-8 array drawn one unit short, which moves the model's arrays and drops its ENOB to about 7 bits so that enob catches it, a ramp that holds at the count whose decision was low instead of one count below, which logic_bench catches, and a layout whose trim-bank loop draws every bit one unit short, which LVS of the core catches. Each block's shortest bench was also run at four crossings of process, passives, supply and temperature outside CI (doc/crossings.rst, `make crossings` of 2026-12-23), and every row judged there was met. The mean trim step at the crossing of ff transistors with wcs passives is 0.889 mV, above the 0.84 mV that the specification sets at typical alone, where it is 0.801 mV.
+The planted faults are a DAC bridge of one MSB unit, which lsb_span catches, a bit-8 array drawn one unit short, which moves the model's arrays and drops its ENOB to about 7 bits so that enob catches it, a ramp that holds at the count whose decision was low instead of one count below, which logic_bench catches, and a layout whose trim-bank loop draws every bit one unit short, which LVS of the core catches. Each block's shortest bench was also run at four crossings of process, passives, supply and temperature outside CI (doc/crossings.rst, `make crossings` of 2026-12-23), and every row judged there was met. The mean trim step at the crossing of ff transistors with wcs passives was 0.889 mV, above the 0.84 mV that the specification sets at typical alone, where it was 0.801 mV. The crossings were run on the comparator before its trim switches were redrawn and have not been run again since.
 
 ## Model
 
@@ -126,7 +128,7 @@ The logic bench around the model, on the RTL and on its sg13g2_stdcell netlist:
 
     make logic
 
-The tests, as CI runs them (builds the co-simulation model and the layout, runs the logic bench, synthesis, the co-simulation smoke test, the measurement code's unit tests, and the whole sign-off run of signoff/daltrim.toml and then of signoff/core.toml):
+The tests, as CI runs them (builds the co-simulation model, the compiled real-number model and the layout, runs the logic bench, synthesis, the co-simulation smoke test, the measurement code's unit tests, and the whole sign-off run of signoff/daltrim.toml and then of signoff/core.toml):
 
     make test
 
@@ -138,41 +140,48 @@ Each block's shortest bench at the crossings of process, passives, supply and te
 
     make crossings
 
-`make test` needs the `signoff` command, the project's sign-off tool, installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is in signoff/pending with its reason. The other tools are ngspice 45 with d_cosim and the Icarus library, Icarus Verilog 13, Yosys with read_slang, OpenROAD with the stock OpenROAD-flow-scripts under $FLOW_HOME, KLayout 0.30 with the IHP SG13G2 PDK under $PDK_ROOT, and /usr/bin/python3 with NumPy and pytest (Debian's python3-pytest and python3-numpy, which .ci/run installs). `make plots` also needs Debian's python3-matplotlib for /usr/bin/python3 and the klayout module of $PYTHON_EXE.
+`make test` needs the `signoff` command, the project's sign-off tool, installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is in signoff/pending with its reason. The other tools are ngspice 45 with d_cosim and the Icarus library, Icarus Verilog 13, Yosys with read_slang, OpenROAD with the stock OpenROAD-flow-scripts under $FLOW_HOME, KLayout 0.30 with the IHP SG13G2 PDK under $PDK_ROOT, Verilator 5 for the compiled model, and /usr/bin/python3 with NumPy and pytest (Debian's python3-pytest and python3-numpy, which .ci/run installs). `make plots` also needs Debian's python3-matplotlib for /usr/bin/python3 and the klayout module of $PYTHON_EXE.
 
 ## Benches
 
-CPU time is the wall time of one single-threaded run, read from the run folders of the clean-clone `make test` of commit fbd8a34, with eight runs sharing the eight cores. The run of 92c84bd, on the same machine, took about 20% longer in every bench; both are given where a bench is near its line. The budget is the CPU table of the daltrim architecture (section Budgets), with the model runs at 60 s.
+CPU time is the wall time of one single-threaded run, read from the run folders of the clean-clone `.ci/run` of commit 3d30808, with eight runs sharing the eight cores (a mean and the slowest run). The budget is the CPU table of the daltrim architecture (section Budgets).
 
 | bench | kind | runs | CPU a run | budget a run | rows |
 |---|---|---|---|---|---|
-| trim | command: trim search, then offsets at the flip code and two codes each side | 48 | 26 s (30.3 s at most; 38 and 53 s in the run of 92c84bd) | 30 s | offset_trimmed, trim_landing, offset_untrimmed |
-| trim_range | command: offsets at codes -31, 0 and +31 | 3 | 22 s | 1 min | trim_range_positive, trim_range_negative, trim_step |
-| drift | command: trim at 27 C and 1.2 V, offset at the condition | 16 | 13 s | 30 s | offset_drift |
-| noise | command: .noise at the first stage's integration point | 1 | 9 s | 1 min | comparator_noise, and core_noise in signoff/core.toml |
-| dc | command: trim search, then the whole converter with the logic co-simulated, one unjudged conversion and the five inputs | 13 | 548 s (600 s at most; 687 and 737 s in the run of 92c84bd) | 5 min | conversion_typical, dc_conversion, analog_power |
-| model_linearity | command: block runs, then a code-density ramp of 70000 conversions on the model with noise | 48 | 44 s (49 s at most) | 60 s | dnl, missing_codes, inl |
-| model_enob | command: block runs, then an 8192-point sine at 986.0 Hz and -1 dBFS on the model with noise | 16 | 22 s | 60 s | enob, enob_stretch |
-| model_trim | command: block runs with the transistors' search, then the noisy search on the model, 65 decisions a code | 48 | 48 s (57 s at most; 57 and 75 s in the run of 92c84bd) | 60 s | model_trim_landing |
-| agreement | command: block runs, the whole converter's five conversions as in dc, and the model on the same inputs with noise off | 3 | 585 s (594 s at most; 694 s in the run of 92c84bd) | 10 min | model_agreement |
-| logic | command: synthesis, then the testbenches around the model and the scripted comparator on the RTL and the netlist | 1 | 11 s (two threads) | | logic_bench, logic_reset |
-| flow | command: the stock OpenROAD flow and one OpenSTA session a corner | 1 | 65 s (two threads) | | flow_routing, flow_setup_*, flow_hold_* |
-| sampling | deck: full-scale steps both ways and a step ending at the common mode | 3 | 27 s | 1 min | sampling_error, sampling_error_tt_fast |
-| dac_span | deck: LSB array span, gain error and driver time constant | 3 | 13 s | | lsb_span, lsb_span_p, top_plate_gain_error, driver_tau |
-| sampler_switch | deck: switch on-resistance at 0.1, 0.6 and 1.1 V and top-plate load | 3 | 1 s | | sampler_ron_rail, sampler_ron_mid, sampler_top_load |
-| hold | deck: top-plate drift over 24 cycles of hold | 1 | 12 s | | hold_droop |
-| soa | deck: worst voltage across any terminal pair of every sampler device over sampling and hold with full-scale inputs of both signs | 4 | 63 s | | soa_max_v |
-| clock_gate | deck: CLKC and CLKL edges and every CLKC pulse over a conversion and the start of the next | 3 | 96 s | | clkc_edge, clkc_edge_fall, clkc_glitch, clkc_missing |
+| trim | command: trim search, then offsets at the flip code and two codes each side | 48 | 14.3 s (17.7 s at most) | 30 s | offset_trimmed, trim_landing, offset_untrimmed |
+| trim_range | command: offsets at codes -31, 0 and +31 | 3 | 11.6 s | 1 min | trim_range_positive, trim_range_negative, trim_step |
+| drift | command: trim at 27 C and 1.2 V, offset at the condition | 16 | 6.9 s | 30 s | offset_drift |
+| noise | command: .noise at the first stage's integration point | 1 | 4.5 s | 1 min | comparator_noise, and core_noise in signoff/core.toml |
+| dc | command: trim search, then the whole converter with the logic co-simulated from a supply ramp through the five inputs | 13 | 254 s (274 s at most) | 330 s | conversion_typical, dc_conversion, analog_power |
+| model_linearity | command: block runs, then a noise-off code-density ramp of 270000 conversions and a noisy one of 70000 on the compiled model | 48 | 20.7 s (26.1 s at most) | 40 s | dnl, missing_codes, inl |
+| model_enob | command: block runs, then an 8192-point sine at 986.0 Hz and -1 dBFS on the compiled model with noise | 16 | 16.6 s (18.1 s at most) | 22 s | enob, enob_stretch |
+| model_trim | command: block runs with the transistors' search, then the noisy search on the compiled model, 65 decisions a code | 48 | 32.0 s (41.3 s at most) | 48 s | model_trim_landing |
+| agreement | command: block runs, the whole converter's five conversions as in dc, and the model on the same inputs with noise off | 3 | 302 s (305 s at most) | 380 s | model_agreement |
+| logic | command: synthesis, then the testbenches around the model and the scripted comparator on the RTL and the netlist | 1 | 11.6 s (two threads) | | logic_bench, logic_reset |
+| flow | command: the stock OpenROAD flow and one OpenSTA session a corner | 1 | 70 s (two threads) | | flow_routing, flow_setup_*, flow_hold_* |
+| sampling | deck: full-scale steps both ways and a step ending at the common mode | 3 | 18.4 s | 1 min | sampling_error, sampling_error_tt_fast |
+| dac_span | deck: LSB array span, gain error and driver time constant | 3 | 10.1 s | | lsb_span, lsb_span_p, top_plate_gain_error, driver_tau |
+| sampler_switch | deck: switch on-resistance at 0.1, 0.6 and 1.1 V and top-plate load | 3 | 1.1 s | | sampler_ron_rail, sampler_ron_mid, sampler_top_load |
+| hold | deck: top-plate drift over 24 cycles of hold | 1 | 9.5 s | | hold_droop |
+| soa | deck: worst voltage across any terminal pair of every sampler device over sampling and hold with full-scale inputs of both signs | 4 | 49.9 s | | soa_max_v |
+| clock_gate | deck: CLKC and CLKL edges and every CLKC pulse over a conversion and the start of the next | 3 | 70 s | | clkc_edge, clkc_edge_fall, clkc_glitch, clkc_missing |
 
-The benches took 266 CPU-minutes in all. The whole `make test` took 42.0 minutes on 8 cores (51.3 in the run of 92c84bd), of which the spec check of signoff/daltrim.toml took 38.0 (46.5) and its planted faults 3.0 (3.3). Two benches weigh most. The dc bench's 13 runs took 119 CPU-minutes and agreement's three runs 29, because each whole-converter transient is about 16 us of every block in transistors with the logic co-simulated, on a comparator whose extraction (every trim switch finger its own transistor, 214 MOS against 102) runs about 1.7 times slower than its schematic. These 16 runs of 9 to 10 minutes are the longest of the sign-off. Next come model_trim (39 CPU-minutes) and model_linearity (35), each about 45 s a run. In the run of 92c84bd, a model_trim run's comparator session (the transistors' search and the offsets for the law, 55 decisions on the extraction) took about 39 s and its front-end transient 12 s, and a model_linearity run's comparator session 9 s, its front end 12 s and the model's ramp of 70000 conversions in Icarus 30 s.
+The whole `.ci/run` of 3d30808 took 23.6 minutes on 8 cores and 148.1 CPU-minutes (146.5 user and 1.6 system, `time bash .ci/run` on a clean clone with an empty HOME), against the 200 CPU-minutes that a 2-core machine allows within CI's 120 minutes. The benches of signoff/daltrim.toml took 140 CPU-minutes of it, the spec check 19.6 minutes of wall time and its planted faults 2.6. The dc bench's 13 runs took 55 CPU-minutes, model_trim 26, model_linearity 17, agreement 15 and trim 11. Every bench is within its budget line in this run. Earlier runs on this machine differed by about 20% from run to run, so a run 20% slower with 10% of margin would come to about 196 CPU-minutes, and the modes' bench will have to come out of that room.
 
-The dc bench's unjudged first conversion cannot go. The benches start the whole converter from zero (uic) with RST_N low. The first conversion, at 0 V, reads 2045 at every corner, the same code as the judged 0 V conversion. With it removed, the first judged input, -0.9475 V, read 116 instead of 99 at slow, 1.08 V and 0 C (`signoff sim` of dc at slow, the other slow conditions unchanged), so the first conversion after power-up is discarded in the benches and the datasheet tells the user to discard it too (doc/design_notes.rst, First conversion after power-up). The dc bench is over its CPU line in both runs. The trim bench (26 s a run, 30.3 s at most) and the agreement bench (585 s a run, 594 s at most) were within their lines in the run of fbd8a34 but over them in that of 92c84bd (38 and 694 s), so both stay listed in signoff/pending beside dc.
+The clean-clone run of fbd8a34 took 271 CPU-minutes. The cuts, each measured before it was taken:
+
+| change | measured on | effect |
+|---|---|---|
+| each trim bit's switch drawn as one finger (extraction 206 MOS to 102) | a conversion of the whole converter with the extracted fingers merged, and the trim bench at tt over 16 samples | 140 s to 80 s of analysis for the conversion with the same codes; a trim run 35.0 s to 18.1 s |
+| the warm-up conversion dropped, once reset holds the sampler open and the first conversion is right | the dc bench at slow, 1.08 V and 0 C, whose first conversion reads 99 | the transient is 14.3 us with the 1 us supply ramp instead of 15.9 us (not timed alone) |
+| the step capped at 0.5 ns instead of 0.2 ns | decisions of the extracted comparator near its trip point at slow and fast (doc/design_notes.rst, Step cap of the whole-converter transient) | not timed alone: with both of these changes a dc run at slow, 1.08 V and 0 C took 431 s on the earlier extraction and 257 s after the switch redraw (`signoff sim` of dc, one run each) |
+| the model compiled by Verilator for its records | the same ramp, sine, trim search and DC inputs in both simulators, with the same codes | about 59,000 conversions a CPU-second against 2,300 to 3,400 in Icarus, so the 270000-conversion ramp takes under 5 s |
 
 ## Documents
 
 - doc/datasheet.rst: the macro's pins, operating conditions, timing, electrical characteristics over the corners, power by block, area, trim transfer and curves.
 - doc/trim_procedure.rst: the tester's trim procedure at 27 C and 1.2 V, with its time per part, log and rejection rule.
-- doc/design_review.rst: the design review of the architecture and of the first cut, each finding with its fix and the test that covers it.
+- doc/design_review.rst: the design review of the architecture, of the first cut and of the later landings, each finding with its fix and the test that covers it.
 - doc/design_notes.rst: design failures met, with cause and fix.
 - doc/crossings.rst: each block's shortest bench at the crossings, generated by crossings/run_crossings.py.
 - signoff/pending: every figure not yet met and every part not yet built.
