@@ -6,7 +6,8 @@ module daltrim_model (
   input  logic        clk,
   input  logic        rst_n,
   input  logic [5:0]  trim,
-  output logic [11:0] dout,
+  input  logic [1:0]  res,
+  output logic [13:0] dout,
   output logic        drdy
 );
 
@@ -15,8 +16,8 @@ module daltrim_model (
   logic        sample;
   logic        cmp_en;
   logic        cmp;
-  logic [11:0] dac_p;
-  logic [11:0] dac_n;
+  logic [13:0] dac_p;
+  logic [13:0] dac_n;
 
   real sampled_p;
   real sampled_n;
@@ -62,7 +63,7 @@ module daltrim_model (
   dac #(.SIDE(P)) array_p (
     .top_sampled (sampled_p),
     .sample      (sample),
-    .code        (dac_p),
+    .code        (dac_p[13:2]),
     .top         (top_p),
     .lsb         (lsb_p)
   );
@@ -70,7 +71,7 @@ module daltrim_model (
   dac #(.SIDE(N)) array_n (
     .top_sampled (sampled_n),
     .sample      (sample),
-    .code        (dac_n),
+    .code        (dac_n[13:2]),
     .top         (top_n),
     .lsb         (lsb_n)
   );
@@ -88,6 +89,7 @@ module daltrim_model (
     .clk    (clk),
     .rst_n  (rst_n),
     .cmp    (cmp),
+    .res    (res),
     .sample (sample),
     .cmp_en (cmp_en),
     .drdy   (drdy),

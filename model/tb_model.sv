@@ -18,7 +18,8 @@ module tb_model;
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
   logic [5:0]  trim = 6'b000000;
-  logic [11:0] dout;
+  logic [1:0]  res = 2'b00;
+  logic [13:0] dout;
   logic        drdy;
 
   daltrim_model dut (
@@ -27,6 +28,7 @@ module tb_model;
     .clk   (clk),
     .rst_n (rst_n),
     .trim  (trim),
+    .res   (res),
     .dout  (dout),
     .drdy  (drdy)
   );

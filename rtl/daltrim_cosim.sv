@@ -5,22 +5,23 @@
 // cells/daltrim_logic.spice lists them as one vector, ports in declaration
 // order and each most significant bit first.
 module daltrim_cosim (
-  input  logic [2:0]  in_bits,
-  output logic [14:0] status_bits,
-  output logic [23:0] dac_bits
+  input  logic [4:0]  in_bits,
+  output logic [16:0] status_bits,
+  output logic [27:0] dac_bits
 );
 
   logic        sample;
   logic        cmp_en;
   logic        drdy;
-  logic [11:0] dout;
-  logic [11:0] dac_p;
-  logic [11:0] dac_n;
+  logic [13:0] dout;
+  logic [13:0] dac_p;
+  logic [13:0] dac_n;
 
   daltrim_ctrl ctrl (
-    .clk    (in_bits[2]),
-    .rst_n  (in_bits[1]),
-    .cmp    (in_bits[0]),
+    .clk    (in_bits[4]),
+    .rst_n  (in_bits[3]),
+    .cmp    (in_bits[2]),
+    .res    (in_bits[1:0]),
     .sample (sample),
     .cmp_en (cmp_en),
     .drdy   (drdy),
