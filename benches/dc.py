@@ -22,12 +22,14 @@ FIRST_EDGE_NS = 1250
 MAX_STEP_NS = 0.5
 INPUTS_V = [-0.9475, -0.475, 0.0, 0.475, 0.9475]
 BITS = 12
+# DOUT pins, DOUT13 to DOUT0
+WIDTH = 14
 
 
-def ideal_code(vdiff, vref):
-    """Integer part of 2048 + vdiff / lsb, clipped to the 12-bit range."""
-    lsb = 2 * vref / 2 ** BITS
-    return min(max(math.floor(2 ** (BITS - 1) + vdiff / lsb + 1e-9), 0), 2 ** BITS - 1)
+def ideal_code(vdiff, vref, bits=BITS):
+    """Integer part of 2^(bits-1) + vdiff / lsb with lsb = 2 vref / 2^bits, clipped to the mode's range."""
+    lsb = 2 * vref / 2 ** bits
+    return min(max(math.floor(2 ** (bits - 1) + vdiff / lsb + 1e-9), 0), 2 ** bits - 1)
 
 
 def start_ns(conversion):
@@ -42,6 +44,17 @@ def code_from_bits(levels, vdd):
             raise ValueError(f"DOUT level {level:.3f} V is neither low nor high")
         code = code * 2 + (level > vdd / 2)
     return code
+
+
+def code_from_pins(levels, bits, vdd):
+    """DOUT13 to DOUT0 pin voltages as the right-justified code of a bits-wide mode; a high pin above it is an error."""
+    if len(levels) != WIDTH:
+        raise ValueError(f"{len(levels)} DOUT levels where {WIDTH} were expected")
+    above = levels[:WIDTH - bits]
+    if above and code_from_bits(above, vdd):
+        high = [WIDTH - 1 - index for index, level in enumerate(above) if level > vdd / 2]
+        raise ValueError(f"DOUT{', DOUT'.join(map(str, high))} high in {bits}-bit mode")
+    return code_from_bits(levels[WIDTH - bits:], vdd)
 
 
 def input_pwl(sign, vcm):
@@ -61,21 +74,35 @@ def trim_sources(code, vdd):
                      for index, bit in enumerate(bits))
 
 
-def deck(header, netlist, logic, code, vdd, vref, vcm):
-    conversions = len(INPUTS_V)
-    stop_ns = start_ns(conversions) + 60
+def lsb_node_reads(starts):
+    """Extremes of both LSB nodes while they float, from the end of sampling to the next sample.
+
+    starts: the rising edge (ns) that starts each conversion, and the one after the last.
+    """
     reads = []
-    for conversion in range(conversions):
-        at = start_ns(conversion + 1) + PERIOD_NS / 2
-        reads += [f"meas tran dout{conversion}_{bit} find v(dout{bit}) at={at:g}n" for bit in range(BITS - 1, -1, -1)]
-        reads.append(f"meas tran drdy{conversion} find v(drdy) at={at:g}n")
-    window = f"from={start_ns(0):g}n to={start_ns(conversions):g}n"
-    # lsb nodes only while they float, from the end of sampling to the next sample
-    for conversion in range(conversions):
-        phase = f"from={start_ns(conversion) + 2 * PERIOD_NS:g}n to={start_ns(conversion + 1):g}n"
+    for conversion, (start, end) in enumerate(zip(starts, starts[1:])):
+        phase = f"from={start + 2 * PERIOD_NS:g}n to={end:g}n"
         reads += [f"meas tran {node}_{kind}{conversion} {kind} v(xdut.{node}) {phase}" for node in ("lsbp", "lsbn") for kind in ("max", "min")]
-    pins = " ".join(f"dout{bit}" for bit in range(BITS - 1, -1, -1))
-    return f"""* daltrim conversions at {vdd} V
+    return reads
+
+
+def power_reads(start, end):
+    """Average analog, reference and interface power over whole conversions."""
+    window = f"from={start:g}n to={end:g}n"
+    return f"""let analog_power = -v(vdda)*i(vvdda) - v(vref)*i(vvref)
+meas tran power_avg avg analog_power {window}
+let reference_power = -v(vref)*i(vvref)
+meas tran reference_avg avg reference_power {window}
+let interface_power = -v(vddd)*i(vvddd)
+meas tran interface_avg avg interface_power {window}"""
+
+
+def converter(header, netlist, logic, code, vdd, vref, title):
+    """Deck lines up to the inputs: includes, supplies and reference from zero, clock, reset and trim.
+
+    The bench adds its own input and RES sources and instantiates DUT_LINE.
+    """
+    return f"""* {title}
 .include {header}
 .include {netlist}
 .include {logic}
@@ -95,26 +122,47 @@ rclk clk_s clk 50
 vrst rst_s 0 pwl(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + 1}n {vdd})
 rrst rst_s rst_n 1k
 {trim_sources(code, vdd)}
+"""
 
+
+DOUT_PINS = " ".join(f"dout{bit}" for bit in range(WIDTH - 1, -1, -1))
+DUT_LINE = f"xdut vinp vinn vref vdda 0 vddd 0 clk rst_n res1 res0 trim5 trim4 trim3 trim2 trim1 trim0 {DOUT_PINS} drdy daltrim"
+SAVED = (" ".join(f"v(dout{bit})" for bit in range(WIDTH - 1, -1, -1)) + " v(drdy)\n"
+         "+ v(vdda) v(vref) v(vddd) i(vvdda) i(vvref) i(vvddd) v(xdut.lsbp) v(xdut.lsbn)")
+
+
+def transient(stop_ns):
+    """The converter's transient: from reset with no operating point, steps capped at MAX_STEP_NS."""
+    return f"tran 0.2n {stop_ns:g}n 0 {MAX_STEP_NS:g}n uic"
+
+
+def deck(header, netlist, logic, code, vdd, vref, vcm):
+    conversions = len(INPUTS_V)
+    starts = [start_ns(conversion) for conversion in range(conversions + 1)]
+    reads = []
+    for conversion in range(conversions):
+        at = starts[conversion + 1] + PERIOD_NS / 2
+        reads += [f"meas tran dout{conversion}_{bit} find v(dout{bit}) at={at:g}n" for bit in range(WIDTH - 1, -1, -1)]
+        reads.append(f"meas tran drdy{conversion} find v(drdy) at={at:g}n")
+    reads += lsb_node_reads(starts)
+    return f"""{converter(header, netlist, logic, code, vdd, vref, f"daltrim conversions at {vdd} V")}
 * inputs
 vinp inp_s 0 pwl({input_pwl(+1, vcm)})
 rinp inp_s vinp 1k
 vinn inn_s 0 pwl({input_pwl(-1, vcm)})
 rinn inn_s vinn 1k
 
-xdut vinp vinn vref vdda 0 vddd 0 clk rst_n trim5 trim4 trim3 trim2 trim1 trim0 {pins} drdy daltrim
+* 12 bits
+rres1 res1 0 1k
+rres0 res0 0 1k
+
+{DUT_LINE}
 
 .control
-save v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(drdy)
-+ v(vdda) v(vref) v(vddd) i(vvdda) i(vvref) i(vvddd) v(xdut.lsbp) v(xdut.lsbn)
-tran 0.2n {stop_ns:g}n 0 {MAX_STEP_NS:g}n uic
+save {SAVED}
+{transient(starts[-1] + 60)}
 {chr(10).join(reads)}
-let analog_power = -v(vdda)*i(vvdda) - v(vref)*i(vvref)
-meas tran power_avg avg analog_power {window}
-let reference_power = -v(vref)*i(vvref)
-meas tran reference_avg avg reference_power {window}
-let interface_power = -v(vddd)*i(vvddd)
-meas tran interface_avg avg interface_power {window}
+{power_reads(starts[0], starts[-1])}
 .endc
 .end
 """
@@ -133,7 +181,7 @@ def measures(text):
 def results(values, vdd, vref):
     """(input, code, ideal code) for each conversion from power-up, from the run's measures."""
     conversions = range(len(INPUTS_V))
-    wanted = [f"dout{conversion}_{bit}" for conversion in conversions for bit in range(BITS)]
+    wanted = [f"dout{conversion}_{bit}" for conversion in conversions for bit in range(WIDTH)]
     wanted += [f"drdy{conversion}" for conversion in conversions]
     wanted += ["power_avg", "reference_avg", "interface_avg"]
     wanted += [f"{node}_{kind}{conversion}" for node in ("lsbp", "lsbn") for kind in ("max", "min") for conversion in conversions]
@@ -143,7 +191,7 @@ def results(values, vdd, vref):
     for conversion, vdiff in enumerate(INPUTS_V):
         if values[f"drdy{conversion}"] < vdd / 2:
             raise ValueError(f"DRDY is low where conversion {conversion} should be ready")
-        code = code_from_bits([values[f"dout{conversion}_{bit}"] for bit in range(BITS - 1, -1, -1)], vdd)
+        code = code_from_pins([values[f"dout{conversion}_{bit}"] for bit in range(WIDTH - 1, -1, -1)], BITS, vdd)
         found.append((vdiff, code, ideal_code(vdiff, vref)))
     return found
 
@@ -152,19 +200,28 @@ class ConversionFailed(RuntimeError):
     pass
 
 
-def convert(folder, header_path, netlist, code, vdd, vref, vcm):
-    """The whole converter's conversions at a trim code; returns the run's measures."""
-    # the logic view names its compiled model by the project's root
+def logic_view(folder):
+    """The logic's netlist with its compiled model named by the project's root."""
     logic = folder / "daltrim_logic.spice"
     logic.write_text((ROOT / "cells" / "daltrim_logic.spice").read_text().replace("$ROOT", str(ROOT)))
-    run = folder / "conversions"
+    return logic
+
+
+def simulate(run, name, text):
+    """Runs a deck in the folder run and returns its measures; an ngspice error is ConversionFailed."""
     run.mkdir(exist_ok=True)
-    (run / "dc.sp").write_text(deck(header_path, netlist, logic, code, vdd, vref, vcm))
-    done = subprocess.run(["ngspice", "-b", "dc.sp"], cwd=run, capture_output=True, text=True)
-    (run / "dc.log").write_text(done.stdout + done.stderr)
+    (run / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run, capture_output=True, text=True)
+    (run / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", done.stdout + done.stderr):
-        raise ConversionFailed(f"ngspice failed on the conversions; see {run / 'dc.log'}")
+        raise ConversionFailed(f"ngspice failed on the conversions; see {run / (name + '.log')}")
     return measures(done.stdout)
+
+
+def convert(folder, header_path, netlist, code, vdd, vref, vcm):
+    """The whole converter's conversions at a trim code; returns the run's measures."""
+    logic = logic_view(folder)
+    return simulate(folder / "conversions", "dc", deck(header_path, netlist, logic, code, vdd, vref, vcm))
 
 
 def main():

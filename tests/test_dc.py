@@ -39,7 +39,7 @@ def test_measures_parse_and_mark_garbage():
 def complete(codes, vdd=1.2):
     values = {"power_avg": 1e-5, "reference_avg": 4e-6, "interface_avg": 2e-6}
     for conversion, code in enumerate(codes):
-        for bit in range(dc.BITS):
+        for bit in range(dc.WIDTH):
             values[f"dout{conversion}_{bit}"] = vdd if (code >> bit) & 1 else 0.0
         values[f"drdy{conversion}"] = vdd
         for node in ("lsbp", "lsbn"):
@@ -58,6 +58,38 @@ def test_a_missing_measure_fails():
     del values["dout2_4"]
     with pytest.raises(ValueError):
         dc.results(values, 1.2, 1.0)
+
+
+def test_a_high_pin_above_twelve_bits_fails():
+    for bit in (13, 12):
+        values = complete([107, 1075, 2048, 3020, 3988])
+        values[f"dout3_{bit}"] = 1.2
+        with pytest.raises(ValueError, match=f"DOUT{bit}"):
+            dc.results(values, 1.2, 1.0)
+
+
+def test_pins_are_read_right_justified():
+    low, high = 0.0, 1.2
+    assert dc.code_from_pins([low, low, high] + [low] * 11, 12, 1.2) == 2048
+    assert dc.code_from_pins([low, high] + [low] * 12, 13, 1.2) == 4096
+    assert dc.code_from_pins([high] + [low] * 12 + [high], 14, 1.2) == 8193
+    with pytest.raises(ValueError, match="DOUT13"):
+        dc.code_from_pins([high, low, high] + [low] * 11, 12, 1.2)
+    with pytest.raises(ValueError, match="DOUT13"):
+        dc.code_from_pins([high] + [low] * 13, 13, 1.2)
+    with pytest.raises(ValueError):
+        dc.code_from_pins([low] * 12, 12, 1.2)
+
+
+def test_ideal_code_of_the_wider_modes():
+    # 13 bits: 244.1 uV; 14 bits: 122.1 uV
+    assert dc.ideal_code(0.0, 1.0, 13) == 4096
+    assert dc.ideal_code(0.0, 1.0, 14) == 8192
+    assert dc.ideal_code(0.001, 1.0, 13) == 4100
+    assert dc.ideal_code(0.001, 1.0, 14) == 8200
+    assert dc.ideal_code(-0.001, 1.0, 14) == 8183
+    assert dc.ideal_code(0.99999, 1.0, 14) == 16383
+    assert dc.ideal_code(-1.5, 1.0, 13) == 0
 
 
 def test_a_low_drdy_fails():
@@ -97,3 +129,13 @@ def test_deck_reads_each_conversion_once_and_ramps_the_supplies():
     assert f"vvdda vdda_s 0 pwl(0 0 {dc.RAMP_NS}n 1.2)" in text
     assert f"vvref vref_s 0 pwl(0 0 {dc.RAMP_NS}n 1.0)" in text
     assert f"tran 0.2n {dc.start_ns(5) + 60:g}n 0 0.5n uic" in text
+
+
+def test_deck_ties_res_low_and_reads_every_pin():
+    text = dc.deck("header.spice", "cells.spice", "logic.spice", 3, 1.2, 1.0, 0.6)
+    assert "rres1 res1 0 1k" in text and "rres0 res0 0 1k" in text
+    assert " clk rst_n res1 res0 trim5 " in text
+    assert " dout13 dout12 dout11 " in text
+    for conversion in range(5):
+        assert f"meas tran dout{conversion}_13 find v(dout13)" in text
+        assert f"meas tran dout{conversion}_12 find v(dout12)" in text
