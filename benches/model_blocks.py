@@ -416,6 +416,7 @@ def parameters(front, comparator, vdd, temp, vref, law=None):
 
 
 COMPILED_MODEL = ROOT / "build" / "model" / "daltrim_model"
+RESOLUTIONS = (12, 13, 14)
 
 
 def model_sources():
@@ -459,12 +460,14 @@ class Model:
         else:
             raise ValueError(f"no simulator {simulator!r}; the model runs compiled or in icarus")
 
-    def run(self, mode, name, seed, noise, trim=0, **arguments):
-        """Runs one mode and returns the lines that it wrote."""
+    def run(self, mode, name, seed, noise, trim=0, bits=12, **arguments):
+        """Runs one mode at 12, 13 or 14 bits and returns the lines that it wrote."""
+        if bits not in RESOLUTIONS:
+            raise ValueError(f"no {bits}-bit mode; the converter runs at 12, 13 or 14 bits")
         out = self.folder / f"{name}.txt"
         out.unlink(missing_ok=True)
         command = [*self.command, f"+params={self.params}", f"+seed={int(seed)}", f"+noise={int(bool(noise))}",
-                   f"+trim={int(trim)}", f"+mode={mode}", f"+out={out}"]
+                   f"+trim={int(trim)}", f"+bits={int(bits)}", f"+mode={mode}", f"+out={out}"]
         command += [f"+{key}={value}" for key, value in arguments.items()]
         done = subprocess.run(command, cwd=self.folder, capture_output=True, text=True)
         (self.folder / f"{name}.log").write_text(" ".join(command) + "\n" + done.stdout + done.stderr)
@@ -474,8 +477,8 @@ class Model:
         lines = text.split("\n")
         return lines[:-1] if text.endswith("\n") else lines
 
-    def codes(self, mode, name, seed, noise, trim=0, **arguments):
-        lines = self.run(mode, name, seed, noise, trim, **arguments)
+    def codes(self, mode, name, seed, noise, trim=0, bits=12, **arguments):
+        lines = self.run(mode, name, seed, noise, trim, bits, **arguments)
         try:
             return [int(line) for line in lines]
         except ValueError:

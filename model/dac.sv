@@ -5,15 +5,15 @@ module dac #(
 ) (
   input  real         top_sampled,
   input  logic        sample,
-  input  logic [11:0] code,
+  input  logic [13:0] code,
   output real         top,
   output real         lsb
 );
 
   import analog_pkg::*;
 
-  // the p array carries the complement code, counts down and rests at vref
-  localparam logic [11:0] MIDSCALE = (SIDE == P) ? 12'h7ff : 12'h800;
+  // the p array carries the complement word, counts down and rests at vref
+  localparam logic [13:0] MIDSCALE = (SIDE == P) ? 14'h1fff : 14'h2000;
 
   // node capacitances
   real c_t;
@@ -21,13 +21,13 @@ module dac #(
   real c_b;
   real determinant;
 
-  // sum of C over the set bits of each half of the code
+  // sum of C over the set bits of the msb array, the lsb array and the half and quarter units
   real msb_sum [0:255];
   real lsb_sum [0:15];
+  real fraction_sum [0:3];
 
-  // lsb node reset level, where the half and quarter units also sit
+  // lsb node reset level
   real rest;
-  real fraction_charge;
 
   real q_top;
   real q_lsb;
@@ -42,7 +42,6 @@ module dac #(
     for (int j = 0; j < 4; j++)
       c_l += c_bit[SIDE][j];
     determinant = c_t * c_l - c_b * c_b;
-    fraction_charge = (c_half[SIDE] + c_quarter[SIDE]) * rest;
 
     for (int bits = 0; bits < 256; bits++) begin
       msb_sum[bits] = 0.0;
@@ -56,16 +55,20 @@ module dac #(
         if (bits[j])
           lsb_sum[bits] += c_bit[SIDE][j];
     end
+    fraction_sum[0] = 0.0;
+    fraction_sum[1] = c_quarter[SIDE];
+    fraction_sum[2] = c_half[SIDE];
+    fraction_sum[3] = c_half[SIDE] + c_quarter[SIDE];
   end
 
   // charges fixed at the hold instant, midscale trial on the bottom plates
   //   Q_T = sum C_k (V_T - B_k) + C_bridge (V_T - V_L) + c_top_par V_T
   //   Q_L = sum C_j (V_L - B_j) + C_bridge (V_L - V_T) + c_lsb_par V_L
-  // with B = vref on a set bit, the half and quarter units at rest and the termination at 0
+  // with B = vref on a set bit and the termination at 0
   always @(top_sampled or sample)
     if (sample === 1'b0) begin
-      q_top = c_t * top_sampled - c_b * rest - vref * msb_sum[MIDSCALE[11:4]];
-      q_lsb = c_l * rest - c_b * top_sampled - vref * lsb_sum[MIDSCALE[3:0]] - fraction_charge;
+      q_top = c_t * top_sampled - c_b * rest - vref * msb_sum[MIDSCALE[13:6]];
+      q_lsb = c_l * rest - c_b * top_sampled - vref * lsb_sum[MIDSCALE[5:2]] - vref * fraction_sum[MIDSCALE[1:0]];
     end
 
   // both nodes for the applied code
@@ -79,8 +82,8 @@ module dac #(
       top = top_sampled;
       lsb = rest;
     end else begin
-      charge_top = q_top + vref * msb_sum[code[11:4]];
-      charge_lsb = q_lsb + vref * lsb_sum[code[3:0]] + fraction_charge;
+      charge_top = q_top + vref * msb_sum[code[13:6]];
+      charge_lsb = q_lsb + vref * lsb_sum[code[5:2]] + vref * fraction_sum[code[1:0]];
       top = (c_l * charge_top + c_b * charge_lsb) / determinant;
       lsb = (c_t * charge_lsb + c_b * charge_top) / determinant;
     end

@@ -63,7 +63,7 @@ module daltrim_model (
   dac #(.SIDE(P)) array_p (
     .top_sampled (sampled_p),
     .sample      (sample),
-    .code        (dac_p[13:2]),
+    .code        (dac_p),
     .top         (top_p),
     .lsb         (lsb_p)
   );
@@ -71,7 +71,7 @@ module daltrim_model (
   dac #(.SIDE(N)) array_n (
     .top_sampled (sampled_n),
     .sample      (sample),
-    .code        (dac_n[13:2]),
+    .code        (dac_n),
     .top         (top_n),
     .lsb         (lsb_n)
   );

@@ -9,7 +9,6 @@ module tb_model;
   import analog_pkg::is_integer;
 
   localparam real PERIOD = 100.0;
-  localparam int  CYCLES = 26;
   localparam real VCM    = 0.6;
   localparam real PI     = 3.14159265358979323846;
 
@@ -37,6 +36,10 @@ module tb_model;
 
   int output_file;
   int results = 0;
+
+  // resolution, 12 to 14 bits, and the conversion length that goes with it
+  int bits = 12;
+  int cycles = 26;
 
   // command-line arguments
   function automatic string text_arg(input string name);
@@ -72,16 +75,18 @@ module tb_model;
   endtask
 
   // next result, read half a cycle after DRDY rises
-  task automatic next_result(output logic [11:0] code);
+  task automatic next_result(output logic [13:0] code);
     @(posedge drdy);
     @(negedge clk);
     code = dout;
     results++;
     if ($isunknown(code))
       stop($sformatf("DOUT is unknown at result %0d", results));
+    if ((code >> bits) != 0)
+      stop($sformatf("DOUT %0d at result %0d does not fit %0d bits", code, results, bits));
   endtask
 
-  task automatic record(input logic [11:0] code);
+  task automatic record(input logic [13:0] code);
     $fdisplay(output_file, "%0d", code);
   endtask
 
@@ -117,13 +122,13 @@ module tb_model;
   int decisions;
 
   task automatic visit(input int code, output int highs);
-    logic [11:0] result;
+    logic [13:0] result;
     trim = trim_pins(code);
     next_result(result);
     highs = 0;
     repeat (decisions) begin
       next_result(result);
-      highs += result[11];
+      highs += result[bits - 1];
     end
     $fdisplay(output_file, "visited %0d %0d %0d", code, highs, decisions);
   endtask
@@ -200,7 +205,7 @@ module tb_model;
 
   initial forever begin
     seen = results;
-    #(PERIOD * CYCLES * 2);
+    #(PERIOD * 28 * 2);
     if (results == seen)
       stop("no DRDY for two conversion times");
   end
@@ -213,10 +218,13 @@ module tb_model;
     real         stop_v;
     real         amplitude;
     real         frequency;
-    logic [11:0] result;
+    logic [13:0] result;
 
     mode = text_arg("mode");
     path = text_arg("out");
+    bits = int_arg("bits", 12, 14);
+    cycles = 26 + bits - 12;
+    res = (bits == 12) ? 2'b00 : (bits == 13) ? 2'b10 : 2'b11;
 
     if (mode == "ramp") begin
       start = real_arg("start");
@@ -263,7 +271,7 @@ module tb_model;
       end
     end else if (mode == "sine") begin
       for (int k = 0; k < conversions; k++) begin
-        apply(amplitude * $sin(2.0 * PI * frequency * k * CYCLES * PERIOD * 1e-9));
+        apply(amplitude * $sin(2.0 * PI * frequency * k * cycles * PERIOD * 1e-9));
         next_result(result);
         record(result);
       end
