@@ -3,8 +3,11 @@
 The judged figures come from a ramp with noise off and at least 64 hits a code. With the sampler's
 and the comparator's noise on and 16 hits a code, the estimator itself spreads about 0.13 LSB a
 code, so that ramp is printed beside the judged one under names of its own and gates nothing.
+
+At the slow corner the 13-bit and 14-bit modes also run a noise-off ramp of about 8 hits a code.
 """
 
+import os
 import sys
 from pathlib import Path
 
@@ -19,12 +22,23 @@ MIN_HITS = 64
 NOISE_CONVERSIONS = 70000
 NOISE_MIN_HITS = 16
 
+# modes, at the slow corner only
+MODE_CORNERS = ("slow",)
+MODE_HITS = 8
+MODE_CONVERSIONS = {13: 68000, 14: 136000}
+
 
 def write_table(path, linearity):
     with open(path, "w") as table:
         table.write("code,hits,dnl_lsb,inl_lsb\n")
         for code, (dnl, inl) in enumerate(zip(linearity.dnl, linearity.inl), start=1):
             table.write(f"{code},{linearity.hits[code]},{dnl:.5f},{inl:.5f}\n")
+
+
+def mode_ramp(model, seed, bits):
+    codes = model.codes("ramp", f"ramp_{bits}bit", seed, noise=False, bits=bits, start=-RAMP_V, stop=RAMP_V,
+                        conversions=MODE_CONVERSIONS[bits])
+    return codes, model_figures.code_density(codes, bits=bits, min_hits=MODE_HITS)
 
 
 def figures(linearity, conversions, suffix=""):
@@ -51,14 +65,23 @@ def main():
         folder, front, comparator, law, model, seed = model_blocks.characterise(search=False)
         codes, linearity = judged_ramp(model, seed)
         noisy_codes, noisy = noisy_ramp(model, seed)
+        modes = {}
+        if os.environ.get("SIGNOFF_CORNER") in MODE_CORNERS:
+            for bits in MODE_CONVERSIONS:
+                modes[bits] = mode_ramp(model, seed, bits)
     except (model_blocks.BlockRunFailed, model_blocks.trim_search.SimulationFailed, ValueError) as error:
         sys.exit(f"model_linearity: {error}")
 
     write_table(folder / "linearity.csv", linearity)
     write_table(folder / "linearity_noise.csv", noisy)
+    for bits, (_, mode_linearity) in modes.items():
+        write_table(folder / f"linearity_{bits}bit.csv", mode_linearity)
 
     for line in figures(linearity, len(codes)) + figures(noisy, len(noisy_codes), "_noise"):
         print(line)
+    for bits, (mode_codes, mode_linearity) in modes.items():
+        for line in figures(mode_linearity, len(mode_codes), f"_{bits}bit"):
+            print(line)
     for line in model_blocks.block_figures(front, comparator):
         print(line)
 

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import sys
@@ -67,11 +68,11 @@ def test_a_noisy_trim_search_and_the_dc_mode_are_the_same_in_both(tmp_path):
     assert compiled.codes("dc", "dc", SEED, noise=False, trim=-3, inputs=tmp_path / "inputs.txt") == expected
 
 
-def conversions_run(log):
+def conversions_run(log, cycles=CYCLES):
     """Conversion times from reset to the end of an Icarus run."""
     finish = re.search(r"\$finish called at (\d+) \(1ps\)", log.read_text())
     assert finish, "vvp printed no finish time"
-    return int(finish[1]) / 1000 / (CYCLES * PERIOD_NS)
+    return int(finish[1]) / 1000 / (cycles * PERIOD_NS)
 
 
 def test_the_record_starts_at_the_first_conversion_after_reset(tmp_path):
@@ -79,6 +80,80 @@ def test_the_record_starts_at_the_first_conversion_after_reset(tmp_path):
     icarus.codes("ramp", "ramp", SEED, noise=False, start=-0.5, stop=0.5, conversions=20)
     # reset and half a cycle of read-out come on top of exactly 20 conversions
     assert 20 < conversions_run(tmp_path / "ramp.log") < 21
+
+
+# 13-bit and 14-bit modes
+
+@pytest.mark.parametrize("bits", [13, 14])
+def test_a_noisy_ramp_and_sine_are_the_same_in_both_at_more_bits(tmp_path, bits):
+    icarus, compiled = both(tmp_path)
+    arguments = dict(start=-1.01, stop=1.01, conversions=4000)
+    expected = icarus.codes("ramp", "ramp", SEED, noise=True, bits=bits, **arguments)
+    assert compiled.codes("ramp", "ramp", SEED, noise=True, bits=bits, **arguments) == expected
+    assert min(expected) == 0 and max(expected) == 2**bits - 1
+    arguments = dict(amplitude="0.89", frequency="1027.37", conversions=1024)
+    expected = icarus.codes("sine", "sine", SEED, noise=True, bits=bits, **arguments)
+    assert compiled.codes("sine", "sine", SEED, noise=True, bits=bits, **arguments) == expected
+    assert max(expected) - min(expected) > 3500 * 2 ** (bits - 12)
+
+
+@pytest.mark.parametrize("bits", [13, 14])
+def test_a_noisy_trim_search_and_the_dc_mode_are_the_same_in_both_at_more_bits(tmp_path, bits):
+    icarus, compiled = both(tmp_path, offset_text(0.004))
+    expected = icarus.run("trim", "trim", SEED, noise=True, bits=bits, decisions=33)
+    assert compiled.run("trim", "trim", SEED, noise=True, bits=bits, decisions=33) == expected
+    assert expected[-1] != "chosen 0"
+    (tmp_path / "inputs.txt").write_text("-0.9475\n-0.475\n0\n0.475\n0.9475\n")
+    expected = icarus.codes("dc", "dc", SEED, noise=False, trim=-3, bits=bits, inputs=tmp_path / "inputs.txt")
+    assert compiled.codes("dc", "dc", SEED, noise=False, trim=-3, bits=bits, inputs=tmp_path / "inputs.txt") == expected
+
+
+@pytest.mark.parametrize("bits", [12, 13, 14])
+def test_the_dc_codes_follow_the_ideal_transfer_of_each_mode(tmp_path, bits):
+    model = model_blocks.Model(tmp_path, NOMINAL.read_text())
+    inputs = [-0.9475, -0.475, 0.0, 0.475, 0.9475]
+    (tmp_path / "inputs.txt").write_text("".join(f"{value}\n" for value in inputs))
+    codes = model.codes("dc", "dc", SEED, noise=False, bits=bits, inputs=tmp_path / "inputs.txt")
+    lsb = 2.0 / 2**bits
+    ideal = [math.floor(2 ** (bits - 1) + value / lsb) for value in inputs]
+    # the nominal arrays lose about 0.4% of their weight to the top-plate parasitics
+    assert all(abs(code - expected) <= 8 * 2 ** (bits - 12) for code, expected in zip(codes, ideal)), (codes, ideal)
+    assert codes == sorted(codes) and len(set(codes)) == 5
+
+
+def test_a_more_bits_ramp_splits_each_12_bit_code(tmp_path):
+    model = model_blocks.Model(tmp_path, NOMINAL.read_text())
+    arguments = dict(start=-0.3, stop=0.3, conversions=20000)
+    twelve = np.array(model.codes("ramp", "ramp12", SEED, noise=False, **arguments))
+    for bits in (13, 14):
+        more = np.array(model.codes("ramp", f"ramp{bits}", SEED, noise=False, bits=bits, **arguments))
+        coarse = more >> (bits - 12)
+        # transitions of the finer mode may fall a fraction of a 12-bit LSB from the coarse one
+        assert np.abs(coarse - twelve).max() <= 1
+        assert np.mean(coarse == twelve) > 0.9
+        assert len(np.unique(more)) > 1.9 ** (bits - 12) * len(np.unique(twelve))
+
+
+@pytest.mark.parametrize("bits", [13, 14])
+def test_the_record_of_a_mode_runs_at_its_own_conversion_length(tmp_path, bits):
+    icarus = model_blocks.Model(tmp_path, NOMINAL.read_text(), simulator="icarus")
+    icarus.codes("ramp", "ramp", SEED, noise=False, bits=bits, start=-0.5, stop=0.5, conversions=20)
+    assert 20 < conversions_run(tmp_path / "ramp.log", CYCLES + bits - 12) < 21
+
+
+@pytest.mark.parametrize("simulator", ["icarus", "compiled"])
+@pytest.mark.parametrize("bits", ["11", "15", "13.0", "", "x"])
+def test_a_mode_out_of_range_stops_both(tmp_path, simulator, bits):
+    model = model_blocks.Model(tmp_path, NOMINAL.read_text(), simulator=simulator)
+    model.command = model.command + [f"+bits={bits}"]
+    with pytest.raises(model_blocks.BlockRunFailed):
+        model.codes("ramp", "ramp", SEED, noise=False, bits=12, start=-0.5, stop=0.5, conversions=2)
+
+
+def test_the_bench_refuses_a_mode_it_has_not(tmp_path):
+    model = model_blocks.Model(tmp_path, NOMINAL.read_text())
+    with pytest.raises(ValueError):
+        model.codes("ramp", "ramp", SEED, noise=False, bits=16, start=-0.5, stop=0.5, conversions=2)
 
 
 def test_the_trim_search_discards_one_conversion_after_each_change(tmp_path):
@@ -157,3 +232,21 @@ def test_the_judged_ramp_finds_code_2047_missing_with_a_light_msb(tmp_path):
     assert linearity.missing_codes >= 1
     assert set(missing.tolist()) & {2046, 2047, 2048}
     assert linearity.least_dnl == -1.0
+
+
+def test_the_mode_ramps_find_what_a_light_msb_hides_at_12_bits(tmp_path):
+    model = model_blocks.Model(tmp_path, light_msb(NOMINAL.read_text(), 0.4))
+    _, twelve = model_linearity.judged_ramp(model, SEED)
+    assert twelve.missing_codes == 0 and twelve.least_dnl > -0.9
+    for bits in (13, 14):
+        codes, linearity = model_linearity.mode_ramp(model, SEED, bits)
+        assert len(codes) == model_linearity.MODE_CONVERSIONS[bits]
+        assert linearity.hits[1:-1].mean() >= model_linearity.MODE_HITS
+        # the dent is the same in volts, so it doubles in LSB with each bit until a code goes missing
+        assert linearity.least_dnl <= max(-1.0, 2 ** (bits - 12) * twelve.least_dnl + 0.3)
+    assert linearity.missing_codes >= 1
+
+
+def test_the_mode_ramps_run_only_at_the_slow_corner():
+    assert model_linearity.MODE_CORNERS == ("slow",)
+    assert set(model_linearity.MODE_CONVERSIONS) == {13, 14}
