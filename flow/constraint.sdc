@@ -2,7 +2,7 @@ source /opt/signoff/sdc.tcl
 
 create_clock -name clk -period 100 [get_ports clk]
 
-set inputs  [get_ports {cmp rst_n}]
+set inputs  [get_ports {cmp rst_n res[*]}]
 set outputs [all_outputs]
 
 # one sg13g2_buf_1 input at each output, from whichever Liberty is read
@@ -33,6 +33,10 @@ set_input_delay {*}$outside -clock_fall -min 1 [get_ports cmp]
 # so recovery and removal stay timed with about half a cycle either side.
 set_input_delay {*}$outside -clock_fall -max 10 [get_ports rst_n]
 set_input_delay {*}$outside -clock_fall -min 0 [get_ports rst_n]
+
+# RES is taken only at the edge that starts a conversion, and the tester moves it near the falling edge
+set_input_delay {*}$outside -clock_fall -max 10 [get_ports res[*]]
+set_input_delay {*}$outside -clock_fall -min 0 [get_ports res[*]]
 
 # the DAC drivers settle in five 5 ns time constants before the falling edge, so the codes arrive within 20 ns
 set_output_delay {*}$outside -max 80 [get_ports {dac_p[*] dac_n[*]}]
