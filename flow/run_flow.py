@@ -17,6 +17,9 @@ MAKEFILE = os.path.join(FLOW_HOME, "Makefile")
 THREADS = 2
 FLOW_SECONDS = 600
 REPORT_SECONDS = 120
+SIMULATION_SECONDS = 120
+POWER_BENCH = os.path.join(FLOW, "tb_power.sv")
+MODES = {12: "logic_power_uw", 13: "logic_power_13bit_uw", 14: "logic_power_14bit_uw"}
 
 
 class FlowError(Exception):
@@ -98,11 +101,11 @@ def route_violations(logs, reports):
     return count
 
 
-def report(work, environment, results, kind, corner, libraries, names):
+def report(work, environment, results, kind, corner, libraries, names, log_name=None, extra=None):
     environment = dict(environment, REPORT_RESULTS=results, REPORT_CORNER=corner,
                        REPORT_LIBS=libraries, REPORT_KIND=kind,
-                       REPORT_SDC=os.path.join(FLOW, "constraint.sdc"))
-    log = os.path.join(work, f"report_{corner}.log")
+                       REPORT_SDC=os.path.join(FLOW, "constraint.sdc"), **(extra or {}))
+    log = os.path.join(work, log_name or f"report_{corner}.log")
     text = run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit",
                 os.path.join(FLOW, "report.tcl")], log, work, environment, REPORT_SECONDS)
     figures = dict(re.findall(r"^(\w+) = (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)$", text, re.MULTILINE))
@@ -112,7 +115,37 @@ def report(work, environment, results, kind, corner, libraries, names):
     return {name: figures[name] for name in names}
 
 
+def simulate_activity(work, environment, results):
+    """Simulate the routed netlist over the power workload in each mode; return the VCD of each."""
+    cell_models = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog")
+    sources = [POWER_BENCH, os.path.join(results, "6_final.v"),
+               os.path.join(cell_models, "sg13g2_udp.v"), os.path.join(cell_models, "sg13g2_stdcell.v")]
+    for path in sources:
+        if not os.path.isfile(path):
+            raise FlowError(f"{path} is missing")
+    image = os.path.join(work, "power.vvp")
+    run(["iverilog", "-g2012", "-s", "TB", "-o", image, *sources], os.path.join(work, "power_compile.log"),
+        work, environment, SIMULATION_SECONDS)
+
+    vcds = {}
+    for bits in MODES:
+        vcd = os.path.join(work, f"power_{bits}bit.vcd")
+        if os.path.exists(vcd):
+            os.remove(vcd)
+        text = run(["vvp", "-n", image, f"+bits={bits}", f"+vcd={vcd}"],
+                   os.path.join(work, f"power_{bits}bit.log"), work, environment, SIMULATION_SECONDS)
+        conversions = re.findall(r"^conversions = (\d+)$", text, re.MULTILINE)
+        wrong = re.findall(r"^wrong_codes = (\d+)$", text, re.MULTILINE)
+        if conversions != ["128"] or wrong != ["0"] or not os.path.isfile(vcd):
+            raise FlowError(f"the {bits}-bit power workload did not convert 128 codes right, see {work}")
+        vcds[bits] = vcd
+    return vcds
+
+
 def main():
+    for tool in ["make", "openroad", "iverilog", "vvp"]:
+        if shutil.which(tool) is None:
+            raise FlowError(f"{tool} is not installed")
     work = work_folder()
     os.makedirs(work, exist_ok=True)
     environment = dict(os.environ, FLOW_HOME=FLOW_HOME, TMPDIR="/tmp")
@@ -142,11 +175,23 @@ def main():
                               [f"setup_slack_{corner}_ns", f"hold_slack_{corner}_ns"]))
     # power, cells and area at the typical corner
     figures.update(report(work, environment, results, "power", "typ", variables["TYP_LIB_FILES"],
-                          ["logic_cells", "logic_area_um2", "logic_power_uw"]))
+                          ["logic_cells", "logic_flip_flops", "logic_clock_gates", "logic_clock_buffers",
+                           "logic_area_um2", "logic_power_default_activity_uw"]))
 
-    print(f"flow took {wall:.0f} s of wall time and {cpu:.0f} s of CPU time, in {work}")
+    # power from the routed netlist's activity over a sine in each mode
+    for bits, vcd in simulate_activity(work, environment, results).items():
+        figures.update(report(work, environment, results, "activity", "typ", variables["TYP_LIB_FILES"],
+                              [MODES[bits]], f"report_power_{bits}bit.log",
+                              {"REPORT_VCD": vcd, "REPORT_FIGURE": MODES[bits]}))
+
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    total_cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    print(f"flow took {wall:.0f} s of wall time and {cpu:.0f} s of CPU time, {total_cpu:.0f} s with reports "
+          f"and power runs, in {work}")
     for name in ["route_violations", "setup_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_slow_ns",
-                 "hold_slack_fast_ns", "logic_cells", "logic_area_um2", "logic_power_uw"]:
+                 "hold_slack_fast_ns", "logic_cells", "logic_flip_flops", "logic_clock_gates",
+                 "logic_clock_buffers", "logic_area_um2", "logic_power_default_activity_uw",
+                 *MODES.values()]:
         print(f"{name} = {figures[name]}")
 
 

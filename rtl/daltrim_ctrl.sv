@@ -83,6 +83,21 @@ module daltrim_ctrl (
     end
   end
 
+  // clocks of the register groups, each running only at the edges where a
+  // register of its group can change
+  logic status_enable, sar_enable, low_enable, dout_enable;
+  logic status_clk, sar_clk, low_clk, dout_clk;
+
+  assign status_enable = start || cycle <= 5'(SAR_FIRST - 1);
+  assign sar_enable    = start || (cycle >= 5'(SAR_FIRST) && cycle <= 5'(SAR_FIRST + 7));
+  assign low_enable    = start || (cycle >= 5'(SAR_FIRST + 7) && !ramp_stopped);
+  assign dout_enable   = start && conversion_valid;
+
+  daltrim_ctrl_clock_gate status_gate (.clk, .enable(status_enable), .gated_clk(status_clk));
+  daltrim_ctrl_clock_gate sar_gate    (.clk, .enable(sar_enable),    .gated_clk(sar_clk));
+  daltrim_ctrl_clock_gate low_gate    (.clk, .enable(low_enable),    .gated_clk(low_clk));
+  daltrim_ctrl_clock_gate dout_gate   (.clk, .enable(dout_enable),   .gated_clk(dout_clk));
+
   // reset parks the sequence in a start state shared by every mode, so RES is
   // loaded only by the clock, at the edge that starts each conversion, and
   // conversion_valid keeps the first edge after release from raising drdy or
@@ -90,43 +105,93 @@ module daltrim_ctrl (
   // precharge only in hold and the first sample after power-up would
   // otherwise run on an uncharged NMOS gate rail.
   always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      cycle <= PARKED;
+    else if (start)
+      cycle <= '0;
+    else
+      cycle <= cycle + 1'b1;
+  end
+
+  // sequence flags, clocked at the start edge and the two edges after it
+  always_ff @(posedge status_clk or negedge rst_n) begin
     if (!rst_n) begin
-      cycle            <= PARKED;
       extra            <= 2'd0;
-      ramp_stopped     <= 1'b0;
       conversion_valid <= 1'b0;
       sample           <= 1'b0;
       cmp_en           <= 1'b0;
       drdy             <= 1'b0;
-      dout             <= '0;
-      dac_n            <= MIDSCALE;
     end else if (start) begin
-      cycle            <= '0;
       extra            <= extra_requested;
-      ramp_stopped     <= 1'b0;
       conversion_valid <= 1'b0;
       sample           <= 1'b1;
       cmp_en           <= 1'b0;
       drdy             <= conversion_valid;
-      // right-justified in the mode that ends here
-      if (conversion_valid)
-        dout <= code_next >> shift;
-      dac_n            <= MIDSCALE;
     end else begin
-      cycle <= cycle + 1'b1;
-      drdy  <= 1'b0;
-
+      drdy <= 1'b0;
       if (cycle == 5'(SAR_FIRST - 1)) begin
         sample           <= 1'b0;
         cmp_en           <= 1'b1;
         conversion_valid <= 1'b1;
       end
-
-      if (cycle >= ramp_first && !cmp)
-        ramp_stopped <= 1'b1;
-
-      dac_n <= code_next;
     end
   end
+
+  // bits 13 to 6 are SAR bits in every mode and change only in cycles 2 to 9
+  always_ff @(posedge sar_clk or negedge rst_n) begin
+    if (!rst_n)
+      dac_n[WIDTH-1:6] <= MIDSCALE[WIDTH-1:6];
+    else if (start)
+      dac_n[WIDTH-1:6] <= MIDSCALE[WIDTH-1:6];
+    else
+      dac_n[WIDTH-1:6] <= code_next[WIDTH-1:6];
+  end
+
+  // bits 5 to 0 take the SAR's last bits from cycle 9 and the ramp until it stops
+  always_ff @(posedge low_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      dac_n[5:0]   <= MIDSCALE[5:0];
+      ramp_stopped <= 1'b0;
+    end else if (start) begin
+      dac_n[5:0]   <= MIDSCALE[5:0];
+      ramp_stopped <= 1'b0;
+    end else begin
+      dac_n[5:0] <= code_next[5:0];
+      if (cycle >= ramp_first && !cmp)
+        ramp_stopped <= 1'b1;
+    end
+  end
+
+  // right-justified in the mode that ends here
+  always_ff @(posedge dout_clk or negedge rst_n) begin
+    if (!rst_n)
+      dout <= '0;
+    else
+      dout <= code_next >> shift;
+  end
+
+endmodule
+
+// Latch-based clock gate: the kit's integrated cell in synthesis, and its
+// behaviour in simulation, where the enable is taken while the clock is low
+// so the gated clock carries whole pulses of clk only.
+module daltrim_ctrl_clock_gate (
+  input  logic clk,
+  input  logic enable,
+  output logic gated_clk
+);
+
+`ifdef SYNTHESIS
+  sg13g2_slgcp_1 gate_cell (.GCLK(gated_clk), .GATE(enable), .CLK(clk), .SCE(1'b0));
+`else
+  logic enable_latched;
+
+  always_latch begin
+    if (!clk)
+      enable_latched = enable;
+  end
+
+  assign gated_clk = clk & enable_latched;
+`endif
 
 endmodule

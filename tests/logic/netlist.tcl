@@ -5,7 +5,9 @@ set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdce
 set folder $::env(NETLIST_DIR)
 file mkdir $folder
 
-read_slang rtl/daltrim_ctrl.sv
+# the clock gates instantiate the kit's cell under SYNTHESIS, read here as a black box
+read_liberty -lib $liberty
+read_slang -D SYNTHESIS rtl/daltrim_ctrl.sv
 synth -top daltrim_ctrl -flatten
 
 # no latches, and no combinational loops, which read_slang makes of some incomplete assignments

@@ -93,6 +93,30 @@ module tb_daltrim_ctrl;
     end
   end
 
+  // each gated clock carries whole pulses of clk, which the netlist keeps under the same net names
+  realtime clk_rise = -1.0;
+  realtime clk_fall = -1.0;
+  int      clock_glitches = 0;
+
+  always @(posedge clk) clk_rise = $realtime;
+  always @(negedge clk) clk_fall = $realtime;
+
+  task automatic check_gated_edge(input logic gated, input string name);
+    #0;
+    if ((gated === 1'b1 && (clk !== 1'b1 || $realtime != clk_rise))
+        || (gated === 1'b0 && (clk !== 1'b0 || $realtime != clk_fall))
+        || (gated !== 1'b0 && gated !== 1'b1 && reset_seen)) begin
+      clock_glitches++;
+      failed++;
+      $display("FAIL %0t: %s moved to %b away from an edge of clk", $realtime, name, gated);
+    end
+  endtask
+
+  always @(dut.status_clk) check_gated_edge(dut.status_clk, "status_clk");
+  always @(dut.sar_clk)    check_gated_edge(dut.sar_clk, "sar_clk");
+  always @(dut.low_clk)    check_gated_edge(dut.low_clk, "low_clk");
+  always @(dut.dout_clk)   check_gated_edge(dut.dout_clk, "dout_clk");
+
   task automatic check_reset_state(input string where);
     check(sample === 1'b0, {where, ": sample low in reset"});
     check(cmp_en === 1'b0, {where, ": cmp_en low in reset"});
@@ -383,6 +407,7 @@ module tb_daltrim_ctrl;
     run_conversion("14 bits before flush",            14,  3839.60,  0.0, 1'b0, -1, 12031);
     run_conversion("12 bits, flush",                  12,     0.00,  0.0, 1'b0, -1,  2047);
 
+    $display("gated_clock_glitches = %0d", clock_glitches);
     $display("scripted_failures = %0d", failed);
     $display("unknown_outputs = %0d", unknown_outputs);
     $display("%0d passed, %0d failed", passed, failed);
