@@ -20,6 +20,8 @@ export TYP_LIB_FILES  = $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
 export LIB_FILES      = $(TYP_LIB_FILES)
 
 # floorplan
+# the outputs drive the analog blocks' buffers beside the macro, so the ports are not buffered again
+export DONT_BUFFER_PORTS = 1
 # the TopMetal ring wants a core of about 100 um, which leaves the cells near 40%
 export DIE_AREA      = 0 0 140 140
 export CORE_AREA     = 20 20 120 120

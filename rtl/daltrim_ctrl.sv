@@ -85,14 +85,17 @@ module daltrim_ctrl (
 
   // clocks of the register groups, each running only at the edges where a
   // register of its group can change
-  logic status_enable, sar_enable, low_enable, dout_enable;
-  logic status_clk, sar_clk, low_clk, dout_clk;
+  logic count_enable, status_enable, sar_enable, low_enable, dout_enable;
+  logic count_clk, status_clk, sar_clk, low_clk, dout_clk;
+
+  assign count_enable  = start || cycle[0];
 
   assign status_enable = start || cycle <= 5'(SAR_FIRST - 1);
   assign sar_enable    = start || (cycle >= 5'(SAR_FIRST) && cycle <= 5'(SAR_FIRST + 7));
   assign low_enable    = start || (cycle >= 5'(SAR_FIRST + 7) && !ramp_stopped);
   assign dout_enable   = start && conversion_valid;
 
+  daltrim_ctrl_clock_gate count_gate  (.clk, .enable(count_enable),  .gated_clk(count_clk));
   daltrim_ctrl_clock_gate status_gate (.clk, .enable(status_enable), .gated_clk(status_clk));
   daltrim_ctrl_clock_gate sar_gate    (.clk, .enable(sar_enable),    .gated_clk(sar_clk));
   daltrim_ctrl_clock_gate low_gate    (.clk, .enable(low_enable),    .gated_clk(low_clk));
@@ -106,11 +109,21 @@ module daltrim_ctrl (
   // otherwise run on an uncharged NMOS gate rail.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
-      cycle <= PARKED;
+      cycle[0] <= PARKED[0];
     else if (start)
-      cycle <= '0;
+      cycle[0] <= 1'b0;
     else
-      cycle <= cycle + 1'b1;
+      cycle[0] <= ~cycle[0];
+  end
+
+  // the upper count bits change only on a carry out of bit 0 or at the start edge
+  always_ff @(posedge count_clk or negedge rst_n) begin
+    if (!rst_n)
+      cycle[4:1] <= PARKED[4:1];
+    else if (start)
+      cycle[4:1] <= '0;
+    else
+      cycle[4:1] <= cycle[4:1] + 1'b1;
   end
 
   // sequence flags, clocked at the start edge and the two edges after it
@@ -162,13 +175,22 @@ module daltrim_ctrl (
     end
   end
 
-  // right-justified in the mode that ends here
+  // the result is held as its DAC word and justified after the register, so
+  // the shifter switches once a conversion instead of following every trial
+  logic [WIDTH-1:0] result;
+  logic [1:0]       result_shift;
+
   always_ff @(posedge dout_clk or negedge rst_n) begin
-    if (!rst_n)
-      dout <= '0;
-    else
-      dout <= code_next >> shift;
+    if (!rst_n) begin
+      result       <= '0;
+      result_shift <= 2'd0;
+    end else begin
+      result       <= code_next;
+      result_shift <= shift;
+    end
   end
+
+  assign dout = result >> result_shift;
 
 endmodule
 

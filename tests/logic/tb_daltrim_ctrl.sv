@@ -112,6 +112,7 @@ module tb_daltrim_ctrl;
     end
   endtask
 
+  always @(dut.count_clk)  check_gated_edge(dut.count_clk, "count_clk");
   always @(dut.status_clk) check_gated_edge(dut.status_clk, "status_clk");
   always @(dut.sar_clk)    check_gated_edge(dut.sar_clk, "sar_clk");
   always @(dut.low_clk)    check_gated_edge(dut.low_clk, "low_clk");
