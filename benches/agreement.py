@@ -11,7 +11,7 @@ import model_figures  # noqa: E402
 
 def main():
     try:
-        folder, front, comparator, law, model, seed = model_blocks.characterise(search=True)
+        folder, front, comparator, trim, model, seed = model_blocks.characterise(search=True)
         vdd, temp, vref, vcm, seed = model_blocks.bench_condition()
         folder, header_path, netlist = model_blocks.trim_search.bench_files()
         code = comparator["flip"]
@@ -33,7 +33,7 @@ def main():
         print(f"model_code_{index} = {code_model}")
         print(f"ideal_code_{index} = {ideal}")
     print(f"code_difference_lsb = {difference}")
-    for line in model_blocks.block_figures(front, comparator, law):
+    for line in model_blocks.block_figures(front, comparator, trim):
         print(line)
 
 

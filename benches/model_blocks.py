@@ -2,9 +2,10 @@
 
 The front end (sampler, both arrays and the bottom-plate drivers that switch) runs as one
 transient. It samples five DC levels for the sampler's tracking error, then steps one MSB bit and
-the LSB count on each side in hold for the parasitics of the top and LSB nodes, and lists every
-capacitor of the arrays as drawn for this sample. The comparator's figures come from one
-ngspice session of the comparator, which serves every comparator figure of the run.
+the LSB count on each side in hold for the parasitics of the top and LSB nodes, holds on for the
+leakage through the open switches, and lists every capacitor of the arrays as drawn for this
+sample. The comparator's figures come from one ngspice session of the comparator, which serves
+every comparator figure of the run.
 """
 
 import math
@@ -13,6 +14,7 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -38,6 +40,13 @@ STEP_BIT = 10
 STEP_READ_NS = 55
 STEPS = [("n", "msb"), ("n", "count"), ("p", "msb"), ("p", "count")]
 STEP_SPACING_NS = 70
+# leakage read over the hold after the steps, with the inputs at +0.9475 V and each plate about
+# 0.25 V from its input
+LEAK_DELAY_NS = 90
+LEAK_NS = 400
+# the hold bench's case, for comparison: 24 cycles with each plate 0.475 V from its input
+HOLD_DROOP_S = 2.4e-6
+HOLD_DROOP_ACROSS_V = 0.475
 LEAST_RESIDUE = 1e-6
 
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector")
@@ -59,13 +68,18 @@ def step_start_ns(index):
     return windows() * PERIOD_NS + 10 + index * STEP_SPACING_NS
 
 
+def leak_window():
+    start = step_start_ns(len(STEPS)) + LEAK_DELAY_NS
+    return start, start + LEAK_NS
+
+
 def pwl(points):
     return " ".join(f"{time:g}n {value:.6g}" for time, value in points)
 
 
 def front_end_deck(header_path, netlist_path, vdd, vref, vcm):
     """Sampler, both arrays and the stepped bits' drivers, with the inputs through 1 kOhm."""
-    stop = step_start_ns(len(STEPS)) + 10
+    stop = leak_window()[1] + 10
 
     # inputs, each level applied in the hold before its first window
     points_p, points_n = [(0.0, vcm + LEVELS_V[0] / 2)], [(0.0, vcm - LEVELS_V[0] / 2)]
@@ -131,6 +145,9 @@ def front_end_deck(header_path, netlist_path, vdd, vref, vcm):
         for name, at in (("before", before), ("after", after)):
             reads.append(f"meas tran top_{side}{group}_{name} find v(top{side}) at={at:g}n")
             reads.append(f"meas tran plate_{side}{group}_{name} find v({plate}) at={at:g}n")
+    for name, at in zip(("from", "to"), leak_window()):
+        reads += [f"meas tran leak_{kind}_{side}_{name} find v({kind}{side}) at={at:g}n"
+                  for kind in ("top", "src") for side in SIDES]
 
     lines += [
         "",
@@ -277,6 +294,7 @@ def front_end(header_path, netlist_path, folder, vdd, vref, vcm):
     values = measures(done.stdout)
     wanted = [f"{kind}_{side}{window}" for kind in ("held", "source") for side in SIDES for window in range(windows())]
     wanted += [f"{kind}_{side}{group}_{name}" for kind in ("top", "plate") for side, group in STEPS for name in ("before", "after")]
+    wanted += [f"leak_{kind}_{side}_{name}" for kind in ("top", "src") for side in SIDES for name in ("from", "to")]
     if missing := [name for name in wanted if not math.isfinite(values.get(name, math.nan))]:
         raise BlockRunFailed(f"front-end measures found nothing: {', '.join(missing[:6])}")
     result = tracking(values, vcm)
@@ -291,15 +309,38 @@ def front_end(header_path, netlist_path, folder, vdd, vref, vcm):
                 raise BlockRunFailed(f"{side} side {group} plate moved only {plate:.3g} V")
             gains[group] = top / plate
         top_parasitic, lsb_parasitic = node_parasitics(caps, gains["msb"], gains["count"])
+        leak, leak_current, charge_per_volt = hold_leakage(values, side, caps, top_parasitic, lsb_parasitic)
         result[side] = {"caps": caps, "gain_msb": gains["msb"], "gain_count": gains["count"],
-                        "top_parasitic": top_parasitic, "lsb_parasitic": lsb_parasitic}
+                        "top_parasitic": top_parasitic, "lsb_parasitic": lsb_parasitic,
+                        "leak": leak, "leak_current": leak_current, "charge_per_volt": charge_per_volt}
     return result
+
+
+def hold_leakage(values, side, caps, top_parasitic, lsb_parasitic):
+    """Leakage conductance (S) from a side's input into its floating top node, the current (A), and
+    the charge that moves the top node by one volt (F).
+
+    The LSB node floats in hold too, so a charge on the top node moves it by A_L / D. The
+    conductance puts the measured current through the input-to-plate difference, which is zero
+    leakage with the plate at its input.
+    """
+    total_top = top_parasitic + caps["bridge"] + sum(caps[f"b{bit}"] for bit in MSB_BITS)
+    total_lsb = lsb_parasitic + caps["bridge"] + sum(caps[name] for name in LSB_NAMES)
+    charge_per_volt = total_top - caps["bridge"] ** 2 / total_lsb
+    start, end = leak_window()
+    current = (values[f"leak_top_{side}_to"] - values[f"leak_top_{side}_from"]) / ((end - start) * 1e-9) * charge_per_volt
+    across = (values[f"leak_src_{side}_to"] + values[f"leak_src_{side}_from"]
+              - values[f"leak_top_{side}_to"] - values[f"leak_top_{side}_from"]) / 2
+    if abs(across) < 0.1:
+        raise BlockRunFailed(f"the {side} side's plate is only {across:.3g} V from its input in the leakage window")
+    return current / across, current, charge_per_volt
 
 
 # comparator session
 LAW_RESOLUTION_V = 0.1e-3
 LAW_HALF_WIDTH_V = 1.5e-3
 NOMINAL_RANGE_V = 24.5e-3
+TRIM_HIGHEST = 31
 
 
 def trip_near(decide, code, estimate, half_width=LAW_HALF_WIDTH_V, resolution=LAW_RESOLUTION_V):
@@ -323,13 +364,27 @@ def trip_near(decide, code, estimate, half_width=LAW_HALF_WIDTH_V, resolution=LA
     return trim_search.find_trip(decide, code, below=below, above=above, guess=2 * half_width, resolution=resolution)
 
 
+def condition_points(decide, figures, offset_0):
+    """Offsets at codes 0, +31, -31 and the flip code at the session's present condition.
+
+    Each trip is sought about the offset at 27 C and 1.2 V moved by the shift of code 0.
+    """
+    points = {0: offset_0}
+    drift = offset_0 - figures["law_points"][0]
+    for code in (figures["flip"], 31, -31):
+        if code not in points:
+            points[code] = trip_near(decide, code, figures["law_points"][code] + drift)
+    return points
+
+
 def comparator_figures(header_text, netlist_path, folder, vdd, temp, search=True, with_noise=True):
     """The comparator's figures for the model, all from one ngspice session of one mismatch sample.
 
     With search, the tester's search runs at 27 C and 1.2 V, the offsets at the flip code and two
     codes each side, at code 0 and at codes +31 and -31 are measured there and fitted to the trim
     law; otherwise the trim code is 0. Then the session moves to the run's supply and
-    temperature for the input capacitance, the offset at code 0 and the noise at the trim code.
+    temperature for the input capacitance, the offset at code 0 and the noise at the trim code,
+    and with search for the offsets at the flip code and at codes +31 and -31 there.
     """
     folder = Path(folder)
     figures = {}
@@ -352,6 +407,8 @@ def comparator_figures(header_text, netlist_path, folder, vdd, temp, search=True
         if (vdd, temp) != (trim_search.TRIM_VDD, trim_search.TRIM_TEMP):
             comparator.set_condition(vdd, temp)
             figures["offset_0"] = trim_search.find_trip(decide, 0, guess=8e-3)
+            if search:
+                figures["condition_points"] = condition_points(decide, figures, figures["offset_0"])
         elif search:
             figures["offset_0"] = figures["law_points"][0]
         else:
@@ -374,17 +431,69 @@ ROOT = Path(__file__).resolve().parent.parent
 NOMINAL_SLOPE_V = 0.0356
 NOMINAL_UNIT = 0.032
 LAW_LARGEST_RESIDUAL_V = 1e-3
+NEAR_CODES = 5
+NOMINAL_NEAR_CODE = -2
 
 
-def fitted_law(comparator):
-    """The trim law fitted to the session's offsets at codes 0, +31, -31 and about the flip."""
-    return model_figures.fit_trim_law(comparator["law_points"], LAW_LARGEST_RESIDUAL_V)
+class TrimModel(NamedTuple):
+    law: model_figures.TrimLaw
+    near_code: int
+    residuals: list
+    condition_law: model_figures.TrimLaw
+    condition_residuals: list
 
 
-def parameters(front, comparator, vdd, temp, vref, law=None):
+def near_flip(law, offsets):
+    """The first of the five codes about the flip, and the measured offsets there less the law.
+
+    offsets holds the flip code and two codes each side. Where the flip lies next to an end of
+    the range, the window's codes that were not measured keep the law.
+    """
+    first = min(min(offsets), TRIM_HIGHEST - NEAR_CODES + 1)
+    residuals = [offsets[code] - model_figures.trim_law(code, *law[:4]) if code in offsets else 0.0
+                 for code in range(first, first + NEAR_CODES)]
+    return first, residuals
+
+
+def condition_law(law, first, residuals, flip, points):
+    """The law refitted to the offsets at the run's condition, and the near-flip residuals there.
+
+    points holds codes 0, +31, -31 and the flip. The flip's residual at 27 C and 1.2 V comes off its
+    offset before the fit, and the window keeps those residuals, moved together so that the flip's
+    offset is met exactly. With fewer than four distinct codes (the flip at 0 or at an end) the
+    units stay those of 27 C and 1.2 V, and the intercept and slope are refitted.
+    """
+    corrected = dict(points)
+    corrected[flip] = points[flip] - residuals[flip - first]
+    if len(corrected) >= 4:
+        refit = model_figures.fit_trim_law(corrected, LAW_LARGEST_RESIDUAL_V)
+    else:
+        codes = np.array(sorted(corrected))
+        v0, slope, misses = model_figures.law_fit(codes, np.array([corrected[code] for code in codes]), law.u_pos, law.u_neg)
+        worst = float(np.abs(misses).max())
+        if worst > LAW_LARGEST_RESIDUAL_V:
+            raise ValueError(f"the refitted trim law misses a measured offset by {worst * 1e3:.3g} mV")
+        refit = model_figures.TrimLaw(float(v0), float(slope), law.u_pos, law.u_neg,
+                                      float(np.sqrt(np.mean(misses ** 2))), worst)
+    anchor = corrected[flip] - model_figures.trim_law(flip, *refit[:4])
+    return refit, [residual + anchor for residual in residuals]
+
+
+def trim_model(comparator):
+    """The trim law and near-flip residuals at 27 C and 1.2 V, and both again at the run's condition."""
+    law = model_figures.fit_trim_law(comparator["law_points"], LAW_LARGEST_RESIDUAL_V)
+    first, residuals = near_flip(law, comparator["offsets"])
+    if "condition_points" in comparator:
+        moved, moved_residuals = condition_law(law, first, residuals, comparator["flip"], comparator["condition_points"])
+    else:
+        moved, moved_residuals = law, residuals
+    return TrimModel(law, first, residuals, moved, moved_residuals)
+
+
+def parameters(front, comparator, vdd, temp, vref, trim=None):
     """The model's parameter file as text, every value from this run's block simulations.
 
-    Without a fitted law the trim code is 0, where the trim term vanishes, so the law's slope and
+    Without a trim model the trim code is 0, where the trim term vanishes, so the law's slope and
     unit take their nominal values and act on nothing.
     """
     lines = [f"# block runs at {vdd:g} V and {temp:g} C, this run's mismatch sample",
@@ -402,17 +511,23 @@ def parameters(front, comparator, vdd, temp, vref, law=None):
         lines.append(f"track_{order} {value:.9g}")
     for point, (volts, residue) in enumerate(front["settling"]):
         lines += [f"settle_v_{point} {volts:.9g}", f"settle_ln_{point} {residue:.9g}"]
-    if law is None:
+    if trim is None:
         lines += ["# trim code 0: nominal law, unused", f"cmp_offset_v {comparator['offset_0']:.9g}",
                   f"cmp_slope_v {NOMINAL_SLOPE_V:.9g}", f"cmp_unit_pos {NOMINAL_UNIT:.9g}", f"cmp_unit_neg {NOMINAL_UNIT:.9g}"]
+        near_code, residuals = NOMINAL_NEAR_CODE, [0.0] * NEAR_CODES
     else:
-        # the pair's own drift moves the law's intercept by the shift measured at code 0
-        drift = comparator["offset_0"] - comparator["law_points"][0]
-        lines += [f"# law fitted at 27 C and 1.2 V, rms residual {law.rms_residual * 1e3:.4f} mV, code 0 moved {drift * 1e3:.4f} mV here",
-                  f"cmp_offset_v {law.v0 + drift:.9g}", f"cmp_slope_v {law.slope:.9g}",
+        law = trim.condition_law
+        lines += [f"# law fitted here, worst residual {law.worst_residual * 1e3:.4f} mV",
+                  f"cmp_offset_v {law.v0:.9g}", f"cmp_slope_v {law.slope:.9g}",
                   f"cmp_unit_pos {law.u_pos:.9g}", f"cmp_unit_neg {law.u_neg:.9g}"]
-    lines += [f"cmp_trim_temp_c {trim_search.TRIM_TEMP:.9g}", f"cmp_noise_v {comparator['noise']:.9g}", ""]
-    return "\n".join(lines)
+        near_code, residuals = trim.near_code, trim.condition_residuals
+    # the law is given at the run's own temperature, so the model does not rescale it
+    lines += [f"cmp_trim_temp_c {temp:.9g}", f"cmp_noise_v {comparator['noise']:.9g}",
+              "# measured offsets less the law at the five codes from cmp_near_code up",
+              f"cmp_near_code {near_code:d}"]
+    lines += [f"cmp_near_residual_{point} {value:.9g}" for point, value in enumerate(residuals)]
+    lines += [f"hold_leak_{side} {front[side]['leak']:.9g}" for side in SIDES]
+    return "\n".join(lines) + "\n"
 
 
 COMPILED_MODEL = ROOT / "build" / "model" / "daltrim_model"
@@ -504,21 +619,50 @@ def characterise(search):
     header = header_path.read_text()
     comparator = comparator_figures(header, netlist, folder / "comparator", vdd, temp, search=search)
     front = front_end(header_path, netlist, folder / "front_end", vdd, vref, vcm)
-    law = fitted_law(comparator) if search else None
-    text = parameters(front, comparator, vdd, temp, vref, law)
-    return folder, front, comparator, law, Model(folder / "model", text), seed
+    trim = trim_model(comparator) if search else None
+    text = parameters(front, comparator, vdd, temp, vref, trim)
+    return folder, front, comparator, trim, Model(folder / "model", text), seed
 
 
-def block_figures(front, comparator, law=None):
+def offset_shift():
+    """The comparator's session alone: the trim at 27 C and 1.2 V, the offsets at the run's condition and the trim model."""
+    folder, header_path, netlist = trim_search.bench_files()
+    vdd, temp, vref, vcm, seed = bench_condition()
+    comparator = comparator_figures(header_path.read_text(), netlist, folder / "comparator", vdd, temp, with_noise=False)
+    return comparator, trim_model(comparator), temp
+
+
+def trim_figures(trim):
+    """The trim law's misses at 27 C and 1.2 V and at the run's condition, as printed lines."""
+    return [f"law_rms_residual_mv = {trim.law.rms_residual * 1e3:.4g}",
+            f"law_worst_residual_mv = {trim.law.worst_residual * 1e3:.4g}",
+            f"law_near_flip_worst_residual_mv = {max(abs(value) for value in trim.residuals) * 1e3:.4g}",
+            f"law_condition_worst_residual_mv = {trim.condition_law.worst_residual * 1e3:.4g}"]
+
+
+def leak_droop_lsb(front, hold_s=HOLD_DROOP_S, across_v=HOLD_DROOP_ACROSS_V, vref=1.0):
+    """Differential droop (12-bit LSB) that the leakages give with each plate across_v from its input for hold_s.
+
+    This is the hold bench's case: +0.95 V in, both plates near the common mode, 24 cycles.
+    """
+    moved = {side: front[side]["leak"] * across_v * hold_s / front[side]["charge_per_volt"] for side in SIDES}
+    return (moved["p"] + moved["n"]) / (vref / 2048)
+
+
+def block_figures(front, comparator, trim=None):
     """Lines that report the block runs beside a model bench's own figures."""
     lines = []
     for side, probe in zip(SIDES, comparator["input_capacitance"]):
         lines.append(f"top_parasitic_{side}_ff = {(front[side]['top_parasitic'] + probe) * 1e15:.5g}")
         lines.append(f"lsb_parasitic_{side}_ff = {front[side]['lsb_parasitic'] * 1e15:.5g}")
+    for side in SIDES:
+        lines.append(f"hold_leak_{side}_ns = {front[side]['leak'] * 1e9:.4g}")
+        lines.append(f"hold_leak_current_{side}_pa = {front[side]['leak_current'] * 1e12:.4g}")
+    lines.append(f"leak_droop_lsb = {leak_droop_lsb(front):.4g}")
     lines.append(f"tracking_error_max_lsb = {max(abs(value) for value in front['errors']) / (2.0 / 4096):.4g}")
     lines.append(f"comparator_noise_uv = {comparator['noise'] * 1e6:.5g}")
     lines.append(f"comparator_offset_0_mv = {comparator['offset_0'] * 1e3:.5g}")
-    if law is not None:
-        lines.append(f"law_rms_residual_mv = {law.rms_residual * 1e3:.4g}")
+    if trim is not None:
+        lines += trim_figures(trim)
     lines.append(f"comparator_decisions = {comparator['decisions']}")
     return lines

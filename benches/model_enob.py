@@ -27,7 +27,7 @@ def mode_rate(bits):
 
 def main():
     try:
-        folder, front, comparator, law, model, seed = model_blocks.characterise(search=False)
+        folder, front, comparator, _, model, seed = model_blocks.characterise(search=False)
         vref = model_blocks.bench_condition()[2]
         cycles, frequency = model_figures.coherent_sine(TARGET_HZ, SAMPLE_RATE_HZ, LENGTH)
         amplitude = vref * 10 ** (LEVEL_DBFS / 20)

@@ -353,6 +353,36 @@ def fit_trim_law(offsets, max_residual):
     return TrimLaw(float(v0), float(slope), u_pos, u_neg, float(np.sqrt(np.mean(current**2))), worst)
 
 
+def model_trim_offset(code, law, near_code, residuals, temp_c=27.0, law_temp_c=27.0):
+    """The model comparator's offset (volts) at a trim code: the law, and the measured residual
+    where the code lies in the window of len(residuals) codes from near_code."""
+    offset = trim_law(code, *law[:4], temp_c=temp_c, fit_temp_c=law_temp_c)
+    if near_code <= code < near_code + len(residuals):
+        offset += residuals[code - near_code]
+    return offset
+
+
+class OffsetShift(NamedTuple):
+    transistors: float
+    model: float
+    assumed: float
+
+
+def offset_shift(trim, trimmed, moved, trimmed_0, moved_0, code, temp_c, trim_temp_c=27.0):
+    """Offset shift (volts) at the trim code from 27 C and 1.2 V to the run's condition.
+
+    transistors: the drift bench's figure, the offset at the trim code at the condition (moved)
+    less the one at the trim condition (trimmed). model: the model comparator's shift, its law
+    and near-flip residuals at the condition against those at the trim condition. assumed: the
+    shift of a law held from the trim condition, its intercept moved as code 0 moved (trimmed_0
+    to moved_0) and its trim term scaled by absolute temperature, with no supply term.
+    """
+    at_trim = model_trim_offset(code, trim.law, trim.near_code, trim.residuals)
+    at_condition = model_trim_offset(code, trim.condition_law, trim.near_code, trim.condition_residuals)
+    held = trim_law(code, *trim.law[:4], temp_c=temp_c, fit_temp_c=trim_temp_c) - trim_law(code, *trim.law[:4])
+    return OffsetShift(moved - trimmed, at_condition - at_trim, moved_0 - trimmed_0 + held)
+
+
 # model against transistors
 
 def worst_difference(codes_a, codes_b):

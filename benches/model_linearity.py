@@ -62,7 +62,7 @@ def noisy_ramp(model, seed):
 
 def main():
     try:
-        folder, front, comparator, law, model, seed = model_blocks.characterise(search=False)
+        folder, front, comparator, _, model, seed = model_blocks.characterise(search=False)
         codes, linearity = judged_ramp(model, seed)
         noisy_codes, noisy = noisy_ramp(model, seed)
         modes = {}

@@ -1,4 +1,9 @@
-"""Model trim bench: the noisy trim search on the model against the transistors' code of least offset."""
+"""Model trim bench: the noisy trim search on the model against the transistors' code of least offset.
+
+The tester trims at 27 C and 1.2 V only. At any other supply or temperature the bench runs the
+comparator's session alone and compares the model's shift of the trimmed offset with the drift
+bench's.
+"""
 
 import sys
 from pathlib import Path
@@ -12,9 +17,9 @@ DECISIONS = 65
 BISECTION_CODES = 6
 
 
-def main():
+def landing():
     try:
-        folder, front, comparator, law, model, seed = model_blocks.characterise(search=True)
+        folder, front, comparator, trim, model, seed = model_blocks.characterise(search=True)
         record = model_figures.split_even(model.run("trim", "trim", seed, noise=True, decisions=DECISIONS))
         if record.chosen is None:
             raise ValueError("the model's search found no flip within -31..+31, so the tester rejects the part")
@@ -29,7 +34,7 @@ def main():
         for code, offset in sorted(comparator["law_points"].items()):
             table.write(f"{code},{offset * 1e3:.4f},transistors\n")
         for code in range(-31, 32):
-            offset = model_figures.trim_law(code, law.v0, law.slope, law.u_pos, law.u_neg)
+            offset = model_figures.model_trim_offset(code, trim.law, trim.near_code, trim.residuals)
             table.write(f"{code},{offset * 1e3:.4f},model\n")
 
     print(f"transistor_flip_code = {comparator['flip']}")
@@ -41,8 +46,42 @@ def main():
     chosen_share = [share for code, share in record.visited if code == record.chosen][-1]
     print(f"model_share_high_at_chosen = {float(chosen_share):.4f}")
     print(f"trim_code_error = {abs(record.chosen - best)}")
-    for line in model_blocks.block_figures(front, comparator, law):
+    for line in model_blocks.block_figures(front, comparator, trim):
         print(line)
+
+
+def drift():
+    try:
+        comparator, trim, temp = model_blocks.offset_shift()
+    except (model_blocks.BlockRunFailed, model_blocks.trim_search.SimulationFailed, ValueError) as error:
+        sys.exit(f"model_trim: {error}")
+
+    code = comparator["flip"]
+    moved = comparator["condition_points"]
+    shift = model_figures.offset_shift(trim, comparator["offsets"][code], moved[code], comparator["law_points"][0],
+                                       moved[0], code, temp)
+    print(f"trim_code = {code}")
+    print(f"offset_trimmed_mv = {comparator['offsets'][code] * 1e3:.6g}")
+    print(f"offset_at_condition_mv = {moved[code] * 1e3:.6g}")
+    print(f"offset_shift_mv = {shift.transistors * 1e3:.6g}")
+    print(f"model_offset_shift_mv = {shift.model * 1e3:.6g}")
+    print(f"offset_shift_error_mv = {abs(shift.model - shift.transistors) * 1e3:.4g}")
+    print(f"assumed_offset_shift_mv = {shift.assumed * 1e3:.6g}")
+    print(f"assumed_offset_shift_error_mv = {abs(shift.assumed - shift.transistors) * 1e3:.4g}")
+    for line in model_blocks.trim_figures(trim):
+        print(line)
+    print(f"comparator_decisions = {comparator['decisions']}")
+
+
+def main():
+    try:
+        vdd, temp = model_blocks.bench_condition()[:2]
+    except model_blocks.BlockRunFailed as error:
+        sys.exit(f"model_trim: {error}")
+    if (vdd, temp) == (model_blocks.trim_search.TRIM_VDD, model_blocks.trim_search.TRIM_TEMP):
+        landing()
+    else:
+        drift()
 
 
 if __name__ == "__main__":

@@ -34,13 +34,23 @@ package analog_pkg;
   real cmp_slope_v;
   real cmp_unit_pos;
   real cmp_unit_neg;
+  // temperature at which the law was measured
   real cmp_trim_temp_c;
   real cmp_noise_v;
+
+  // measured offsets less the law at the five trim codes from cmp_near_code up
+  localparam int NEAR_CODES = 5;
+  int  cmp_near_code;
+  real cmp_near_residual [0:NEAR_CODES-1];
+
+  // hold leakage into each top plate, siemens from the side's input; a negative value is a
+  // plate that leaks away from its input
+  real hold_leak [0:1];
 
   bit  loaded   = 1'b0;
   bit  noise_on = 1'b1;
 
-  localparam int PARAM_COUNT = 59;
+  localparam int PARAM_COUNT = 67;
 
   function automatic string chomp(input string line);
     int last = line.len() - 1;
@@ -146,7 +156,10 @@ package analog_pkg;
     if (index < 43) return $sformatf("track_%0d", index - 39);
     if (index < 48) return $sformatf("settle_v_%0d", index - 43);
     if (index < 53) return $sformatf("settle_ln_%0d", index - 48);
-    return cmp_names[index - 53];
+    if (index < 59) return cmp_names[index - 53];
+    if (index == 59) return "cmp_near_code";
+    if (index < 65) return $sformatf("cmp_near_residual_%0d", index - 60);
+    return $sformatf("hold_leak_%s", sides[index - 65]);
   endfunction
 
   function automatic int param_index(input string name);
@@ -219,6 +232,14 @@ package analog_pkg;
     cmp_unit_neg    = values[56];
     cmp_trim_temp_c = values[57];
     cmp_noise_v     = values[58];
+    cmp_near_code   = int'(values[59]);
+    for (int point = 0; point < NEAR_CODES; point++)
+      cmp_near_residual[point] = values[60 + point];
+    hold_leak[P] = values[65];
+    hold_leak[N] = values[66];
+
+    if (real'(cmp_near_code) != values[59] || cmp_near_code < -31 || cmp_near_code > 31 - NEAR_CODES + 1)
+      stop($sformatf("%s: cmp_near_code must be an integer from -31 to %0d", path, 31 - NEAR_CODES + 1));
 
     for (int point = 1; point < SETTLE_POINTS; point++)
       if (!(settle_v[point] > settle_v[point - 1]))

@@ -24,7 +24,11 @@ module comparator (
     real unit = code[5] ? cmp_unit_neg : cmp_unit_pos;
     real sign = code[5] ? -1.0 : 1.0;
     real scale = (temp_c + KELVIN) / (cmp_trim_temp_c + KELVIN);
-    return cmp_offset_v + sign * cmp_slope_v * scale * $ln(1.0 + code[4:0] * unit);
+    int  signed_code = code[5] ? -int'(code[4:0]) : int'(code[4:0]);
+    real near = 0.0;
+    if (signed_code >= cmp_near_code && signed_code < cmp_near_code + NEAR_CODES)
+      near = cmp_near_residual[signed_code - cmp_near_code];
+    return cmp_offset_v + sign * cmp_slope_v * scale * $ln(1.0 + code[4:0] * unit) + near;
   endfunction
 
   always @(trim or loaded)

@@ -4,6 +4,8 @@ module dac #(
   parameter int SIDE = 0
 ) (
   input  real         top_sampled,
+  input  real         vin,
+  input  logic        clk,
   input  logic        sample,
   input  logic [13:0] code,
   output real         top,
@@ -70,6 +72,17 @@ module dac #(
       q_top = c_t * top_sampled - c_b * rest - vref * msb_sum[MIDSCALE[13:6]];
       q_lsb = c_l * rest - c_b * top_sampled - vref * lsb_sum[MIDSCALE[5:2]] - vref * fraction_sum[MIDSCALE[1:0]];
     end
+
+  // hold leakage from the input through the open switches, added once a cycle
+  // The testbenches change the input at falling edges, so the rising edge reads the input and the
+  // plate of the cycle just ended without a race against them.
+  realtime last_edge;
+
+  always @(posedge clk) begin
+    if (sample === 1'b0 && hold_leak[SIDE] != 0.0)
+      q_top = q_top + hold_leak[SIDE] * (vin - top) * ($realtime - last_edge) * 1e-9;
+    last_edge = $realtime;
+  end
 
   // both nodes for the applied code
   //   c_t V_T - C_bridge V_L = Q_T + sum C_k B_k

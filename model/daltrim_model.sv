@@ -62,6 +62,8 @@ module daltrim_model (
 
   dac #(.SIDE(P)) array_p (
     .top_sampled (sampled_p),
+    .vin         (vinp),
+    .clk         (clk),
     .sample      (sample),
     .code        (dac_p),
     .top         (top_p),
@@ -70,6 +72,8 @@ module daltrim_model (
 
   dac #(.SIDE(N)) array_n (
     .top_sampled (sampled_n),
+    .vin         (vinn),
+    .clk         (clk),
     .sample      (sample),
     .code        (dac_n),
     .top         (top_n),

@@ -177,6 +177,149 @@ def test_trip_near_finds_the_trip_inside_and_outside_the_bracket(trip):
     assert abs(found - trip) <= model_blocks.LAW_RESOLUTION_V
 
 
+# hold leakage
+
+def leak_values(caps, top_parasitic, lsb_parasitic, conductance, start_top, source):
+    """Leakage window measures of one side, the top node moved by a conductance to its input."""
+    total_top = sum(caps[f"b{bit}"] for bit in range(4, 12)) + caps["bridge"] + top_parasitic
+    total_lsb = sum(caps[name] for name in model_blocks.LSB_NAMES) + caps["bridge"] + lsb_parasitic
+    charge_per_volt = total_top - caps["bridge"] ** 2 / total_lsb
+    start, end = model_blocks.leak_window()
+    moved = conductance * (source - start_top) * (end - start) * 1e-9 / charge_per_volt
+    return {"leak_top_p_from": start_top, "leak_top_p_to": start_top + moved,
+            "leak_src_p_from": source, "leak_src_p_to": source}, charge_per_volt
+
+
+@pytest.mark.parametrize("conductance, start_top, source", [(2e-9, 0.82, 1.07375), (1.5e-9, 0.38, 0.12625),
+                                                            (-0.4e-9, 0.38, 0.12625)])
+def test_hold_leakage_recovers_the_conductance(conductance, start_top, source):
+    caps = nominal_caps()
+    values, charge_per_volt = leak_values(caps, 40e-15, 4.5e-15, conductance, start_top, source)
+    leak, current, found_charge = model_blocks.hold_leakage(values, "p", caps, 40e-15, 4.5e-15)
+    # the plate moves by under a microvolt, so the mean difference is the starting one
+    assert leak == pytest.approx(conductance, rel=1e-4)
+    assert current == pytest.approx(conductance * (source - start_top), rel=1e-4)
+    assert found_charge == pytest.approx(charge_per_volt)
+    # the bridge and the floating lsb node take a little of the top node's charge
+    assert 0.99 * found_charge < sum(caps[f"b{bit}"] for bit in range(4, 12)) + caps["bridge"] + 40e-15
+
+
+def test_hold_leakage_refuses_a_plate_at_its_input():
+    caps = nominal_caps()
+    values, _ = leak_values(caps, 40e-15, 4.5e-15, 2e-9, 0.6, 0.65)
+    with pytest.raises(model_blocks.BlockRunFailed):
+        model_blocks.hold_leakage(values, "p", caps, 40e-15, 4.5e-15)
+
+
+def test_leak_droop_is_the_hold_bench_case():
+    front = {side: {"leak": leak, "charge_per_volt": 15e-12} for side, leak in (("p", 1.4e-9), ("n", 2.1e-9))}
+    # each plate moves by G 0.475 V 2.4 us / C, and the two moves add in the difference
+    expected = (1.4e-9 + 2.1e-9) * 0.475 * 2.4e-6 / 15e-12 / (1.0 / 2048)
+    assert model_blocks.leak_droop_lsb(front) == pytest.approx(expected)
+    front["n"]["leak"] = -1.4e-9
+    assert model_blocks.leak_droop_lsb(front) == pytest.approx(0.0)
+
+
+# offsets near the flip
+
+LAW = model_figures.TrimLaw(1.5e-3, 0.034, 0.033, 0.029, 0.0, 0.0)
+STEPS = {-1: 0.3e-3, 0: -0.2e-3, 1: 0.5e-3, 2: -0.1e-3, 3: 0.0}
+
+
+def measured(law, codes, residuals=None):
+    residuals = residuals or {}
+    return {code: model_figures.trim_law(code, *law[:4]) + residuals.get(code, 0.0) for code in codes}
+
+
+def test_near_flip_keeps_the_measured_offsets_over_the_law():
+    offsets = measured(LAW, range(-1, 4), STEPS)
+    first, residuals = model_blocks.near_flip(LAW, offsets)
+    assert first == -1
+    assert residuals == pytest.approx([STEPS[code] for code in range(-1, 4)], abs=1e-15)
+    for code in range(-1, 4):
+        offset = model_figures.model_trim_offset(code, LAW, first, residuals)
+        assert offset == pytest.approx(offsets[code], abs=1e-15)
+    # codes outside the window follow the law
+    assert model_figures.model_trim_offset(4, LAW, first, residuals) == model_figures.trim_law(4, *LAW[:4])
+
+
+@pytest.mark.parametrize("flip, window", [(31, range(27, 32)), (-31, range(-31, -26)), (30, range(27, 32))])
+def test_near_flip_at_an_end_of_the_range_keeps_the_law_where_nothing_was_measured(flip, window):
+    codes = range(max(flip - 2, -31), min(flip + 2, 31) + 1)
+    offsets = measured(LAW, codes, {code: 0.4e-3 for code in codes})
+    first, residuals = model_blocks.near_flip(LAW, offsets)
+    assert range(first, first + len(residuals)) == window
+    for code, residual in zip(window, residuals):
+        assert residual == pytest.approx(0.4e-3 if code in offsets else 0.0, abs=1e-15)
+
+
+def test_the_law_at_the_condition_meets_the_flip_and_keeps_the_steps():
+    first, residuals = model_blocks.near_flip(LAW, measured(LAW, range(-1, 4), STEPS))
+    hot = model_figures.TrimLaw(2.4e-3, 0.039, 0.031, 0.030, 0.0, 0.0)
+    points = measured(hot, (0, 31, -31))
+    points[1] = model_figures.trim_law(1, *hot[:4]) + STEPS[1]
+    law, moved = model_blocks.condition_law(LAW, first, residuals, 1, points)
+    assert law.worst_residual < 1e-6
+    assert model_figures.model_trim_offset(1, law, first, moved) == pytest.approx(points[1], abs=1e-12)
+    for code in (0, 31, -31):
+        assert model_figures.trim_law(code, *law[:4]) == pytest.approx(points[code], abs=1e-6)
+    # the window's steps about the flip are those of the trim condition
+    for code in range(-1, 4):
+        step = model_figures.model_trim_offset(code, law, first, moved) - model_figures.model_trim_offset(1, law, first, moved)
+        law_step = model_figures.trim_law(code, *law[:4]) - model_figures.trim_law(1, *law[:4])
+        assert step - law_step == pytest.approx(STEPS[code] - STEPS[1], abs=1e-12)
+
+
+def test_the_law_at_the_condition_with_the_flip_at_code_0_refits_intercept_and_slope():
+    first, residuals = model_blocks.near_flip(LAW, measured(LAW, range(-2, 3), {0: 0.3e-3}))
+    hot = LAW._replace(v0=2.4e-3, slope=0.039)
+    points = measured(hot, (0, 31, -31), {0: 0.3e-3})
+    law, moved = model_blocks.condition_law(LAW, first, residuals, 0, points)
+    assert (law.u_pos, law.u_neg) == (LAW.u_pos, LAW.u_neg)
+    assert law.v0 == pytest.approx(2.4e-3, abs=1e-9) and law.slope == pytest.approx(0.039, rel=1e-6)
+    assert model_figures.model_trim_offset(0, law, first, moved) == pytest.approx(points[0], abs=1e-12)
+
+
+def test_the_law_at_the_condition_refuses_a_bad_fit():
+    first, residuals = model_blocks.near_flip(LAW, measured(LAW, range(-2, 3)))
+    points = measured(LAW, (0, 31, -31))
+    points[0] += 3e-3
+    with pytest.raises(ValueError):
+        model_blocks.condition_law(LAW, first, residuals, 0, points)
+
+
+# drift of the trimmed offset
+
+def trimmed_part(hot):
+    offsets = measured(LAW, range(-1, 4), STEPS)
+    comparator = {"flip": 1, "offsets": offsets, "law_points": {**measured(LAW, (31, -31)), **offsets},
+                  "condition_points": {**measured(hot, (0, 31, -31)), 1: model_figures.trim_law(1, *hot[:4]) + STEPS[1]}}
+    return comparator, model_blocks.trim_model(comparator)
+
+
+def test_the_model_shift_follows_the_offsets_at_the_condition():
+    comparator, trim = trimmed_part(LAW._replace(v0=2.4e-3, slope=0.031))
+    moved = comparator["condition_points"]
+    shift = model_figures.offset_shift(trim, comparator["offsets"][1], moved[1], comparator["law_points"][0], moved[0], 1, 85.0)
+    assert shift.transistors == pytest.approx(moved[1] - comparator["offsets"][1])
+    assert shift.model == pytest.approx(shift.transistors, abs=1e-9)
+    # a held law moves with code 0 and scales its trim term by absolute temperature, where the
+    # slope here fell
+    held = trim.law.slope * (358.15 / 300.15 - 1) * math.log1p(trim.law.u_pos)
+    assert shift.assumed == pytest.approx(moved[0] - comparator["law_points"][0] + held, abs=1e-12)
+    assert abs(shift.assumed - shift.transistors) > 10 * abs(shift.model - shift.transistors)
+
+
+def test_the_trim_condition_shifts_nothing():
+    comparator, _ = trimmed_part(LAW)
+    del comparator["condition_points"]
+    trim = model_blocks.trim_model(comparator)
+    assert trim.condition_law == trim.law and trim.condition_residuals == trim.residuals
+    offset = comparator["offsets"][1]
+    shift = model_figures.offset_shift(trim, offset, offset, comparator["law_points"][0], comparator["law_points"][0], 1, 27.0)
+    assert shift == (0.0, 0.0, 0.0)
+
+
 # parameter file against the model
 
 def blocks():
@@ -184,21 +327,31 @@ def blocks():
     front = {"tracking": [0.0, 3e-4, 0.0, -2e-4], "errors": [1e-4] * 5,
              "settling": [(0.12625, -11.0), (0.3625, -10.0), (0.6, -6.6), (0.8375, -9.3), (1.07375, -10.4)]}
     for side in ("p", "n"):
-        front[side] = {"caps": caps, "top_parasitic": 30e-15, "lsb_parasitic": 4.5e-15}
-    comparator = {"input_capacitance": (11e-15, 11e-15), "offset_0": 2e-3, "noise": 110e-6,
-                  "law_points": {0: 1.9e-3, 31: 26e-3, -31: -22e-3, 1: 3e-3, 2: 4.1e-3}, "decisions": 40}
+        front[side] = {"caps": caps, "top_parasitic": 30e-15, "lsb_parasitic": 4.5e-15, "leak": 1.5e-9,
+                       "leak_current": 0.4e-9, "charge_per_volt": 15e-12}
+    comparator = {"input_capacitance": (11e-15, 11e-15), "offset_0": 2e-3, "noise": 110e-6, "flip": 1,
+                  "offsets": {-1: 0.5e-3, 0: 1.9e-3, 1: 3e-3, 2: 4.1e-3, 3: 5.3e-3},
+                  "law_points": {-1: 0.5e-3, 0: 1.9e-3, 1: 3e-3, 2: 4.1e-3, 3: 5.3e-3, 31: 26e-3, -31: -22e-3},
+                  "decisions": 40}
     return front, comparator
 
 
 def test_parameters_name_every_value_once():
     front, comparator = blocks()
-    law = model_figures.TrimLaw(1.9e-3, 0.033, 0.035, 0.034, 5e-5, 1e-4)
-    text = model_blocks.parameters(front, comparator, 1.08, 0.0, 1.0, law)
+    comparator["condition_points"] = {0: 2e-3, 1: 3.3e-3, 31: 27e-3, -31: -23e-3}
+    trim = model_blocks.trim_model(comparator)
+    text = model_blocks.parameters(front, comparator, 1.08, 0.0, 1.0, trim)
     names = [line.split()[0] for line in text.splitlines() if line and not line.startswith("#")]
-    assert len(names) == len(set(names)) == 59
+    assert len(names) == len(set(names)) == 67
     values = dict(line.split() for line in text.splitlines() if line and not line.startswith("#"))
-    # the law's intercept moves by the drift of the code-0 offset
-    assert float(values["cmp_offset_v"]) == pytest.approx(1.9e-3 + (2e-3 - 1.9e-3))
+    # the law is the one refitted at the condition, at the run's own temperature
+    assert float(values["cmp_offset_v"]) == pytest.approx(trim.condition_law.v0)
+    assert float(values["cmp_offset_v"]) != pytest.approx(trim.law.v0)
+    assert float(values["cmp_trim_temp_c"]) == 0.0
+    assert int(values["cmp_near_code"]) == -1
+    residuals = [float(values[f"cmp_near_residual_{point}"]) for point in range(5)]
+    assert model_figures.model_trim_offset(1, trim.condition_law, -1, residuals) == pytest.approx(3.3e-3, abs=1e-9)
+    assert float(values["hold_leak_n"]) == pytest.approx(1.5e-9)
     assert float(values["c_p_top_par"]) == pytest.approx(41e-15)
 
 

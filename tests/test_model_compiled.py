@@ -68,6 +68,53 @@ def test_a_noisy_trim_search_and_the_dc_mode_are_the_same_in_both(tmp_path):
     assert compiled.codes("dc", "dc", SEED, noise=False, trim=-3, inputs=tmp_path / "inputs.txt") == expected
 
 
+def replaced(text, changes):
+    for name, value in changes.items():
+        text, count = re.subn(rf"(?m)^{name} \S+$", f"{name} {value}", text)
+        assert count == 1, name
+    return text
+
+
+DC_INPUTS = "-0.9475\n-0.475\n0\n0.475\n0.9475\n"
+
+
+def test_the_offsets_near_the_flip_act_on_their_codes_only(tmp_path):
+    (tmp_path / "inputs.txt").write_text(DC_INPUTS)
+    plain = model_blocks.Model(tmp_path / "plain", NOMINAL.read_text())
+    # 2 mV more offset at code -3, the third of the window from -5
+    stepped = replaced(NOMINAL.read_text(), {"cmp_near_code": -5, "cmp_near_residual_2": "2e-3"})
+    icarus, compiled = both(tmp_path, stepped)
+    for code, moved in ((-3, True), (-6, False), (-2, False)):
+        base = plain.codes("dc", f"dc{code}", SEED, noise=False, trim=code, inputs=tmp_path / "inputs.txt")
+        found = compiled.codes("dc", f"dc{code}", SEED, noise=False, trim=code, inputs=tmp_path / "inputs.txt")
+        assert icarus.codes("dc", f"dc{code}", SEED, noise=False, trim=code, inputs=tmp_path / "inputs.txt") == found
+        if moved:
+            # 2 mV at the comparator is about 4 LSB of input
+            assert all(3 <= before - after <= 5 for before, after in zip(base, found)), (base, found)
+        else:
+            assert found == base
+
+
+@pytest.mark.parametrize("text", ["cmp_near_code -2.5", "cmp_near_code 28", "cmp_near_code -32"])
+def test_a_near_flip_window_outside_the_range_stops_the_model(tmp_path, text):
+    model = model_blocks.Model(tmp_path, re.sub(r"(?m)^cmp_near_code -2$", text, NOMINAL.read_text()))
+    with pytest.raises(model_blocks.BlockRunFailed):
+        model.codes("ramp", "ramp", SEED, noise=False, start=-0.5, stop=0.5, conversions=2)
+
+
+def test_hold_leakage_pulls_each_plate_towards_its_input(tmp_path):
+    (tmp_path / "inputs.txt").write_text(DC_INPUTS)
+    plain = model_blocks.Model(tmp_path / "plain", NOMINAL.read_text())
+    base = plain.codes("dc", "dc", SEED, noise=False, inputs=tmp_path / "inputs.txt")
+    # 20 nS over a 2.6 us conversion moves a plate 0.47 V from its input by about 1.6 mV
+    icarus, compiled = both(tmp_path, replaced(NOMINAL.read_text(), {"hold_leak_p": "20e-9", "hold_leak_n": "20e-9"}))
+    found = compiled.codes("dc", "dc", SEED, noise=False, inputs=tmp_path / "inputs.txt")
+    assert icarus.codes("dc", "dc", SEED, noise=False, inputs=tmp_path / "inputs.txt") == found
+    assert found[4] > base[4] and found[0] < base[0]
+    assert (found[4] - base[4]) + (base[0] - found[0]) >= 5
+    assert abs(found[2] - base[2]) <= 1
+
+
 def conversions_run(log, cycles=CYCLES):
     """Conversion times from reset to the end of an Icarus run."""
     finish = re.search(r"\$finish called at (\d+) \(1ps\)", log.read_text())
