@@ -148,6 +148,9 @@ def front_end_deck(header_path, netlist_path, vdd, vref, vcm):
     for name, at in zip(("from", "to"), leak_window()):
         reads += [f"meas tran leak_{kind}_{side}_{name} find v({kind}{side}) at={at:g}n"
                   for kind in ("top", "src") for side in SIDES]
+    # the move is a few microvolts, so it is printed as a difference at full precision
+    for side in SIDES:
+        reads += [f"let leak_move_{side} = leak_top_{side}_to - leak_top_{side}_from", f"print leak_move_{side}"]
 
     lines += [
         "",
@@ -295,6 +298,7 @@ def front_end(header_path, netlist_path, folder, vdd, vref, vcm):
     wanted = [f"{kind}_{side}{window}" for kind in ("held", "source") for side in SIDES for window in range(windows())]
     wanted += [f"{kind}_{side}{group}_{name}" for kind in ("top", "plate") for side, group in STEPS for name in ("before", "after")]
     wanted += [f"leak_{kind}_{side}_{name}" for kind in ("top", "src") for side in SIDES for name in ("from", "to")]
+    wanted += [f"leak_move_{side}" for side in SIDES]
     if missing := [name for name in wanted if not math.isfinite(values.get(name, math.nan))]:
         raise BlockRunFailed(f"front-end measures found nothing: {', '.join(missing[:6])}")
     result = tracking(values, vcm)
@@ -328,7 +332,7 @@ def hold_leakage(values, side, caps, top_parasitic, lsb_parasitic):
     total_lsb = lsb_parasitic + caps["bridge"] + sum(caps[name] for name in LSB_NAMES)
     charge_per_volt = total_top - caps["bridge"] ** 2 / total_lsb
     start, end = leak_window()
-    current = (values[f"leak_top_{side}_to"] - values[f"leak_top_{side}_from"]) / ((end - start) * 1e-9) * charge_per_volt
+    current = values[f"leak_move_{side}"] / ((end - start) * 1e-9) * charge_per_volt
     across = (values[f"leak_src_{side}_to"] + values[f"leak_src_{side}_from"]
               - values[f"leak_top_{side}_to"] - values[f"leak_top_{side}_from"]) / 2
     if abs(across) < 0.1:
@@ -656,7 +660,7 @@ def block_figures(front, comparator, trim=None):
         lines.append(f"top_parasitic_{side}_ff = {(front[side]['top_parasitic'] + probe) * 1e15:.5g}")
         lines.append(f"lsb_parasitic_{side}_ff = {front[side]['lsb_parasitic'] * 1e15:.5g}")
     for side in SIDES:
-        lines.append(f"hold_leak_{side}_ns = {front[side]['leak'] * 1e9:.4g}")
+        lines.append(f"hold_leak_{side}_nsiemens = {front[side]['leak'] * 1e9:.4g}")
         lines.append(f"hold_leak_current_{side}_pa = {front[side]['leak_current'] * 1e12:.4g}")
     lines.append(f"leak_droop_lsb = {leak_droop_lsb(front):.4g}")
     lines.append(f"tracking_error_max_lsb = {max(abs(value) for value in front['errors']) / (2.0 / 4096):.4g}")

@@ -186,7 +186,7 @@ def leak_values(caps, top_parasitic, lsb_parasitic, conductance, start_top, sour
     charge_per_volt = total_top - caps["bridge"] ** 2 / total_lsb
     start, end = model_blocks.leak_window()
     moved = conductance * (source - start_top) * (end - start) * 1e-9 / charge_per_volt
-    return {"leak_top_p_from": start_top, "leak_top_p_to": start_top + moved,
+    return {"leak_top_p_from": start_top, "leak_top_p_to": start_top + moved, "leak_move_p": moved,
             "leak_src_p_from": source, "leak_src_p_to": source}, charge_per_volt
 
 

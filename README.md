@@ -95,7 +95,7 @@ The planted faults are a DAC bridge of one MSB unit, which lsb_span catches, a b
 
 ## Model
 
-The real-number model in model/ runs around the unchanged rtl/daltrim_ctrl.sv, compiled by Verilator from the same sources into build/model/daltrim_model (`make model`) for the benches' records, and in Icarus for the logic bench, which must see unknown values. Both give the same codes on a ramp, a sine, the trim search and the DC inputs with noise on (tests/test_model_compiled.py). Reset holds the sampler open, and every record starts at the first conversion after reset. The sampler holds each input with its static tracking error, a cubic in the differential level, plus the residue of the step from the previous sample, and a kT/C draw on each side. Each DAC side solves the charge on its top node and its LSB node with every bit's capacitance as simulated, the bridge, and both nodes' parasitics. The comparator decides on each falling clock edge with its offset on the logarithmic trim law, the trim term scaled by absolute temperature, and a gaussian draw of its .noise estimate. Every model bench first simulates the blocks at its own corner and sample (benches/model_blocks.py): one front-end transient of the sampler, both arrays and the drivers that switch, which samples five levels twice each and steps one MSB bit and the LSB count on each side, and lists every array capacitor as drawn for the sample, and one ngspice session of the extracted comparator, which gives the tester's search, the offsets at codes 0, +31, -31 and the five codes around the flip (fitted to the law), the offset at code 0 at the run's supply and temperature, its input capacitance and its noise. model/nominal.params holds the nominal parameters that the logic bench uses.
+The real-number model in model/ runs around the unchanged rtl/daltrim_ctrl.sv, compiled by Verilator from the same sources into build/model/daltrim_model (`make model`) for the benches' records, and in Icarus for the logic bench, which must see unknown values. Both give the same codes on a ramp, a sine, the trim search and the DC inputs with noise on (tests/test_model_compiled.py). Reset holds the sampler open, and every record starts at the first conversion after reset. The sampler holds each input with its static tracking error, a cubic in the differential level, plus the residue of the step from the previous sample, and a kT/C draw on each side. Each DAC side solves the charge on its top node and its LSB node with every bit's capacitance as simulated, the bridge, and both nodes' parasitics, and adds to the top node's charge, once a cycle in hold, the leakage through the open switches as a conductance from its input. The comparator decides on each falling clock edge with its offset on the logarithmic trim law, fitted at the run's own supply and temperature, with the measured offsets in place of the law at the five codes around the flip, and a gaussian draw of its .noise estimate. Every model bench first simulates the blocks at its own corner and sample (benches/model_blocks.py): one front-end transient of the sampler, both arrays and the drivers that switch, which samples five levels twice each, steps one MSB bit and the LSB count on each side, holds for 400 ns for the leakage of each top node, and lists every array capacitor as drawn for the sample, and one ngspice session of the extracted comparator, which gives the tester's search, the offsets at codes 0, +31, -31 and the five codes around the flip (fitted to the law), the offset at code 0 at the run's supply and temperature (and, after a search, at the flip code and codes +31 and -31, where the law is fitted again), its input capacitance and its noise. model/nominal.params holds the nominal parameters that the logic bench uses.
 
 ## Drawn core
 
