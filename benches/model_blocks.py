@@ -48,6 +48,7 @@ LEAK_NS = 400
 HOLD_DROOP_S = 2.4e-6
 HOLD_DROOP_ACROSS_V = 0.475
 LEAST_RESIDUE = 1e-6
+TRAN_STEP_NS = 0.2
 
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector")
 
@@ -148,9 +149,12 @@ def front_end_deck(header_path, netlist_path, vdd, vref, vcm):
     for name, at in zip(("from", "to"), leak_window()):
         reads += [f"meas tran leak_{kind}_{side}_{name} find v({kind}{side}) at={at:g}n"
                   for kind in ("top", "src") for side in SIDES]
-    # the move is a few microvolts, so it is printed as a difference at full precision
+    # the move is a few microvolts, below what meas prints, so it is read from the uniform steps
+    # of a linearized copy at full precision
+    first, last = (round(at / TRAN_STEP_NS) for at in leak_window())
+    reads.append("linearize v(topp) v(topn)")
     for side in SIDES:
-        reads += [f"let leak_move_{side} = leak_top_{side}_to - leak_top_{side}_from", f"print leak_move_{side}"]
+        reads += [f"let leak_move_{side} = v(top{side})[{last}] - v(top{side})[{first}]", f"print leak_move_{side}"]
 
     lines += [
         "",
@@ -158,7 +162,7 @@ def front_end_deck(header_path, netlist_path, vdd, vref, vcm):
         f".ic v(lsbp)={vref:g} v(lsbn)=0 v(topp)={vcm + START_LEVEL_V / 2:g} v(topn)={vcm - START_LEVEL_V / 2:g}",
         ".control",
         "save v(topp) v(topn) v(srcp) v(srcn) v(bp10) v(bn10) v(bp3) v(bn3)",
-        f"tran 0.2n {stop:g}n",
+        f"tran {TRAN_STEP_NS:g}n {stop:g}n",
         *reads,
         "show c : capacitance",
         ".endc",
