@@ -123,3 +123,12 @@ Number parsing under Verilator
 
 Hold after power-up in two simulators
    Icarus is four-state and took SAMPLE going from unknown to low in reset as a falling edge, so its sampler held (and drew noise) once before the first conversion, while two-state Verilator did not. The sampler now holds only after a window in which it tracked. Both simulators then give the same codes with noise on (the ramp, sine, dc and trim tests of the compiled model).
+
+Trim law away from the trim condition
+   The model kept the law fitted at 27 C and 1.2 V, moved its intercept as the offset at code 0 moved and scaled its trim term by absolute temperature. At 85 C and 1.08 V (tt, samples 1 and 2) that gave shifts of the trimmed offset of 1.21 and 0.02 mV where the transistors moved 0.77 and -0.06 mV, because the trim term follows the supply as well. The comparator session now measures the offsets at the flip code and at codes +31 and -31 at the run's own condition, and the law is fitted again there.
+
+Hold leakage in two simulators
+   The hold leakage was first added to the top node's charge at every clock edge, with the input and the plate read at that edge. The testbench changes the input at a falling edge, so each simulator could read the old or the new input in that time step, and with 20 nS on each side Icarus gave 98 and the compiled model 99 at -0.9475 V. The leakage is now added once a cycle at the rising edge, and both give the same codes.
+
+Leakage taken as a conductance
+   The front-end run reads the leakage over 400 ns of hold with each plate about 0.25 V from its input, and the model applies it as a conductance from the input. At fast, 1.08 V and 85 C this gives 3.1 to 3.2 nS on the p side and 0.41 to 0.58 nS on the n side (samples 1 and 2), or 0.67 to 0.68 LSB in the hold bench's case of plates 0.475 V from their inputs for 24 cycles, where the hold bench itself gives 0.51 LSB with the n side drooping more. The switches' currents do not scale with the voltage across them, so the model splits the leakage between the sides differently from the transistors, and overstates the total by about 30% in that case. At fast and 1.32 V, where inl is judged, the leakage is 0.08 to 0.11 LSB in the same case and raises the INL of samples 1 and 2 from 0.43 and 0.38 LSB to 0.48 and 0.39 LSB (the same parameter files run with the leakage set to zero). At 1.08 V it raises them from 0.37 and 0.39 LSB to 0.85 and 0.70 LSB.

@@ -164,3 +164,18 @@ The landings with the drawn core, the model and the flow were read as a designer
      - serious
      - The trim switches drawn one finger a bit (extracted comparator 206 MOS to 102), the warm-up conversion dropped after R19, the whole-converter step capped at 0.5 ns after a check of decisions near the trip point, and the model's records compiled.
      - The README's CPU-minutes of the clean-clone .ci/run (148.1 for 3d30808) and each bench's CPU a run.
+   * - R22
+     - The model scaled its trim term by absolute temperature and had no supply term, while the drift bench showed the trimmed offset moving by different amounts at 1.08 and 1.32 V, and nothing compared the two.
+     - minor
+     - After the search at 27 C and 1.2 V, the comparator session measures the offsets at the flip code and at codes +31 and -31 at the run's supply and temperature, and the law is fitted again there. model_trim, run at the drift bench's conditions, prints the model's shift of the trimmed offset beside its own run of the drift bench's measurement, and the shift that the law held from 27 C would give.
+     - model_offset_drift (stretch) beside offset_drift; the law's refit and the shift in tests/test_model_blocks.py.
+   * - R23
+     - The trim-law fit could miss a measured offset by 1 mV, more than one 0.80 mV step, which with the tie rule allows a landing two codes off.
+     - minor
+     - The model takes the measured offsets at the flip code and two codes each side in place of the law there, and the law's worst residual is printed.
+     - model_trim_landing; law_worst_residual_mv; tests of the window in tests/test_model_blocks.py and of its codes in both simulators.
+   * - R24
+     - The model had no hold leakage, while hold_droop is 0.51 LSB at fast and 1.08 V, and inl at fast was judged without it.
+     - minor
+     - The front-end block run holds for 400 ns after its steps and reads each top node's leakage as a conductance from its input, which the model adds to the top node's charge once a cycle in hold.
+     - inl at fast; leak_droop_lsb, the model's figure for the hold bench's case; tests of the reading and of the model in both simulators.

@@ -253,6 +253,34 @@ def test_near_flip_at_an_end_of_the_range_keeps_the_law_where_nothing_was_measur
         assert residual == pytest.approx(0.4e-3 if code in offsets else 0.0, abs=1e-15)
 
 
+class Part:
+    """A comparator whose decision flips at a given offset for each trim code."""
+
+    def __init__(self, offsets):
+        self.offsets = offsets
+        self.runs = 0
+
+    def decide(self, code, vd):
+        self.runs += 1
+        return 1 if vd > self.offsets[code] else -1
+
+
+def test_the_offsets_at_the_condition_are_sought_about_the_moved_law():
+    offsets = measured(LAW, range(-1, 4), STEPS)
+    figures = {"flip": 1, "law_points": {**measured(LAW, (31, -31)), **offsets}}
+    # hot: code 0 moves 0.9 mV, code 31 3 mV and the flip 0.4 mV
+    hot = {0: offsets[0] + 0.9e-3, 1: offsets[1] + 0.4e-3, 31: figures["law_points"][31] + 3e-3,
+           -31: figures["law_points"][-31] - 2e-3}
+    part = Part(hot)
+    points = model_blocks.condition_points(part.decide, figures, hot[0])
+    assert set(points) == {0, 1, 31, -31} and points[0] == hot[0]
+    for code in (1, 31, -31):
+        assert abs(points[code] - hot[code]) <= model_blocks.LAW_RESOLUTION_V
+    # with the flip at code 0 its offset is the one already measured there
+    figures["flip"] = 0
+    assert set(model_blocks.condition_points(Part(hot).decide, figures, hot[0])) == {0, 31, -31}
+
+
 def test_the_law_at_the_condition_meets_the_flip_and_keeps_the_steps():
     first, residuals = model_blocks.near_flip(LAW, measured(LAW, range(-1, 4), STEPS))
     hot = model_figures.TrimLaw(2.4e-3, 0.039, 0.031, 0.030, 0.0, 0.0)
