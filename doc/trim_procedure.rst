@@ -28,7 +28,7 @@ Conditions
 Pins and timing
 ---------------
 
-TRIM[5] is the sign and TRIM[4:0] the magnitude, so codes -31 to +31 are reachable and +0 and -0 are the same code. The offset rises with the code. The decision that the search reads is DOUT[11], the SAR's first decision at the midscale trial: with shorted inputs it is 1 when the comparator's offset is below zero and 0 when it is above.
+TRIM[5] is the sign and TRIM[4:0] the magnitude, so codes -31 to +31 are reachable and +0 and -0 are the same code. The offset rises with the code. The search runs in 12-bit mode (RES = 00), and the code it finds serves the 13-bit and 14-bit modes, since they use the same comparator. The decision that the search reads is DOUT[11], the SAR's first decision at the midscale trial: with shorted inputs it is 1 when the comparator's offset is below zero and 0 when it is above.
 
 TRIM must not change during a conversion. The tester changes it right after a DRDY pulse, discards the conversion then in flight, and reads DOUT[11] from each of the conversions that follow, one every 26 clocks (2.6 us). DOUT is read while DRDY is high or at any time before the next DRDY.
 
