@@ -49,6 +49,8 @@ HOLD_DROOP_S = 2.4e-6
 HOLD_DROOP_ACROSS_V = 0.475
 LEAST_RESIDUE = 1e-6
 TRAN_STEP_NS = 0.2
+# a larger step cap halves the run; the held levels moved by at most 2 uV against a 0.2 ns cap at fast
+TRAN_MAX_STEP_NS = 1.0
 
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector")
 
@@ -162,7 +164,7 @@ def front_end_deck(header_path, netlist_path, vdd, vref, vcm):
         f".ic v(lsbp)={vref:g} v(lsbn)=0 v(topp)={vcm + START_LEVEL_V / 2:g} v(topn)={vcm - START_LEVEL_V / 2:g}",
         ".control",
         "save v(topp) v(topn) v(srcp) v(srcn) v(bp10) v(bn10) v(bp3) v(bn3)",
-        f"tran {TRAN_STEP_NS:g}n {stop:g}n",
+        f"tran {TRAN_STEP_NS:g}n {stop:g}n 0 {TRAN_MAX_STEP_NS:g}n",
         *reads,
         "show c : capacitance",
         ".endc",
