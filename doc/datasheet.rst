@@ -1,29 +1,30 @@
-daltrim 12-bit 384.6 kS/s SAR and single-slope ADC
-===================================================
+daltrim 12- to 14-bit SAR and single-slope ADC
+==============================================
 
-daltrim is a 12-bit differential analog-to-digital converter macro for biopotential front ends on IHP SG13G2, built from sg13_lv devices only. It converts at 384.6 kS/s from a 10 MHz clock. An 8-bit successive-approximation search resolves bits 11 to 4 on a split-capacitor DAC, and a 4-bit single-slope ramp then steps the DAC's LSB array one LSB per clock until the comparator flips, which gives bits 3 to 0. A double-tail dynamic comparator carries a sign-magnitude capacitive trim bank on its first-stage outputs, and the trim code is set once per part at production test (see the trim procedure).
+daltrim is a 12-bit differential analog-to-digital converter macro for biopotential front ends on IHP SG13G2, built from sg13_lv devices only. It converts at 384.6 kS/s from a 10 MHz clock. An 8-bit successive-approximation search resolves bits 11 to 4 on a split-capacitor DAC, and a 4-bit single-slope ramp then steps the DAC's LSB array one LSB per clock until the comparator flips, which gives bits 3 to 0. RES[1:0] selects 13 or 14 bits instead: the SAR takes one or two more bits from the top of the LSB array, and the ramp moves down onto the half- and quarter-unit capacitors. A double-tail dynamic comparator carries a sign-magnitude capacitive trim bank on its first-stage outputs, and the trim code is set once per part at production test (see the trim procedure).
 
 Features
 --------
 
 * 12-bit resolution, offset-binary output, one conversion every 26 clocks
+* 13-bit and 14-bit modes in 27 and 28 clocks, selected by RES[1:0] at each conversion's start
 * Differential input of plus or minus VREF about a 0.6 V common mode (1 LSB = 488.3 uV at VREF = 1.0 V)
 * CMOS transmission-gate sampling with boosted gates, within the 1.6 V operating area of every sg13_lv device
-* Split-capacitor DAC of 6 x 6 um cap_cmim units with bottom-plate drivers switched between VREF and VSSA
+* Split-capacitor DAC of 6 x 6 um cap_cmim units with 14 bottom-plate drivers a side switched between VREF and VSSA
 * Double-tail comparator with a 63-code capacitive offset trim (about 0.8 mV a step, more than 20 mV each way)
 * DRDY at the end of every conversion, repeated codes included
-* Control logic in sg13g2_stdcell, timed at the slow and fast corners
+* Control logic in sg13g2_stdcell with clock-gated register groups, timed at the slow and fast corners
 
 Block diagram
 -------------
 
 ::
 
-   VINP --[sampler]-- TOPP --[dac_array, complement code]--[dac_driver x12]-- VREF/VSSA
+   VINP --[sampler]-- TOPP --[dac_array, complement code]--[dac_driver x14]-- VREF/VSSA
                         |  \
                         |   [comparator with trim bank] --CMP--> daltrim_ctrl --> DOUT, DRDY
-                        |  /      ^ CLKC    ^ TRIM[5:0]          |     |     |
-   VINN --[sampler]-- TOPN --[dac_array, code]----[dac_driver x12]  SAMPLE CODE CMP_EN
+                        |  /      ^ CLKC    ^ TRIM[5:0]          |  ^  |     |
+   VINN --[sampler]-- TOPN --[dac_array, code]----[dac_driver x14]  RES SAMPLE CODE CMP_EN
                                                                       |
    CLK --[clock_gate]---------------------- CLKL to logic <-----------+
 
@@ -58,9 +59,12 @@ Pins
    * - TRIM[5:0]
      - input
      - comparator trim, TRIM5 sign and TRIM4 to TRIM0 magnitude, static during conversions
-   * - DOUT[11:0]
+   * - RES[1:0]
+     - input
+     - resolution: 00 and 01 give 12 bits, 10 gives 13 bits, 11 gives 14 bits; taken at the edge that starts each conversion
+   * - DOUT[13:0]
      - output
-     - result, offset binary
+     - result, offset binary and right-justified: an N-bit code in DOUT[N-1:0], the bits above it low
    * - DRDY
      - output
      - high for one clock at the end of every conversion, low in reset
@@ -108,12 +112,56 @@ Operating conditions
      -
      - MHz
 
-The ideal code is the integer part of 2048 + Vdiff / 1 LSB, clipped to 0 and 4095, with Vdiff = VINP - VINN.
+The ideal code in N-bit mode is the integer part of 2^(N-1) + Vdiff / 1 LSB, clipped to 0 and 2^N - 1, with Vdiff = VINP - VINN.
+
+Resolution modes
+----------------
+
+The DAC always receives a 14-bit word, the N-bit code shifted left by 14 - N. Bits 13 to 6 drive the MSB array, bits 5 to 2 the LSB array's 8, 4, 2 and 1-unit capacitors, and bits 1 and 0 its half and quarter units. The P array carries the complement word, so its unused low units rest at VREF and the N array's at VSSA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 11 7 9 17 17 9 14 16
+
+   * - RES[1:0]
+     - Bits
+     - SAR bits
+     - SAR drives
+     - Ramp drives (units)
+     - Cycles
+     - Rate at 10 MHz
+     - LSB at VREF = 1.0 V
+   * - 00, 01
+     - 12
+     - 8
+     - MSB array
+     - 8, 4, 2, 1
+     - 26
+     - 384.6 kS/s
+     - 488.3 uV
+   * - 10
+     - 13
+     - 9
+     - MSB array, 8
+     - 4, 2, 1, 1/2
+     - 27
+     - 370.4 kS/s
+     - 244.1 uV
+   * - 11
+     - 14
+     - 10
+     - MSB array, 8, 4
+     - 2, 1, 1/2, 1/4
+     - 28
+     - 357.1 kS/s
+     - 122.1 uV
+
+The trim code is found once, in 12-bit mode, and serves every mode, because the comparator is the same. The added bits resolve the input more finely but do not improve matching: the capacitor mismatch that sets INL is the same in volts in every mode.
 
 Timing
 ------
 
-A conversion is 26 clock cycles, counted from the rising edge r0 at which DRDY of the previous conversion rises. The logic changes its outputs on rising edges and the comparator fires on falling edges, so the DAC has half a cycle to settle and the comparator half a cycle to decide.
+A 12-bit conversion is 26 clock cycles, counted from the rising edge r0 at which DRDY of the previous conversion rises. The 13-bit and 14-bit modes add one or two SAR cycles and take 27 and 28. The logic changes its outputs on rising edges and the comparator fires on falling edges, so the DAC has half a cycle to settle and the comparator half a cycle to decide.
 
 ::
 
@@ -134,19 +182,21 @@ A conversion is 26 clock cycles, counted from the rising edge r0 at which DRDY o
      - Operation
    * - 0 and 1
      - SAMPLE is high from r0 to r2. The DAC holds the midscale trial and the LSB nodes are reset.
-   * - 2 to 9
-     - The comparator fires at the falling edges f2 to f9. Each decision is taken at the next rising edge, which also sets the next trial bit.
-   * - 10 to 25
-     - The last SAR bit is applied at r10 and the ramp starts at count 0. Count k is compared at f(10 + k), and the ramp holds one count below the first low decision.
-   * - r26 = r0
+   * - 2 to 9 + E
+     - The comparator fires at the falling edges f2 to f(9 + E), where E is 0, 1 or 2 extra bits. Each decision is taken at the next rising edge, which also sets the next trial bit.
+   * - 10 + E to 25 + E
+     - The last SAR bit is applied at r(10 + E) and the ramp starts at count 0. Count k is compared at f(10 + E + k), and the ramp holds one count below the first low decision.
+   * - r(26 + E) = r0
      - DOUT takes the result, DRDY pulses for one clock and the next sample starts.
 
 DOUT is stable from one DRDY to the next and can be read at any rising edge while DRDY is high. While RST_N is low, SAMPLE and CMP_EN are low, the DAC holds the midscale trial, DOUT is zero and DRDY is low. The sampler is open in reset, so the boosted gate rails of its switches precharge, and RST_N may be released once the supplies and VREF have settled (the converter benches release it 180 ns after a 1 us ramp of both supplies and VREF from zero). The first conversion starts at the first rising edge after release and is valid, including the first after power-up. TRIM may change only in the cycle after DRDY, and the conversion then in flight must be discarded.
 
+RES is registered only at the rising edge that starts a conversion: the edge at which DRDY rises, or the first rising edge after RST_N is released. It must be stable from 40 ns before that edge to 50 ns after it, which the flow times as a change settled within 10 ns of a falling edge. A change at any other time takes effect at the next start edge, so the conversion in flight ends in its old mode and none is lost. RES may change while RST_N is low. Reset parks the sequence in a start state that is the same in every mode.
+
 Electrical characteristics
 --------------------------
 
-Every figure comes from the sign-off run of signoff/daltrim.toml in ``.ci/run`` on a clean clone of commit 3d30808 (2026-12-23), unless a row names another run. The corners are tt (1.2 V, 27 C), slow (ss transistors, 1.08 V, 0 C, wcs passives) and fast (ff transistors, 1.32 V, 85 C, bcs passives). The DC rows add 1.08 and 1.32 V at 0 and 85 C at each of them. Rows with mismatch use 16 fixed samples at each corner (4 for drift). Min and max are over every corner and sample of the row, and typ is the tt figure or, for sampled rows, the mean. The source column says what was simulated: *model* is the real-number model fed by block simulations of the same run, *extracted* is the drawn comparator's extraction (capacitance only), and *schematic* is a schematic with junction areas and estimated wire loads. The converter benches simulate every block but the comparator as schematic, with the comparator extracted.
+Every figure comes from the sign-off run of signoff/daltrim.toml in ``.ci/run`` on a clean clone of commit e518684 (2026-12-23), unless a row names another run. The corners are tt (1.2 V, 27 C), slow (ss transistors, 1.08 V, 0 C, wcs passives) and fast (ff transistors, 1.32 V, 85 C, bcs passives). The DC rows add 1.08 and 1.32 V at 0 and 85 C at each of them. Rows with mismatch use 16 fixed samples at each corner (4 for drift). Min and max are over every corner and sample of the row, and typ is the tt figure or, for sampled rows, the mean. The source column says what was simulated: *model* is the real-number model fed by block simulations of the same run, *extracted* is the drawn comparator's extraction (capacitance only), and *schematic* is a schematic with junction areas and estimated wire loads. The converter benches simulate every block but the comparator as schematic, with the comparator extracted.
 
 .. list-table::
    :header-rows: 1
@@ -160,17 +210,17 @@ Every figure comes from the sign-off run of signoff/daltrim.toml in ``.ci/run`` 
      - Unit
      - Source
    * - Resolution
-     -
-     -
+     - RES 00, 10, 11
      - 12
      -
+     - 14
      - bits
      -
    * - Conversion rate
-     - CLK 10 MHz, 26 clocks
-     -
+     - CLK 10 MHz, 26, 27 and 28 clocks
+     - 357.1
      - 384.6
-     -
+     - 384.6
      - kS/s
      -
    * - DC code error, five inputs from -0.9475 to +0.9475 V
@@ -179,6 +229,20 @@ Every figure comes from the sign-off run of signoff/daltrim.toml in ``.ci/run`` 
      - 9 (tt)
      - 10
      - LSB
+     - schematic, comparator extracted
+   * - DC code error at 13 bits, -0.8 and +0.3 V
+     - after trim, every corner at its own supply and temperature
+     - 14
+     - 15 (tt)
+     - 17
+     - LSB of 13 bits
+     - schematic, comparator extracted
+   * - DC code error at 14 bits, -0.3 and +0.9 V
+     - after trim, every corner at its own supply and temperature
+     - 13
+     - 16 (tt)
+     - 18
+     - LSB of 14 bits
      - schematic, comparator extracted
    * - Gain error from top-plate parasitics
      - array weight lost, worse side
@@ -189,16 +253,16 @@ Every figure comes from the sign-off run of signoff/daltrim.toml in ``.ci/run`` 
      - schematic, comparator extracted
    * - DNL, least over codes 1 to 4094
      - noise-off code-density ramp, 65 hits a code
-     - -0.51
-     - -0.12
+     - -0.508
+     - -0.13
      - -0.02
      - LSB
      - model
    * - INL, largest magnitude, endpoint fit
      - same ramp
-     - 0.29
-     - 0.46
-     - 0.72
+     - 0.32
+     - 0.47
+     - 0.716
      - LSB
      - model
    * - Missing codes
@@ -213,6 +277,34 @@ Every figure comes from the sign-off run of signoff/daltrim.toml in ``.ci/run`` 
      - 11.24
      - 11.43
      - 11.51
+     - bits
+     - model
+   * - DNL at 13 and 14 bits, least
+     - noise-off ramp of about 8 hits a code, slow
+     - -1.000 / -1.000
+     - -0.275 / -0.458
+     -
+     - LSB
+     - model
+   * - INL at 13 and 14 bits, largest magnitude
+     - same ramp
+     -
+     - 1.039 / 2.037
+     - 1.470 / 2.894
+     - LSB
+     - model
+   * - Missing codes at 13 and 14 bits
+     - same ramp, 16 samples (1 of 16 samples / 1 of 16 samples with any)
+     - 0
+     -
+     - 1 / 2
+     - codes
+     - model
+   * - ENOB at 13 and 14 bits
+     - as ENOB, 370.4 and 357.1 kS/s, slow corner
+     - 11.56 / 11.73
+     - 11.87 / 12.12
+     - 11.98 / 12.26
      - bits
      - model
    * - Comparator input-referred noise
@@ -274,7 +366,7 @@ Every figure comes from the sign-off run of signoff/daltrim.toml in ``.ci/run`` 
    * - Sampling error at tt and fast
      - as above (project row, not met)
      -
-     - 0.62 (tt)
+     - 0.61 (tt)
      - 1.17
      - LSB
      - schematic, comparator extracted
@@ -334,18 +426,69 @@ Power by block
      - 0.17
      - dc bench at tt
    * - VDDD: conversion control
-     - 36.9
-     - estimate, OpenROAD report_power on the routed block with the typical Liberty at 10 MHz and an input activity of 0.1
+     - 14.3
+     - flow bench, the routed netlist's activity over 128 conversions of a -1 dBFS sine in 12-bit mode, read by OpenSTA at the typical Liberty
    * - Whole macro
-     - 49.0
+     - 26.5
      -
 
-The logic's figure is a static estimate with an assumed activity and dominates the sum, so it should be taken as an upper guide. The specification's analog power row (at most 50 uW) covers VDDA and VREF only.
+The specification's analog power row (at most 50 uW) covers VDDA and VREF only. The logic's figure is simulated with the kit's cell models and their typical Liberty, and it leaves out the wiring to the analog blocks, which is not drawn. OpenROAD's report_power at its usual input activity of 0.1 gives 20.6 uW for the same block.
 
-Figure of merit
----------------
+Modes
+-----
 
-The Walden figure of merit P / (2^ENOB x fs), with the least ENOB at slow (11.24 bits) and fs = 384.6 kS/s, is 12.9 fJ per conversion step for the analog power alone (11.96 uW) and 52.7 fJ per conversion step for the whole macro with the logic's estimate (49.0 uW).
+Each figure is the worst over the corners or samples that its run covers, as in the table above. The analog power at 12 bits is the dc bench's at tt over whole conversions, and at 13 and 14 bits the modes bench's at tt, over two 13-bit and two 14-bit conversions together. ENOB, DNL and INL come from the model at slow, 16 samples, and the logic's power from the flow bench's sine in each mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Parameter
+     - 12 bits
+     - 13 bits
+     - 14 bits
+   * - Conversion rate (kS/s)
+     - 384.6
+     - 370.4
+     - 357.1
+   * - LSB (uV)
+     - 488.3
+     - 244.1
+     - 122.1
+   * - ENOB, least (bits)
+     - 11.24
+     - 11.56
+     - 11.73
+   * - DNL, least (LSB)
+     - -0.493
+     - -1.000
+     - -1.000
+   * - INL, largest (LSB)
+     - 0.716
+     - 1.470
+     - 2.894
+   * - Missing codes, samples with any
+     - 0 of 16 samples
+     - 1 of 16 samples
+     - 1 of 16 samples
+   * - Analog power (uW)
+     - 11.96
+     - 10.78
+     - 10.78
+   * - Logic power (uW)
+     - 14.3
+     - 14.5
+     - 14.3
+   * - Figure of merit, analog (fJ per step)
+     - 12.8
+     - 9.7
+     - 8.9
+   * - Figure of merit, with logic (fJ per step)
+     - 28.4
+     - 22.8
+     - 20.8
+
+The figure of merit is the Walden figure P / (2^ENOB x fs) with the least ENOB of the mode, for the analog power alone and with the interface cells and the logic added. The seed design reports 11.4 bits at 13 bits and 11.9 bits at 14, which the model's rows take as their bars.
 
 Area
 ----
@@ -361,7 +504,7 @@ Area
      - 88.1 x 27.9 um (2456.6 um2)
      - drawn, clean in DRC and LVS
    * - Conversion control
-     - 4162 um2 of cells (271 cells) in a 140 x 140 um block
+     - 5004 um2 of cells (326 cells) in a 140 x 140 um block
      - routed by the stock OpenROAD flow, no violation
    * - Sampler, DAC arrays, drivers, clock gate
      - not drawn
@@ -396,8 +539,8 @@ Each plot names the run folder that made it at its foot. They are drawn by ``mak
 Limitations
 -----------
 
-* The sampler's injection cancellation is sized at slow, where the specification judges sampling. At tt and fast a full-scale step leaves 0.62 and 1.17 LSB against the project's own 0.5 LSB row, which stays open.
+* The sampler's injection cancellation is sized at slow, where the specification judges sampling. At tt and fast a full-scale step leaves 0.61 and 1.17 LSB against the project's own 0.5 LSB row, which stays open.
 * Only the comparator with its trim bank is drawn. The sampler, the DAC arrays, the drivers and the clock gate are schematics with estimated wire loads, and there is no layout or abstract of the whole macro yet.
-* The 13-bit and 14-bit modes are not built. The half- and quarter-unit capacitors are in place in each LSB array.
+* The 13-bit and 14-bit modes add resolution, not matching. Their DNL from unit mismatch has a sigma of about 0.60 and 1.2 LSB at the MSB transition, so missing codes can occur, most often at 14 bits.
 * The comparator noise is an estimate from .noise at the first stage's integration point, since ngspice has no periodic noise analysis.
-* The logic's power is an estimate from OpenROAD, not a simulation.
+* The logic's power is simulated at the typical Liberty only, on the routed block without its wiring to the analog blocks.

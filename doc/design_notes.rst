@@ -132,3 +132,9 @@ Hold leakage in two simulators
 
 Leakage taken as a conductance
    The front-end run reads the leakage over 400 ns of hold with each plate about 0.25 V from its input, and the model applies it as a conductance from the input. At fast, 1.08 V and 85 C this gives 3.1 to 3.2 nS on the p side and 0.41 to 0.58 nS on the n side (samples 1 and 2), or 0.67 to 0.68 LSB in the hold bench's case of plates 0.475 V from their inputs for 24 cycles, where the hold bench itself gives 0.51 LSB with the n side drooping more. The switches' currents do not scale with the voltage across them, so the model splits the leakage between the sides differently from the transistors, and overstates the total by about 30% in that case. At fast and 1.32 V, where inl is judged, the leakage is 0.08 to 0.11 LSB in the same case and raises the INL of samples 1 and 2 from 0.43 and 0.38 LSB to 0.48 and 0.39 LSB (the same parameter files run with the leakage set to zero). At 1.08 V it raises them from 0.37 and 0.39 LSB to 0.85 and 0.70 LSB.
+
+Logic power over its aim
+   With the P word taken from inverters, the clock tree removed and the kit's clock gate on the sequence flags, the SAR bits, the low bits and the result, the routed logic still drew 15.7 uW at 12 bits over the flow bench's sine (`make flow`, typical Liberty), against an aim of 15 uW. The five bits of the cycle count, clocked at every edge, drew 4.0 uW of it, mostly at their clock pins. The count's upper four bits now sit behind a fifth gate that opens only on a carry out of bit 0 or at the start edge, and the same run gave 14.3 uW. Placement without timing drive was tried before that and gave 16.9 uW with 364 cells against 344, so it was not kept.
+
+Whole-converter runs over their CPU line
+   In the two-core clean-clone run of e518684 the dc bench's runs took 296 s on average, within its line of 330 s, but its slowest (slow, 1.08 V, 0 C) took 358 s, and the dc run at tt took 348 s when run alone the same day against a mean of 254 s in the run of 3d30808. The top level gained four drivers, two DOUT pins and the RES pins since then, and the logic's clock gates add events, but neither was timed alone, so the cause is not known. The total stays within 200 CPU-minutes in that run (186.6), and the next cut to measure is the whole-converter deck's device count.

@@ -179,3 +179,48 @@ The landings with the drawn core, the model and the flow were read as a designer
      - minor
      - The front-end block run holds for 400 ns after its steps and reads each top node's leakage as a conductance from its input, which the model adds to the top node's charge once a cycle in hold.
      - inl at fast; leak_droop_lsb, the model's figure for the hold bench's case; tests of the reading and of the model in both simulators.
+   * - R25
+     - The logic drew 38.9 uW at 10 MHz over a simulated sine, 78% of it in the clock, three times the analog blocks, while the flow reported a default-activity estimate. dac_p was always the complement of dac_n, in 12 flip-flops of its own.
+     - serious
+     - The flow bench simulates the routed netlist over 128 conversions of a -1 dBFS sine in each mode and reads the VCD with read_vcd. dac_p comes from inverters, the register groups are clocked through the kit's clock gate by phase (the count's upper bits, the sequence flags, the SAR bits, the low bits and the result), and the clock tree is removed.
+     - logic_power (own row, at most 15 uW at 12 bits) on flow.logic_power_uw, 14.3 uW; the 13-bit and 14-bit figures beside it; the logic bench's check that each gated clock carries only whole pulses of CLK, on the RTL and the netlist.
+
+Review of the plan for the modes, the CPU budget and the drawn DAC
+------------------------------------------------------------------
+
+The plan for the 13-bit and 14-bit modes was read with the specification, and the modes, their limits, mode changes and the budgets were worked by hand. The word map, the P side's complement and rest level, the LSB node's swing at the 14-bit full count, the conversion lengths and DRDY, over-range at 14 bits, a decision at a quarter of a 12-bit LSB and the bridge window at 14 bits held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R31
+     - The CPU levers named did not reach 200 CPU-minutes once the modes were added. Recomputed from the slower of two runs, with the modes and agreement at their own lengths, the budget came to about 230 to 270 CPU-minutes.
+     - serious
+     - Budget from the slower run with 10% of margin, and measured levers only. The best figure stands in the pending list if 200 is not reached.
+     - The README's CPU-minutes of the clean-clone .ci/run (186.6 for e518684) and each bench's CPU a run.
+   * - R32
+     - One merged model bench would make the planted fault on enob rerun 16 long runs, and would leave the compiled model a rate that had never been measured.
+     - serious
+     - model_enob stays its own bench without the transistors' search, and the 13-bit and 14-bit DNL and INL come from a deterministic noise-off ramp of about 8 hits a code at slow.
+     - model_enob's CPU a run in the README; the faults' time in the clean-clone run.
+   * - R33
+     - The DNL sigma per mode counted one array. With 255 units on each of two arrays it is 0.30, 0.60 and 1.2 LSB at 12, 13 and 14 bits.
+     - minor
+     - The modes' DNL is expected at those sigmas, and missing codes at 14 bits are reported, not hidden.
+     - dnl_13bit, dnl_14bit, missing_codes_13bit and missing_codes_14bit (stretch) from the model at slow, 16 samples.
+   * - R34
+     - The ENOB budget per mode used a middle seed and a smaller mismatch term, while the rows take the worst of 16 seeds. The recorded worst 12-bit seed gives about 11.5 bits at 13 bits and 11.6 at 14.
+     - minor
+     - The budget is taken from the recorded worst seed, and the seed design's 11.4 and 11.9 bits stand as the bars.
+     - enob_13bit and enob_14bit (stretch) from the model at slow, 16 samples.
+   * - R35
+     - With reset parking the sequence in the mode's last cycle, the mode register would have to load RES asynchronously, and RES changed from 00 to 11 during reset would start the netlist's first conversion two edges after the RTL's.
+     - minor
+     - Reset parks the sequence in a start state common to every mode, RES is taken only at the edge that starts a conversion, the first after release included, and the datasheet gives RES a window of 40 ns before that edge to 50 ns after it.
+     - The logic bench's RES changes during reset, at release and in each phase of a conversion, on the RTL and the netlist; the planted fault res_every_edge, in which the mode register loads RES at every edge, fails logic_bench.

@@ -59,7 +59,7 @@ The procedure is run by two benches of the sign-off.
 Results
 -------
 
-From the sign-off run of signoff/daltrim.toml in ``.ci/run`` on a clean clone of commit 3d30808 (2026-12-23), 16 mismatch samples at each of tt, slow and fast, at 27 C and 1.2 V:
+From the sign-off run of signoff/daltrim.toml in ``.ci/run`` on a clean clone of commit e518684 (2026-12-23), 16 mismatch samples at each of tt, slow and fast, at 27 C and 1.2 V:
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +81,7 @@ From the sign-off run of signoff/daltrim.toml in ``.ci/run`` on a clean clone of
      - 0 in 25 of 48 samples, 1 in 23
      - trim (extracted)
    * - Chosen code against the transistors' code of least offset, model with noise
-     - 0 in 32 of 48 samples, 1 in 16
+     - 0 in 35 of 48 samples, 1 in 13
      - model_trim (model)
    * - Comparator noise at the trim condition
      - 94 to 113 uV rms
@@ -90,4 +90,4 @@ From the sign-off run of signoff/daltrim.toml in ``.ci/run`` on a clean clone of
      - 65, 11
      - model_trim (model)
 
-No part was rejected. In 27 of the 48 model searches the chosen code's share of high decisions was exactly 0 or 1, which is the case of two adjacent codes at 1 and 0 described above. The flip code and the least-offset code differ by one code when the least offset lies just below zero, since the flip code is by definition the first code whose decision is low. The row limit is one code in both cases (trim_landing and model_trim_landing).
+No part was rejected. In 24 of the 48 model searches the chosen code's share of high decisions was exactly 0 or 1, which is the case of two adjacent codes at 1 and 0 described above. The flip code and the least-offset code differ by one code when the least offset lies just below zero, since the flip code is by definition the first code whose decision is low. The row limit is one code in both cases (trim_landing and model_trim_landing).

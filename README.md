@@ -1,17 +1,17 @@
 # daltrim
 
-daltrim is a 12-bit SAR/single-slope ADC hard macro for a wearable biopotential chip on IHP SG13G2, built from sg13_lv devices at 1.08 to 1.32 V and 0 to 85 C. It converts at 384.6 kS/s from a 10 MHz clock. An 8-bit SAR resolves bits 11 to 4 on a split-capacitor DAC, then a 4-bit ramp steps the DAC's LSB array one LSB a cycle and the comparator's flip latches bits 3 to 0. A double-tail comparator carries a sign-magnitude capacitive trim bank, set once by the tester at 27 C and 1.2 V.
+daltrim is a 12-bit SAR/single-slope ADC hard macro for a wearable biopotential chip on IHP SG13G2, built from sg13_lv devices at 1.08 to 1.32 V and 0 to 85 C. It converts at 384.6 kS/s from a 10 MHz clock. An 8-bit SAR resolves bits 11 to 4 on a split-capacitor DAC, then a 4-bit ramp steps the DAC's LSB array one LSB a cycle and the comparator's flip latches bits 3 to 0. A double-tail comparator carries a sign-magnitude capacitive trim bank, set once by the tester at 27 C and 1.2 V. RES[1:0] selects 13 or 14 bits instead of 12: the SAR takes one or two more bits from the top of the LSB array and the ramp moves down onto the half- and quarter-unit capacitors, so a conversion takes 27 or 28 cycles.
 
-Full scale is plus or minus VREF = 1.0 V differential about a 0.6 V common mode, so 1 LSB is 488.3 uV. DOUT is offset binary: the ideal code is the integer part of 2048 + Vdiff / 1 LSB, clipped to 0 and 4095.
+Full scale is plus or minus VREF = 1.0 V differential about a 0.6 V common mode, so 1 LSB is 488.3 uV at 12 bits, 244.1 uV at 13 and 122.1 uV at 14. DOUT is offset binary and right-justified: the ideal N-bit code is the integer part of 2^(N-1) + Vdiff / 1 LSB, clipped to 0 and 2^N - 1, in DOUT[N-1:0] with the bits above it low.
 
 ## Block diagram
 
 ```
- VINP --[sampler]-- TOPP --[dac_array, complement code]--[dac_driver x12]-- VREF/VSSA
+ VINP --[sampler]-- TOPP --[dac_array, complement code]--[dac_driver x14]-- VREF/VSSA
                       |  \
                       |   [comparator with trim bank] --CMP--> daltrim_ctrl --> DOUT, DRDY
-                      |  /      ^ CLKC    ^ TRIM[5:0]          |     |     |
- VINN --[sampler]-- TOPN --[dac_array, code]----[dac_driver x12]  SAMPLE CODE CMP_EN
+                      |  /      ^ CLKC    ^ TRIM[5:0]          |  ^  |     |
+ VINN --[sampler]-- TOPN --[dac_array, code]----[dac_driver x14]  RES SAMPLE CODE CMP_EN
                                                                     |
  CLK --[clock_gate]---------------------- CLKL to logic <-----------+
 ```
@@ -23,10 +23,10 @@ Full scale is plus or minus VREF = 1.0 V differential about a 0.6 V common mode,
 | dac_driver | cells/dac_driver.spice | bottom-plate inverter between VREF and VSSA, sized by the bit |
 | comparator | cells/comparator.spice, layout/core.py | double-tail dynamic comparator with an output SR latch, and its trim bank: two 5-bit binary banks of cap_cmim on the first-stage outputs, TRIM5 selects the bank; drawn and extracted |
 | clock_gate | cells/clock_gate.spice | logic clock buffer and the comparator clock CLKC = CMP_EN and not CLK |
-| daltrim_ctrl | rtl/daltrim_ctrl.sv | sequencer, SAR register, ramp counter and output register |
+| daltrim_ctrl | rtl/daltrim_ctrl.sv | sequencer, one 14-bit code register for the SAR and the ramp in every mode, the output register, and the kit's clock gate on each register group |
 | top level | cells/daltrim.spice | instantiates the blocks, and the logic view cells/daltrim_logic.spice (d_cosim with the kit's standard cells at its outputs) |
 | model | model/*.sv | real-number SystemVerilog model of the sampler, both DAC sides and the comparator around the unchanged rtl/daltrim_ctrl.sv, compiled by Verilator for the benches and run in Icarus for the logic bench |
-| flow | flow/ | the control logic through the stock OpenROAD flow on sg13g2_stdcell, and its slack at the slow and fast corners |
+| flow | flow/ | the control logic through the stock OpenROAD flow on sg13g2_stdcell, its slack at the slow and fast corners, and its power from a simulated workload of the routed netlist |
 
 ## Pins
 
@@ -39,17 +39,22 @@ Full scale is plus or minus VREF = 1.0 V differential about a 0.6 V common mode,
 | CLK | input | 10 MHz conversion clock |
 | RST_N | input | asynchronous reset, active low |
 | TRIM[5:0] | input | comparator trim, TRIM5 sign, TRIM4 to TRIM0 magnitude, static during conversions |
-| DOUT[11:0] | output | result, offset binary |
+| RES[1:0] | input | resolution, 00 and 01: 12 bits, 10: 13 bits, 11: 14 bits; taken at the edge that starts each conversion, stable from 40 ns before it to 50 ns after |
+| DOUT[13:0] | output | result, offset binary, right-justified |
 | DRDY | output | high for one cycle at the end of every conversion, low in reset |
 
 ## Results
 
-Every figure below comes from the `signoff run` of signoff/daltrim.toml and signoff/core.toml in `.ci/run` (which runs `make test`) on a clean clone of commit 3d30808 with an empty HOME, on 2026-12-23 (23.6 minutes and 148.1 CPU-minutes on 8 cores). Later commits change only documents, plots and the pending list. Rows with mismatch use 16 fixed samples at each corner (4 for the drift row). The comparator with its trim bank is drawn, and every comparator figure, the comparator inside the converter benches and the comparator figures of the model come from its extraction (capacitance only). The other blocks are schematics with junction areas and estimated wire loads. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs), and the DC rows add 1.08 and 1.32 V at 0 and 85 C at each of them. The whole-converter benches start from a 1 us ramp of the supplies and VREF with RST_N low and judge every conversion from the first one after release. The schematic column gives the figure of the same row on the first cut's schematic, from its `make test` run of 2026-12-22.
+Every figure below comes from the `signoff run` of signoff/daltrim.toml and signoff/core.toml in `.ci/run` (which runs `make test`) on a clean clone of commit e518684 with an empty HOME, on 2026-12-23, held to two cores (95.9 minutes and 186.6 CPU-minutes). Later commits change only documents, plots and the pending list. Rows with mismatch use 16 fixed samples at each corner (4 for the drift row). The comparator with its trim bank is drawn, and every comparator figure, the comparator inside the converter benches and the comparator figures of the model come from its extraction (capacitance only). The other blocks are schematics with junction areas and estimated wire loads. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs), and the DC rows add 1.08 and 1.32 V at 0 and 85 C at each of them. The whole-converter benches start from a 1 us ramp of the supplies and VREF with RST_N low and judge every conversion from the first one after release. The schematic column gives the figure of the same row on the first cut's schematic, from its `make test` run of 2026-12-22.
 
 | row | limit | worst figure | where | netlist | schematic | status |
 |---|---|---|---|---|---|---|
 | conversion_typical | at most 20 LSB | 9 LSB | tt | comparator extracted | 6 LSB | met |
 | dc_conversion | at most 20 LSB | 10 LSB | fast, 1.08 V, 85 C | comparator extracted | 7 LSB | met |
+| conversion_13bit_typical | at most 40 LSB of 13 bits | 15 LSB | tt | comparator extracted | | met |
+| conversion_14bit_typical | at most 80 LSB of 14 bits | 16 LSB | tt | comparator extracted | | met |
+| modes_13bit | at most 40 LSB of 13 bits | 17 LSB (15 at tt, 14 at slow, 17 at fast) | fast | comparator extracted | | met |
+| modes_14bit | at most 80 LSB of 14 bits | 18 LSB (16 at tt, 13 at slow, 18 at fast) | fast | comparator extracted | | met |
 | analog_power | at most 50 uW | 11.96 uW | tt | comparator extracted | 12.45 uW | met |
 | sampling_error | at most 0.5 LSB | 0.029 LSB | slow | comparator extracted | 0.110 LSB | met |
 | offset_trimmed | at most 1.5 mV | 1.297 mV | fast, sample 1 of 16 | extracted | 0.879 mV | met |
@@ -67,14 +72,21 @@ Every figure below comes from the `signoff run` of signoff/daltrim.toml and sign
 | enob | at least 10.3 bits | 11.24 bits (11.24 to 11.51) | slow, sample 3 | model | | met |
 | enob_stretch | at least 11 bits | 11.24 bits | slow, sample 3 | model | | met (stretch) |
 | model_trim_landing | at most 1 code | 1 code | every corner | model, comparator extracted | | met |
-| model_agreement | at most 2 LSB | 1 LSB (0 at slow) | tt and fast | model against transistors | | met |
+| model_agreement | at most 2 LSB | 1 LSB | every corner | model against transistors | | met |
+| enob_13bit (own) | at least 11.4 bits | 11.56 bits (11.56 to 11.98) | slow, sample 3 | model | | met (stretch) |
+| enob_14bit (own) | at least 11.9 bits | 11.73 bits (11.73 to 12.26) | slow, sample 3 | model | | missed (stretch) |
+| dnl_13bit, dnl_14bit (own) | at least -1 LSB | -1.000, -1.000 LSB | slow, sample 2 / slow, sample 2 | model, noise-off ramp of about 8 hits a code | | met (stretch) |
+| missing_codes_13bit, missing_codes_14bit (own) | 0 codes | 1, 2 codes | slow, sample 2 | model, same ramp | | missed (stretch) |
+| inl_13bit, inl_14bit (own) | at most 4 and 8 LSB | 1.470, 2.894 LSB | slow, sample 3 / slow, sample 3 | model, same ramp | | met (stretch) |
+| model_offset_drift (own) | at most 0.2 mV | 0.000 mV | tt, 4 samples, 1.08 and 1.32 V, 0 and 85 C | model against its own run of the drift bench's measurement | | met (stretch) |
 | dnl_noise_min_lsb (own) | reported | -0.763 LSB | tt, sample 2 | model, noisy ramp of 17 hits a code | | reported |
 | inl_noise_max_lsb (own) | reported | 0.981 LSB | tt, sample 3 | model, noisy ramp | | reported |
 | logic_bench | 0 checks | 0 | Icarus, RTL and netlist | | | met |
 | logic_reset | 0 outputs | 0 | Icarus, RTL and netlist | | | met |
 | flow_routing | 0 violations | 0 | stock flow | | | met |
-| flow_setup_slow, flow_setup_fast | at least 0 ns | 19.37 ns, 19.74 ns | 5% derate | routed | | met |
-| flow_hold_slow, flow_hold_fast | at least 0 ns | 0.342 ns, 0.144 ns | 5% derate | routed | | met |
+| flow_setup_slow, flow_setup_fast | at least 0 ns | 19.28 ns, 19.70 ns | 5% derate | routed | | met |
+| flow_hold_slow, flow_hold_fast | at least 0 ns | 0.273 ns, 0.108 ns | 5% derate | routed | | met |
+| logic_power (own) | at most 15 uW | 14.3 uW | 12 bits, typical Liberty | routed, activity of a simulated sine | | met |
 | lsb_span, lsb_span_p | 0.995 to 1.0 units | 0.9971 units | fast, P side | schematic | 0.9971 units | met |
 | top_plate_gain_error | at most 0.4% | 0.334% | fast | comparator extracted | 0.262% | met |
 | driver_tau | at most 5 ns | 3.00 ns | slow | schematic | 3.00 ns | met |
@@ -83,15 +95,29 @@ Every figure below comes from the `signoff run` of signoff/daltrim.toml and sign
 | sampler_top_load | at most 30 fF | 22.1 fF | slow | schematic | 14.7 fF | met |
 | hold_droop | at most 1 LSB | 0.508 LSB | fast, 1.08 V | comparator extracted | 0.278 LSB | met |
 | soa_max_v | at most 1.6 V | 1.566 V | slow, 1.32 V, 0 C | schematic | | met |
-| sampling_error_tt_fast | at most 0.5 LSB | 1.167 LSB (0.617 at tt) | fast | comparator extracted | | not met, pending |
+| sampling_error_tt_fast | at most 0.5 LSB | 1.167 LSB (0.614 at tt) | fast | comparator extracted | | not met, pending |
 | clkc_edge, clkc_edge_fall | at most 1 ns | 0.099 ns | slow | comparator extracted | | met |
 | clkc_glitch, clkc_missing | 0 pulses | 0 | every corner | comparator extracted | | met |
 
-The drawn core is clean in DRC and matches its schematic in LVS, and signoff/core.toml signs it off (SIGNOFF PASS). signoff/daltrim.toml ends SIGNOFF OPEN: every locked row that is built is measured and met. The four rows of the 13-bit and 14-bit modes fail because their modes bench is not built yet, and they are listed in signoff/pending. The other failing item is the project's own row sampling_error_tt_fast, which records that the sampler's injection cancellation, sized at slow where the specification judges sampling, leaves 0.62 LSB at typical and 1.17 LSB at fast. The rows from lsb_span down are the project's own, kept with the blocks that they guard. The sampler's on-resistance at slow is 120, 950 and 160 ohm at 0.1, 0.6 and 1.1 V (ratio 7.9), and the reported step that ends at the common mode settles to -3.2 LSB there.
+The drawn core is clean in DRC and matches its schematic in LVS, and signoff/core.toml signs it off (SIGNOFF PASS). signoff/daltrim.toml ends SIGNOFF OPEN: every locked row is measured and met, the 13-bit and 14-bit modes included. The one failing item is the project's own row sampling_error_tt_fast, listed in signoff/pending, which records that the sampler's injection cancellation, sized at slow where the specification judges sampling, leaves 0.61 LSB at typical and 1.17 LSB at fast. The rows from lsb_span down are the project's own, kept with the blocks that they guard. The sampler's on-resistance at slow is 120, 950 and 160 ohm at 0.1, 0.6 and 1.1 V (ratio 7.9), and the reported step that ends at the common mode settles to -3.2 LSB there.
 
-At typical the five inputs give codes 98, 1069, 2045, 3021 and 3992 against ideal codes of 107, 1075, 2048, 3020 and 3988. The pattern is an offset of about -2 LSB and a gain error of about 0.3%, the top-plate parasitics' share. The first conversion after power-up, at -0.9475 V, reads 97 to 99 at all 13 conditions, as every later conversion at that input did in earlier runs. The model gives the same five codes at slow, and differs by 1 LSB at typical (-0.475 V) and at fast (+0.9475 V). The noisy ramp's figures (own rows) show what the estimator's spread adds with about 17 hits a code.
+At typical the five inputs give codes 98, 1069, 2045, 3021 and 3992 against ideal codes of 107, 1075, 2048, 3020 and 3988. The pattern is an offset of about -2 LSB and a gain error of about 0.3%, the top-plate parasitics' share. The first conversion after power-up, at -0.9475 V, reads 97 to 99 at all 13 conditions, as every later conversion at that input did in earlier runs. The model differs from the transistors by 1 LSB at most: at typical at -0.9475 and -0.475 V, at slow at +0.9475 V and at fast at -0.9475 V, and gives the same codes at the other inputs. model_offset_drift is zero by construction, because the model's law at the run's condition passes through the measured offset at the flip code; the law held from 27 C, as the model had it before, misses the transistors' shift by 0.06 to 0.63 mV at the same 16 points (assumed_offset_shift_error_mv, printed by model_trim). The noisy ramp's figures (own rows) show what the estimator's spread adds with about 17 hits a code.
 
-The planted faults are a DAC bridge of one MSB unit, which lsb_span catches, a bit-8 array drawn one unit short, which moves the model's arrays and drops its ENOB to about 7 bits so that enob catches it, a ramp that holds at the count whose decision was low instead of one count below, which logic_bench catches, and a layout whose trim-bank loop draws every bit one unit short, which LVS of the core catches. Each block's shortest bench was also run at four crossings of process, passives, supply and temperature outside CI (doc/crossings.rst, `make crossings` of 2026-12-23), and every row judged there was met. The mean trim step at the crossing of ff transistors with wcs passives was 0.889 mV, above the 0.84 mV that the specification sets at typical alone, where it was 0.801 mV. The crossings were run on the comparator before its trim switches were redrawn and have not been run again since.
+The modes bench converts -0.8 and +0.3 V at 13 bits and -0.3 and +0.9 V at 14 bits from a supply ramp, with RES moved from 10 to 11 in the middle of the second 13-bit conversion, and reads DRDY in every cycle (high only in the cycle after each 27-cycle and 28-cycle conversion). At typical it gives 804 against 819 at -0.800 V (13 bits), 5324 against 5325 at +0.300 V (13 bits), 5719 against 5735 at -0.300 V (14 bits), 15580 against 15565 at +0.900 V (14 bits). In 12-bit LSB the errors are 4 to 9 at every corner, about those of the dc bench, and they follow the same gain error of the top-plate parasitics.
+
+The planted faults are a DAC bridge of one MSB unit, which lsb_span catches, a bit-8 array drawn one unit short, which moves the model's arrays and drops its ENOB to about 7 bits so that enob catches it, a ramp that holds at the count whose decision was low instead of one count below, and a mode register that loads RES at every edge instead of at the start edge alone, both of which logic_bench catches, and a layout whose trim-bank loop draws every bit one unit short, which LVS of the core catches. Each block's shortest bench was also run at four crossings of process, passives, supply and temperature outside CI (doc/crossings.rst, `make crossings` of 2026-12-23), and every row judged there was met. The mean trim step at the crossing of ff transistors with wcs passives was 0.889 mV, above the 0.84 mV that the specification sets at typical alone, where it was 0.801 mV. The crossings were run on the comparator before its trim switches were redrawn and have not been run again since.
+
+## Modes
+
+The figures per mode, from the same clean-clone run. The 12-bit analog power is the dc bench's at tt, and the 13-bit and 14-bit figure the modes bench's at tt over its two 13-bit and two 14-bit conversions together. ENOB, DNL and INL are the worst of 16 samples of the model at slow, and the logic's power is the flow bench's from the routed netlist's activity over a sine in each mode. The figure of merit is P / (2^ENOB x fs) with the least ENOB, for the analog power alone and with the interface cells and the logic added.
+
+| mode | rate | LSB | ENOB | DNL | INL | missing codes | analog power | logic power | figure of merit, analog | with logic |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 12 bits (RES 00) | 384.6 kS/s | 488.3 uV | 11.24 bits | -0.493 LSB | 0.716 LSB | 0 of 16 samples | 11.96 uW | 14.3 uW | 12.8 fJ | 28.4 fJ |
+| 13 bits (RES 10) | 370.4 kS/s | 244.1 uV | 11.56 bits | -1.000 LSB | 1.470 LSB | 1 of 16 samples | 10.78 uW | 14.5 uW | 9.7 fJ | 22.8 fJ |
+| 14 bits (RES 11) | 357.1 kS/s | 122.1 uV | 11.73 bits | -1.000 LSB | 2.894 LSB | 1 of 16 samples | 10.78 uW | 14.3 uW | 8.9 fJ | 20.8 fJ |
+
+The plan expected 11.5 and 11.6 bits on the worst seed at 13 and 14 bits, and the seed design reports 11.4 and 11.9 bits. The MSB transition's DNL from unit mismatch has a sigma of about 0.60 LSB at 13 bits and 1.2 LSB at 14 bits, so some samples lose a code there. These rows gate nothing.
 
 ## Model
 
@@ -107,7 +133,9 @@ The comparator with its trim bank is one cell of 88.1 x 27.9 um (2456.6 um2), dr
 
 ![routed conversion control](doc/logic_layout.png)
 
-The conversion control goes through the stock OpenROAD flow on sg13g2_stdcell by flow/run_flow.py: 271 cells (4162 um2 of cells, 45 flip-flops) in a 140 x 140 um block, with the kit's slow and fast Liberty as the flow's two corners. The constraints in flow/constraint.sdc come from the analog side: the comparator's decision arrives 20 ns after the falling edge, the DAC codes must arrive within 20 ns of the rising edge so that the drivers settle before the next falling edge, and SAMPLE and CMP_EN must change while CLK is high. OpenSTA times the routed block one corner at a time with a 5% derate. report_power gives 36.9 uW at 10 MHz with the typical Liberty and an input activity of 0.1, an estimate.
+The conversion control goes through the stock OpenROAD flow on sg13g2_stdcell by flow/run_flow.py: 326 cells (5004 um2 of cells, 41 flip-flops and 5 clock gates) in a 140 x 140 um block, with the kit's slow and fast Liberty as the flow's two corners. The constraints in flow/constraint.sdc come from the analog side: the comparator's decision arrives 20 ns after the falling edge, the DAC codes must arrive within 20 ns of the rising edge so that the drivers settle before the next falling edge, SAMPLE and CMP_EN must change while CLK is high, and RES settles within 10 ns of a falling edge. OpenSTA times the routed block one corner at a time with a 5% derate.
+
+The logic's power is taken from activity, not estimated. The flow bench simulates the routed netlist with the kit's cell models in Icarus over 128 conversions of a -1 dBFS sine in each mode (flow/tb_power.sv, which checks every code), and OpenSTA reads each VCD with read_vcd at the typical Liberty, every pin annotated. The register groups are clocked through the kit's integrated clock gate (sg13g2_slgcp_1), each only at the edges where one of its registers can change: the count's upper bits on a carry out of bit 0, the sequence flags at the start and the two sampling edges, the SAR bits in the SAR cycles, the low bits until the ramp stops, and the result once a conversion. The P array's word is the complement of the N array's, taken from inverters, and the flow removes the clock tree that CTS builds, because at 10 MHz each register and gate can hang on CLK or on its gate's output with 19 ns of setup slack. The result is held as its 14-bit DAC word and justified after the register. At the typical Liberty the logic draws 14.3 uW at 12 bits, 14.5 uW at 13 and 14.3 uW at 14, and report_power's estimate at an input activity of 0.1 is 20.6 uW.
 
 ## Use
 
@@ -144,38 +172,41 @@ Each block's shortest bench at the crossings of process, passives, supply and te
 
 ## Benches
 
-CPU time is the wall time of one single-threaded run, read from the run folders of the clean-clone `.ci/run` of commit 3d30808, with eight runs sharing the eight cores (a mean and the slowest run). The budget is the CPU table of the daltrim architecture (section Budgets).
+CPU time is the wall time of one single-threaded run, read from the run folders of the clean-clone `.ci/run` of commit e518684, held to two cores (a mean and the slowest run). The budget is the CPU table of the daltrim architecture (section Budgets).
 
 | bench | kind | runs | CPU a run | budget a run | rows |
 |---|---|---|---|---|---|
-| trim | command: trim search, then offsets at the flip code and two codes each side | 48 | 14.3 s (17.7 s at most) | 30 s | offset_trimmed, trim_landing, offset_untrimmed |
-| trim_range | command: offsets at codes -31, 0 and +31 | 3 | 11.6 s | 1 min | trim_range_positive, trim_range_negative, trim_step |
-| drift | command: trim at 27 C and 1.2 V, offset at the condition | 16 | 6.9 s | 30 s | offset_drift |
-| noise | command: .noise at the first stage's integration point | 1 | 4.5 s | 1 min | comparator_noise, and core_noise in signoff/core.toml |
-| dc | command: trim search, then the whole converter with the logic co-simulated from a supply ramp through the five inputs | 13 | 254 s (274 s at most) | 330 s | conversion_typical, dc_conversion, analog_power |
-| model_linearity | command: block runs, then a noise-off code-density ramp of 270000 conversions and a noisy one of 70000 on the compiled model | 48 | 20.7 s (26.1 s at most) | 40 s | dnl, missing_codes, inl |
-| model_enob | command: block runs, then an 8192-point sine at 986.0 Hz and -1 dBFS on the compiled model with noise | 16 | 16.6 s (18.1 s at most) | 22 s | enob, enob_stretch |
-| model_trim | command: block runs with the transistors' search, then the noisy search on the compiled model, 65 decisions a code | 48 | 32.0 s (41.3 s at most) | 48 s | model_trim_landing |
-| agreement | command: block runs, the whole converter's five conversions as in dc, and the model on the same inputs with noise off | 3 | 302 s (305 s at most) | 380 s | model_agreement |
-| logic | command: synthesis, then the testbenches around the model and the scripted comparator on the RTL and the netlist | 1 | 11.6 s (two threads) | | logic_bench, logic_reset |
-| flow | command: the stock OpenROAD flow and one OpenSTA session a corner | 1 | 70 s (two threads) | | flow_routing, flow_setup_*, flow_hold_* |
-| sampling | deck: full-scale steps both ways and a step ending at the common mode | 3 | 18.4 s | 1 min | sampling_error, sampling_error_tt_fast |
-| dac_span | deck: LSB array span, gain error and driver time constant | 3 | 10.1 s | | lsb_span, lsb_span_p, top_plate_gain_error, driver_tau |
-| sampler_switch | deck: switch on-resistance at 0.1, 0.6 and 1.1 V and top-plate load | 3 | 1.1 s | | sampler_ron_rail, sampler_ron_mid, sampler_top_load |
-| hold | deck: top-plate drift over 24 cycles of hold | 1 | 9.5 s | | hold_droop |
-| soa | deck: worst voltage across any terminal pair of every sampler device over sampling and hold with full-scale inputs of both signs | 4 | 49.9 s | | soa_max_v |
-| clock_gate | deck: CLKC and CLKL edges and every CLKC pulse over a conversion and the start of the next | 3 | 70 s | | clkc_edge, clkc_edge_fall, clkc_glitch, clkc_missing |
+| trim | command: trim search, then offsets at the flip code and two codes each side | 48 | 17.0 s (24.9 s at most) | 30 s | offset_trimmed, trim_landing, offset_untrimmed |
+| trim_range | command: offsets at codes -31, 0 and +31 | 3 | 14.0 s | 1 min | trim_range_positive, trim_range_negative, trim_step |
+| drift | command: trim at 27 C and 1.2 V, offset at the condition | 16 | 8.7 s | 30 s | offset_drift |
+| noise | command: .noise at the first stage's integration point | 1 | 8.0 s | 1 min | comparator_noise, and core_noise in signoff/core.toml |
+| dc | command: trim search, then the whole converter with the logic co-simulated from a supply ramp through the five inputs | 13 | 296 s (358 s at most) | 330 s | conversion_typical, dc_conversion, analog_power |
+| modes | command: trim search, then the whole converter from a supply ramp through two 13-bit and two 14-bit conversions with RES changed within the second | 3 | 262 s (276 s at most) | 380 s | conversion_13bit_typical, conversion_14bit_typical, modes_13bit, modes_14bit |
+| model_linearity | command: block runs, then a noise-off code-density ramp of 270000 conversions and a noisy one of 70000 on the compiled model, and at slow the 13-bit and 14-bit noise-off ramps | 48 | 20.1 s (27.9 s at most) | 40 s | dnl, missing_codes, inl and the modes' stretch rows |
+| model_enob | command: block runs, then an 8192-point sine at -1 dBFS in each mode on the compiled model with noise | 16 | 13.6 s (19.2 s at most) | 22 s | enob, enob_stretch, enob_13bit, enob_14bit |
+| model_trim | command: block runs with the transistors' search, then the noisy search on the compiled model, 65 decisions a code | 48 | 29.8 s (44.2 s at most) | 48 s | model_trim_landing |
+| model_trim at the drift conditions | command: the comparator's session alone, the law fitted again at the condition | 16 | 31.1 s (34.4 s at most) | | model_offset_drift |
+| agreement | command: block runs, the whole converter's five conversions as in dc, and the model on the same inputs with noise off | 3 | 350 s (362 s at most) | 380 s | model_agreement |
+| logic | command: synthesis, then the testbenches around the model and the scripted comparator on the RTL and the netlist | 1 | 72.9 s (92.8 s of CPU in two threads) | | logic_bench, logic_reset |
+| flow | command: the stock OpenROAD flow, one OpenSTA session a corner, and the power workload in each mode | 1 | 178 s (two threads) | | flow_routing, flow_setup_*, flow_hold_*, logic_power |
+| sampling | deck: full-scale steps both ways and a step ending at the common mode | 3 | 18.9 s | 1 min | sampling_error, sampling_error_tt_fast |
+| dac_span | deck: LSB array span, gain error and driver time constant | 3 | 8.9 s | | lsb_span, lsb_span_p, top_plate_gain_error, driver_tau |
+| sampler_switch | deck: switch on-resistance at 0.1, 0.6 and 1.1 V and top-plate load | 3 | 1.0 s | | sampler_ron_rail, sampler_ron_mid, sampler_top_load |
+| hold | deck: top-plate drift over 24 cycles of hold | 1 | 8.5 s | | hold_droop |
+| soa | deck: worst voltage across any terminal pair of every sampler device over sampling and hold with full-scale inputs of both signs | 4 | 43.6 s | | soa_max_v |
+| clock_gate | deck: CLKC and CLKL edges and every CLKC pulse over a conversion and the start of the next | 3 | 70.0 s | | clkc_edge, clkc_edge_fall, clkc_glitch, clkc_missing |
 
-The whole `.ci/run` of 3d30808 took 23.6 minutes on 8 cores and 148.1 CPU-minutes (146.5 user and 1.6 system, `time bash .ci/run` on a clean clone with an empty HOME), against the 200 CPU-minutes that a 2-core machine allows within CI's 120 minutes. The benches of signoff/daltrim.toml took 140 CPU-minutes of it, the spec check 19.6 minutes of wall time and its planted faults 2.6. The dc bench's 13 runs took 55 CPU-minutes, model_trim 26, model_linearity 17, agreement 15 and trim 11. Every bench is within its budget line in this run. Earlier runs on this machine differed by about 20% from run to run, so a run 20% slower with 10% of margin would come to about 196 CPU-minutes, and the modes' bench will have to come out of that room.
+The whole `.ci/run` of e518684, held to two cores with `taskset -c 0,1` on a clean clone with an empty HOME, took 95.9 minutes and 186.6 CPU-minutes (`time bash .ci/run`), against the 200 CPU-minutes that a 2-core machine allows within CI's 120 minutes (184.8 user and 1.8 system). That leaves 7% of margin, less than the 10% that the budget asks for against run-to-run spread, so the next landing must find CPU before it adds any. The run folders of signoff/daltrim.toml's benches sum to 175 minutes, of which dc takes 64, model_trim 32, agreement 17.5, model_linearity 16, trim 13.6 and modes 13.1. The dc bench's mean run is within its budget line and its slowest (358 s, slow at 1.08 V and 0 C) is 8% over it. The same content on eight cores (commit 1cef2ca with the front end's step cap at 0.2 ns) took 34.8 minutes and 231.7 CPU-minutes: with eight runs at once each run is slower (a trim run took 25.1 s there against 15.8 s alone), so the two-core figure is the one that the 2-core budget is judged on.
 
-The clean-clone run of fbd8a34 took 271 CPU-minutes. The cuts, each measured before it was taken:
+Cuts, each measured before it was taken:
 
 | change | measured on | effect |
 |---|---|---|
 | each trim bit's switch drawn as one finger (extraction 206 MOS to 102) | a conversion of the whole converter with the extracted fingers merged, and the trim bench at tt over 16 samples | 140 s to 80 s of analysis for the conversion with the same codes; a trim run 35.0 s to 18.1 s |
 | the warm-up conversion dropped, once reset holds the sampler open and the first conversion is right | the dc bench at slow, 1.08 V and 0 C, whose first conversion reads 99 | the transient is 14.3 us with the 1 us supply ramp instead of 15.9 us (not timed alone) |
-| the step capped at 0.5 ns instead of 0.2 ns | decisions of the extracted comparator near its trip point at slow and fast (doc/design_notes.rst, Step cap of the whole-converter transient) | not timed alone: with both of these changes a dc run at slow, 1.08 V and 0 C took 431 s on the earlier extraction and 257 s after the switch redraw (`signoff sim` of dc, one run each) |
+| the step capped at 0.5 ns instead of 0.2 ns | decisions of the extracted comparator near its trip point at slow and fast (doc/design_notes.rst, Step cap of the whole-converter transient) | a dc run at slow, 1.08 V and 0 C took 431 s on the earlier extraction and 257 s after the switch redraw |
 | the model compiled by Verilator for its records | the same ramp, sine, trim search and DC inputs in both simulators, with the same codes | about 59,000 conversions a CPU-second against 2,300 to 3,400 in Icarus, so the 270000-conversion ramp takes under 5 s |
+| the front-end block run's step capped at 1 ns instead of 0.2 ns | the front-end deck of model_linearity at fast, sample 1, with both caps | 13.7 s to 6.2 s of ngspice; every held level within 2 uV of the 0.2 ns run, and model_linearity at slow over samples 1 to 3 within 0.04 LSB of INL |
 
 ## Documents
 
