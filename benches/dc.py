@@ -247,6 +247,11 @@ def main():
         print(f"code_{conversion} = {code_out}")
         print(f"ideal_{conversion} = {expected}")
         print(f"code_error_lsb = {abs(code_out - expected)}")
+    print_power_and_nodes(values, len(INPUTS_V))
+
+
+def print_power_and_nodes(values, conversions):
+    """Prints the power by supply over whole conversions and both LSB nodes' extremes; a wrong-signed supply exits."""
     power = values["power_avg"] * 1e6
     if power <= 0:
         sys.exit(f"analog power came out as {power:.3g} uW, so a supply current has the wrong sign")
@@ -256,7 +261,7 @@ def main():
     print(f"interface_power_uw = {values['interface_avg'] * 1e6:.4g}")
     for node in ("lsbp", "lsbn"):
         for kind, pick in (("max", max), ("min", min)):
-            extreme = pick(values[f"{node}_{kind}{conversion}"] for conversion in range(len(INPUTS_V)))
+            extreme = pick(values[f"{node}_{kind}{conversion}"] for conversion in range(conversions))
             print(f"{node}_{kind}_v = {extreme:.4f}")
 
 

@@ -480,11 +480,7 @@ def condition_law(law, first, residuals, flip, points):
     else:
         codes = np.array(sorted(corrected))
         v0, slope, misses = model_figures.law_fit(codes, np.array([corrected[code] for code in codes]), law.u_pos, law.u_neg)
-        worst = float(np.abs(misses).max())
-        if worst > LAW_LARGEST_RESIDUAL_V:
-            raise ValueError(f"the refitted trim law misses a measured offset by {worst * 1e3:.3g} mV")
-        refit = model_figures.TrimLaw(float(v0), float(slope), law.u_pos, law.u_neg,
-                                      float(np.sqrt(np.mean(misses ** 2))), worst)
+        refit = model_figures.checked_law(v0, slope, law.u_pos, law.u_neg, misses, LAW_LARGEST_RESIDUAL_V)
     anchor = corrected[flip] - model_figures.trim_law(flip, *refit[:4])
     return refit, [residual + anchor for residual in residuals]
 

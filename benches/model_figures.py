@@ -344,13 +344,16 @@ def fit_trim_law(offsets, max_residual):
         if np.all(change <= 1e-12 * (1 + np.abs(parameters))):
             break
 
-    v0, slope = parameters[0], parameters[1]
-    u_pos, u_neg = math.exp(parameters[2]), math.exp(parameters[3])
-    worst = float(np.abs(current).max())
+    return checked_law(parameters[0], parameters[1], math.exp(parameters[2]), math.exp(parameters[3]), current, max_residual)
+
+
+def checked_law(v0, slope, u_pos, u_neg, misses, max_residual):
+    """The law with its rms and worst miss, refused where a measured offset is missed by more than max_residual."""
+    worst = float(np.abs(misses).max())
     if worst > max_residual:
         raise ValueError(f"the trim law misses a measured offset by {worst * 1e3:.3g} mV, "
                          f"more than {max_residual * 1e3:.3g} mV")
-    return TrimLaw(float(v0), float(slope), u_pos, u_neg, float(np.sqrt(np.mean(current**2))), worst)
+    return TrimLaw(float(v0), float(slope), float(u_pos), float(u_neg), float(np.sqrt(np.mean(misses**2))), worst)
 
 
 def model_trim_offset(code, law, near_code, residuals, temp_c=27.0, law_temp_c=27.0):

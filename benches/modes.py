@@ -164,16 +164,7 @@ def main():
         print(f"ideal_{conversion} = {expected}")
     print(f"code_error_13bit_lsb = {errors[13]}")
     print(f"code_error_14bit_lsb = {errors[14]}")
-    power = values["power_avg"] * 1e6
-    if power <= 0:
-        sys.exit(f"analog power came out as {power:.3g} uW, so a supply current has the wrong sign")
-    print(f"analog_power_uw = {power:.4g}")
-    print(f"reference_power_uw = {values['reference_avg'] * 1e6:.4g}")
-    print(f"interface_power_uw = {values['interface_avg'] * 1e6:.4g}")
-    for node in ("lsbp", "lsbn"):
-        for kind, pick in (("max", max), ("min", min)):
-            extreme = pick(values[f"{node}_{kind}{conversion}"] for conversion in range(len(CONVERSIONS)))
-            print(f"{node}_{kind}_v = {extreme:.4f}")
+    dc.print_power_and_nodes(values, len(CONVERSIONS))
 
 
 if __name__ == "__main__":
