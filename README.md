@@ -45,7 +45,7 @@ Full scale is plus or minus VREF = 1.0 V differential about a 0.6 V common mode,
 
 ## Results
 
-Every figure below comes from the `signoff run` of signoff/daltrim.toml and signoff/core.toml in `.ci/run` (which runs `make test`) on a clean clone of commit e518684 with an empty HOME, on 2026-12-23, held to two cores (95.9 minutes and 186.6 CPU-minutes). Later commits change only documents, plots and the pending list. Rows with mismatch use 16 fixed samples at each corner (4 for the drift row). The comparator with its trim bank is drawn, and every comparator figure, the comparator inside the converter benches and the comparator figures of the model come from its extraction (capacitance only). The other blocks are schematics with junction areas and estimated wire loads. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs), and the DC rows add 1.08 and 1.32 V at 0 and 85 C at each of them. The whole-converter benches start from a 1 us ramp of the supplies and VREF with RST_N low and judge every conversion from the first one after release. The schematic column gives the figure of the same row on the first cut's schematic, from its `make test` run of 2026-12-22.
+Every figure below comes from the `signoff run` of signoff/daltrim.toml and signoff/core.toml in `.ci/run` (which runs `make test`) on a clean clone of commit e518684 with an empty HOME, on 2026-12-23, held to two cores (95.9 minutes and 186.6 CPU-minutes). Later commits change documents, plots and the pending list, and one (b0923da) moves two pieces of bench code that were written twice into one place each (the trim law's residual check, and the power and LSB-node printing of the dc and modes benches). That commit was checked by the unit tests and by one modes run at tt, which printed the same figures, and the whole CI was not run again on it. Rows with mismatch use 16 fixed samples at each corner (4 for the drift row). The comparator with its trim bank is drawn, and every comparator figure, the comparator inside the converter benches and the comparator figures of the model come from its extraction (capacitance only). The other blocks are schematics with junction areas and estimated wire loads. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs), and the DC rows add 1.08 and 1.32 V at 0 and 85 C at each of them. The whole-converter benches start from a 1 us ramp of the supplies and VREF with RST_N low and judge every conversion from the first one after release. The schematic column gives the figure of the same row on the first cut's schematic, from its `make test` run of 2026-12-22.
 
 | row | limit | worst figure | where | netlist | schematic | status |
 |---|---|---|---|---|---|---|
