@@ -2,6 +2,11 @@
 
 .subckt comparator INP INN CLKC OUTP OUTN DIP DIN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA VSSA
 
+* antenna diodes, because the inputs reach the gates through Metal4 and join the dac plates above
+* the kit's least diode, a matched pair
+xdap VSSA INP dantenna w=0.78u l=0.78u
+xdan VSSA INN dantenna w=0.78u l=0.78u
+
 * first stage
 * long tail sets about 9 uA a side at typical, so the pair stays near weak inversion
 xmt1 cs CLKC VSSA VSSA sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -19,6 +24,9 @@ xcn DIN VSSA cap_cmim w=4.8u l=4.8u
 * second stage clock
 xmci clkb CLKC VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmcp clkb CLKC VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* dummy of the clock inverter on the DIP side, so both first-stage nodes see the same clock coupling
+xmcid clkd CLKC VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmcpd clkd CLKC VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * second stage latch
 * weak tail, because it conducts through the pull-downs until the first stage has integrated

@@ -151,6 +151,7 @@ VSS_RAIL = (7.3, 8.1)
 SWITCH_N = 8.5
 SWITCH_P = 10.0
 DIP_Y = 10.33
+EXIT_Y = DIP_Y + 0.5
 VDD_SWITCH = (11.3, 12.3)
 PLATE_Y = 12.4
 HALF = 43.8
@@ -162,6 +163,8 @@ INTEGRATION = 4.8
 PAIR_Y = 9.9
 TAIL_Y = 8.75
 RING = (3.6, 4.4, 12.7)
+INPUT_X = 1.5
+DIODE_X = 2.4
 QUAD_Y = 13.85
 NODE_Y, CROSS_P, CROSS_N, CLOCK_Y = 15.3, 15.8, 16.4, 16.9
 LATCH_P = 17.4
@@ -277,7 +280,7 @@ def half(canvas):
     # dip strap and switch well
     strap = (min(box.bottom for box in strips), max(box.top for box in strips))
     canvas.box("m1", SIDE + 0.2, strap[0], max(box.right for box in strips), strap[1])
-    canvas.box("m1", SIDE + 0.2, DIP_Y - 0.13, SIDE + 0.8, strap[1])
+    canvas.box("m1", SIDE + 0.2, EXIT_Y - 0.13, SIDE + 0.8, strap[1])
     canvas.place("ntap1", SIDE, VDD_SWITCH[0], w=f"{HALF - SIDE:g}u", l="1u")
     canvas.box("nwell", SIDE, SWITCH_P - 0.31, HALF, VDD_SWITCH[1])
 
@@ -323,7 +326,7 @@ def half(canvas):
     # to a riser beside the bank would lie over the bit-0 plate and weight that bit a third more
     riser_x = SIDE + 1.8 + UNIT_W + PLATE_MARGIN + (GAP + RISER_GAP) / 2
     riser_y = row_y[0] + UNIT_L / 2
-    canvas.via(1, SIDE + 0.5, DIP_Y)
+    canvas.via(1, SIDE + 0.5, EXIT_Y)
     canvas.via(1, riser_x, sum(strap) / 2)
     canvas.vwire("m2", riser_x, sum(strap) / 2, riser_y)
     canvas.stack(riser_x, riser_y, 2, 5)
@@ -354,7 +357,7 @@ for index in (0, 9):
     center.rect("cont", x, strap_y, 0.16, 0.16)
 center.bar(pair, [2, 8], DIP_Y)
 center.bar(pair, [4, 6], DIP_Y + 1.0)
-center.hwire("m2", pair.strips[2], pair.strips[8], DIP_Y + 1.0, 0.29)
+center.hwire("m2", pair.strips[6], pair.strips[8], DIP_Y + 1.0, 0.29)
 inp_y = center.gate(pair, [1, 2], "n")
 center.gate(pair, [3, 4, 5, 6], "n")
 center.gate(pair, [7, 8], "n")
@@ -365,9 +368,20 @@ for x in (a_left, -a_left):
 center.hwire("m2", a_left, -a_left, inp_y + 0.69)
 center.stack(-0.6, inp_y + 0.69, 2, 4)
 center.stack(0.6, inp_y, 1, 4)
-for x, name in ((-0.6, "INP"), (0.6, "INN")):
-    center.vwire("m4", x, inp_y + 0.69 if x < 0 else inp_y, TOP - 0.3)
-    center.label("m4", name, x, TOP - 0.3)
+center.vwire("m4", 0.6, inp_y, inp_y + 0.69)
+
+# input columns at 1.5 um off the axis, clear of the lp and ln risers at 0.51 um
+for canvas, name in ((sides["p"], "INP"), (sides["n"], "INN")):
+    canvas.hwire("m4", 0.6, INPUT_X, inp_y + 0.69)
+    canvas.vwire("m4", INPUT_X, inp_y + 0.69, TOP - 0.3)
+    canvas.label("m4", name, INPUT_X, TOP - 0.3)
+
+    # antenna diode a side, on the substrate above the pair's ring
+    diode_x, diode_y = DIODE_X, RING[2] + 0.8 + 0.69
+    canvas.place("dantenna", diode_x - 0.39, diode_y - 0.39)
+    canvas.rect("m1", diode_x, diode_y, 0.6, 0.6)
+    canvas.stack(diode_x, diode_y, 1, 4, (0.3, 0.3))
+    canvas.hwire("m4", INPUT_X, diode_x, diode_y)
 
 # tail, clocked from below
 tail = center.mos("nmos", -1.34, TAIL_Y, 0.5, 2)
@@ -418,18 +432,29 @@ hold_y = center.gate(hold, [0], "s", span=(0.65, 1.0))
 center.box("psd", latch.left - 0.3, latch.top, hold.right + 0.18, hold.bottom)
 center.strap(hold, [1], VDD_CORE[0] + 0.25)
 
-# clock inverter for the latch tail
-clock_n = center.mos("nmos", 3.7, QUAD_Y, 0.5, 0.13)
-clock_p = center.mos("pmos", 3.7, LATCH_P, 1, 0.13)
-center.strap(clock_n, [0], ring_top + 0.6)
-center.strap(clock_p, [0], VDD_CORE[0] + 0.25)
-center.poly_column(clock_n.fingers[0], clock_n.length, clock_n.top, clock_p.bottom)
-center.box("m1", clock_n.strips[1] - 0.08, clock_n.top - 0.1, clock_n.strips[1] + 0.08, hold_y + 0.13)
-center.via(1, clock_n.strips[1], hold_y)
-center.via(1, 0.8, hold_y)
-center.hwire("m2", 0.8, clock_n.strips[1], hold_y)
-center.pad(clock_n.fingers[0] - 0.4, CLOCK_Y, clock_n.fingers[0])
-center.stack(clock_n.fingers[0] - 0.4, CLOCK_Y, 1, 3)
+# clock inverter for the latch tail, and its dummy mirrored on the DIP side
+# the dummy switches with clkb and ends its output short of the axis, so that both first-stage
+# nodes see the same clock coupling
+def clock_inverter(canvas, dummy=False):
+    n = canvas.mos("nmos", 3.7, QUAD_Y, 0.5, 0.13)
+    p = canvas.mos("pmos", 3.7, LATCH_P, 1, 0.13)
+    canvas.strap(n, [0], ring_top + 0.6)
+    canvas.strap(p, [0], VDD_CORE[0] + 0.25)
+    canvas.poly_column(n.fingers[0], n.length, n.top, p.bottom)
+    canvas.box("m1", n.strips[1] - 0.08, n.top - 0.1, n.strips[1] + 0.08, hold_y + 0.13)
+    canvas.via(1, n.strips[1], hold_y)
+    if dummy:
+        canvas.rect("m2", 0.8, hold_y, 0.29, 0.29)
+    else:
+        canvas.via(1, 0.8, hold_y)
+    canvas.hwire("m2", 0.8, n.strips[1], hold_y)
+    canvas.pad(n.fingers[0] - 0.4, CLOCK_Y, n.fingers[0])
+    canvas.stack(n.fingers[0] - 0.4, CLOCK_Y, 1, 3)
+    return n
+
+
+clock_n = clock_inverter(sides["n"])
+clock_inverter(sides["p"], dummy=True)
 
 # core supplies
 center.place("ntap1", -6.6, VDD_CORE[0], w="11.5u", l="1u")
@@ -445,14 +470,14 @@ center.label("m1", "VDDA", -10.0, 0.5)
 center.label("m1", "VSSA", -10.0, (VSS_RAIL[0] + VSS_RAIL[1]) / 2)
 
 # clock track
-center.hwire("m3", -3.005, clock_n.fingers[0] - 0.4, CLOCK_Y)
+center.hwire("m3", -(clock_n.fingers[0] - 0.4), clock_n.fingers[0] - 0.4, CLOCK_Y)
 center.via(3, 0, CLOCK_Y)
 
 
 # precharge, first-stage node wiring and one nor of the output latch
 def core_half(canvas, node, output, other):
-    canvas.vwire("m3", 5.4, DIP_Y, NODE_Y)
-    canvas.via(2, 5.4, DIP_Y)
+    canvas.vwire("m3", 5.4, EXIT_Y, NODE_Y)
+    canvas.via(2, 5.4, EXIT_Y)
     canvas.via(2, 5.4, NODE_Y)
     canvas.hwire("m2", 1.015, 5.4, NODE_Y)
 
@@ -469,16 +494,17 @@ def core_half(canvas, node, output, other):
     canvas.hwire("m2", 0.51, 2.405, SR_TRACK["lp"])
     canvas.hwire("m2", out_x, -2.915, SR_TRACK[output])
     canvas.label("m2", output, 1.5, SR_TRACK[output])
-    canvas.label("m2", node, 6.6, DIP_Y)
+    canvas.label("m2", node, 6.6, EXIT_Y)
 
 
 core_half(sides["n"], "DIN", "OUTP", "OUTN")
 core_half(sides["p"], "DIP", "OUTN", "OUTP")
 
-# first-stage nodes from the pair out to the switch straps
-center.hwire("m2", pair.strips[2], -(SIDE + 0.5), DIP_Y)
-center.hwire("m2", pair.strips[8], 4.8, DIP_Y + 1.0)
-center.vwire("m2", 4.8, DIP_Y, DIP_Y + 1.0)
-center.hwire("m2", 4.8, SIDE + 0.5, DIP_Y)
+# first-stage nodes from the pair out to the switch straps, mirrored
+# the two bars stay a track apart, so each exit jogs half a track to one shared exit row
+for canvas, bar_y in ((sides["p"], DIP_Y), (sides["n"], DIP_Y + 1.0)):
+    canvas.hwire("m2", pair.strips[8], 4.8, bar_y)
+    canvas.vwire("m2", 4.8, bar_y, EXIT_Y)
+    canvas.hwire("m2", 4.8, SIDE + 0.5, EXIT_Y)
 
 layout.write(output)
