@@ -18,8 +18,17 @@ xmr1 DIP CLKC VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.
 xmr2 DIN CLKC VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * integration capacitance, sized with the trim bank's residue so one trim unit is about 2.1% of the node
 * 4.8 um square, since the drawn wiring of the node and of the off bottom plates comes to 17 fF
-xcp DIP VSSA cap_cmim w=4.8u l=4.8u
-xcn DIN VSSA cap_cmim w=4.8u l=4.8u
+xcp DIP VSSA cap_cmim w=3.4u l=3.4u
+xcn DIN VSSA cap_cmim w=3.4u l=3.4u
+* dummy units at both ends of each bank, top plate on the node and bottom plate on VSSA
+xcpd_0 DIP VSSA cap_cmim w=1.14u l=1.15u
+xcpd_1 DIP VSSA cap_cmim w=1.14u l=1.15u
+xcpd_2 DIP VSSA cap_cmim w=1.14u l=1.15u
+xcpd_3 DIP VSSA cap_cmim w=1.14u l=1.15u
+xcnd_0 DIN VSSA cap_cmim w=1.14u l=1.15u
+xcnd_1 DIN VSSA cap_cmim w=1.14u l=1.15u
+xcnd_2 DIN VSSA cap_cmim w=1.14u l=1.15u
+xcnd_3 DIN VSSA cap_cmim w=1.14u l=1.15u
 
 * second stage clock
 xmci clkb CLKC VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -138,28 +147,28 @@ xcp4_14 DIP bp4 cap_cmim w=1.14u l=1.15u
 xcp4_15 DIP bp4 cap_cmim w=1.14u l=1.15u
 xgp3 bp3 enp3 VSSA VSSA sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xhp3 bp3 enp3 DIP VDDA sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xcp3_0 DIP bp3 cap_cmim w=1.14u l=1.15u
-xcp3_1 DIP bp3 cap_cmim w=1.14u l=1.15u
-xcp3_2 DIP bp3 cap_cmim w=1.14u l=1.15u
-xcp3_3 DIP bp3 cap_cmim w=1.14u l=1.15u
-xcp3_4 DIP bp3 cap_cmim w=1.14u l=1.15u
-xcp3_5 DIP bp3 cap_cmim w=1.14u l=1.15u
-xcp3_6 DIP bp3 cap_cmim w=1.14u l=1.15u
-xcp3_7 DIP bp3 cap_cmim w=1.14u l=1.15u
+xcp3_0 DIP bp3 cap_cmim w=1.14u l=1.195u
+xcp3_1 DIP bp3 cap_cmim w=1.14u l=1.195u
+xcp3_2 DIP bp3 cap_cmim w=1.14u l=1.195u
+xcp3_3 DIP bp3 cap_cmim w=1.14u l=1.195u
+xcp3_4 DIP bp3 cap_cmim w=1.14u l=1.195u
+xcp3_5 DIP bp3 cap_cmim w=1.14u l=1.195u
+xcp3_6 DIP bp3 cap_cmim w=1.14u l=1.195u
+xcp3_7 DIP bp3 cap_cmim w=1.14u l=1.195u
 xgp2 bp2 enp2 VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xhp2 bp2 enp2 DIP VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xcp2_0 DIP bp2 cap_cmim w=1.14u l=1.15u
-xcp2_1 DIP bp2 cap_cmim w=1.14u l=1.15u
-xcp2_2 DIP bp2 cap_cmim w=1.14u l=1.15u
-xcp2_3 DIP bp2 cap_cmim w=1.14u l=1.15u
+xcp2_0 DIP bp2 cap_cmim w=1.14u l=1.275u
+xcp2_1 DIP bp2 cap_cmim w=1.14u l=1.275u
+xcp2_2 DIP bp2 cap_cmim w=1.14u l=1.275u
+xcp2_3 DIP bp2 cap_cmim w=1.14u l=1.275u
 xgp1 bp1 enp1 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xhp1 bp1 enp1 DIP VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcp1_0 DIP bp1 cap_cmim w=1.14u l=1.15u
-xcp1_1 DIP bp1 cap_cmim w=1.14u l=1.15u
+xcp1_0 DIP bp1 cap_cmim w=1.14u l=1.42u
+xcp1_1 DIP bp1 cap_cmim w=1.14u l=1.42u
 xgp0 bp0 enp0 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xhp0 bp0 enp0 DIP VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * bit 0 sits alone on its bottom plate, whose fixed share of plate parasitics made it 14% light
-xcp0_0 DIP bp0 cap_cmim w=1.14u l=1.33u
+xcp0_0 DIP bp0 cap_cmim w=1.14u l=1.545u
 
 * bank on DIN
 xgn4 bn4 enn4 VSSA VSSA sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
@@ -182,25 +191,25 @@ xcn4_14 DIN bn4 cap_cmim w=1.14u l=1.15u
 xcn4_15 DIN bn4 cap_cmim w=1.14u l=1.15u
 xgn3 bn3 enn3 VSSA VSSA sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xhn3 bn3 enn3 DIN VDDA sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xcn3_0 DIN bn3 cap_cmim w=1.14u l=1.15u
-xcn3_1 DIN bn3 cap_cmim w=1.14u l=1.15u
-xcn3_2 DIN bn3 cap_cmim w=1.14u l=1.15u
-xcn3_3 DIN bn3 cap_cmim w=1.14u l=1.15u
-xcn3_4 DIN bn3 cap_cmim w=1.14u l=1.15u
-xcn3_5 DIN bn3 cap_cmim w=1.14u l=1.15u
-xcn3_6 DIN bn3 cap_cmim w=1.14u l=1.15u
-xcn3_7 DIN bn3 cap_cmim w=1.14u l=1.15u
+xcn3_0 DIN bn3 cap_cmim w=1.14u l=1.195u
+xcn3_1 DIN bn3 cap_cmim w=1.14u l=1.195u
+xcn3_2 DIN bn3 cap_cmim w=1.14u l=1.195u
+xcn3_3 DIN bn3 cap_cmim w=1.14u l=1.195u
+xcn3_4 DIN bn3 cap_cmim w=1.14u l=1.195u
+xcn3_5 DIN bn3 cap_cmim w=1.14u l=1.195u
+xcn3_6 DIN bn3 cap_cmim w=1.14u l=1.195u
+xcn3_7 DIN bn3 cap_cmim w=1.14u l=1.195u
 xgn2 bn2 enn2 VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xhn2 bn2 enn2 DIN VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xcn2_0 DIN bn2 cap_cmim w=1.14u l=1.15u
-xcn2_1 DIN bn2 cap_cmim w=1.14u l=1.15u
-xcn2_2 DIN bn2 cap_cmim w=1.14u l=1.15u
-xcn2_3 DIN bn2 cap_cmim w=1.14u l=1.15u
+xcn2_0 DIN bn2 cap_cmim w=1.14u l=1.275u
+xcn2_1 DIN bn2 cap_cmim w=1.14u l=1.275u
+xcn2_2 DIN bn2 cap_cmim w=1.14u l=1.275u
+xcn2_3 DIN bn2 cap_cmim w=1.14u l=1.275u
 xgn1 bn1 enn1 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xhn1 bn1 enn1 DIN VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcn1_0 DIN bn1 cap_cmim w=1.14u l=1.15u
-xcn1_1 DIN bn1 cap_cmim w=1.14u l=1.15u
+xcn1_0 DIN bn1 cap_cmim w=1.14u l=1.42u
+xcn1_1 DIN bn1 cap_cmim w=1.14u l=1.42u
 xgn0 bn0 enn0 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xhn0 bn0 enn0 DIN VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcn0_0 DIN bn0 cap_cmim w=1.14u l=1.33u
+xcn0_0 DIN bn0 cap_cmim w=1.14u l=1.545u
 .ends comparator

@@ -154,10 +154,9 @@ DIP_Y = 10.33
 EXIT_Y = DIP_Y + 0.5
 VDD_SWITCH = (11.3, 12.3)
 PLATE_Y = 12.4
-HALF = 43.8
+HALF = 61.2
 SIDE = 7.5
-RISER_GAP = 1.2
-INTEGRATION = 4.8
+INTEGRATION = 3.4
 
 # core rows
 PAIR_Y = 9.9
@@ -237,21 +236,32 @@ center.hwire("m2", -HALF + 1.0, trim_inputs["a"] + 0.1, TRACK["a"])
 center.hwire("m2", signb_x - 0.1, HALF - 1.0, TRACK["a"])
 
 # trim switches, bank enables and capacitor banks, drawn for the N half and mirrored
-UNIT_W, UNIT_L, GAP = 1.14, 1.15, 0.6
-# bit 0 is longer, because its own bottom plate carries a fixed share of parasitics
-BIT0_L = 1.33
+UNIT_W = 1.14
+# unit lengths a bit: each bit's plate loses a fixed share of about 1 fF to the VSSA strips on its
+# two sides, which the lower bits carry on fewer units, and bit 0 also faces the node's riser
+UNIT_L = {0: 1.545, 1: 1.42, 2: 1.275, 3: 1.195, 4: 1.15}
 PLATE_MARGIN = 0.6
+# every unit owns a cell of plate, its MIM and the 0.6 um enclosure round it, so a bit's plate and
+# its share of the TopMetal1 sheet grow with its units
+# rows pitched for units up to 1.45 um long, so that tuning one bit leaves the others' plates alone
+CELL_W = UNIT_W + 2 * PLATE_MARGIN
+CELL_H = 1.45 + 2 * PLATE_MARGIN
+# a VSSA strip in each gap between plates, so no bit's plate couples to another's
+STRIP_SPACE, STRIP_W = 0.6, 0.4
+PLATE_GAP = 2 * STRIP_SPACE + STRIP_W
 
 
 def half(canvas):
-    # plate columns, one bottom plate a bit
-    columns = {0: 1, 1: 1, 2: 2, 3: 4, 4: 8}
+    # plate columns, one bottom plate a bit and a dummy column at each end
+    columns = {"inner": 1, 0: 1, 1: 1, 2: 2, 3: 4, 4: 8, "outer": 1}
     lefts, widths = {}, {}
-    left = SIDE + 1.8
-    for bit in range(5):
-        lefts[bit] = left
-        widths[bit] = columns[bit] * UNIT_W + (columns[bit] - 1) * GAP
-        left += widths[bit] + 3 * PLATE_MARGIN + (RISER_GAP if bit == 0 else 0)
+    left = SIDE + 1.2
+    for key, count in columns.items():
+        lefts[key] = left
+        widths[key] = count * CELL_W
+        left += widths[key] + PLATE_GAP
+    bank_right = left - PLATE_GAP
+    plate_top = PLATE_Y + 2 * CELL_H
 
     # one switch pair a bit, under the middle of its plate
     switch_gates = {}
@@ -291,25 +301,33 @@ def half(canvas):
         canvas.vwire("m3", gate_x, out_y, bar_y)
 
     # capacitor banks, each bit on its own bottom plate
-    row_y = [PLATE_Y + PLATE_MARGIN, PLATE_Y + PLATE_MARGIN + UNIT_L + GAP]
+    row_y = [PLATE_Y + PLATE_MARGIN, PLATE_Y + CELL_H + PLATE_MARGIN]
     for bit in range(5):
         count = 2 ** bit
-        rows = 1 if count == 1 else 2
-        left, width = lefts[bit], widths[bit]
-        length = BIT0_L if bit == 0 else UNIT_L
-        plate = (left - PLATE_MARGIN, PLATE_Y, left + width + PLATE_MARGIN, row_y[rows - 1] + length + PLATE_MARGIN)
-        canvas.box("m5", *plate)
+        left = lefts[bit]
+        length = UNIT_L[bit]
+        top = PLATE_Y + length + 2 * PLATE_MARGIN if bit == 0 else plate_top
+        canvas.box("m5", left, PLATE_Y, left + widths[bit], top)
         for unit in range(count):
             column, row = unit % columns[bit], unit // columns[bit]
-            canvas.place("cmim", left + column * (UNIT_W + GAP), row_y[row], w=f"{UNIT_W:g}u", l=f"{length:g}u")
+            canvas.place("cmim", left + column * CELL_W + PLATE_MARGIN, row_y[row], w=f"{UNIT_W:g}u", l=f"{length:g}u")
         riser_x, riser_y = risers[bit]
         canvas.vwire("m3", riser_x, riser_y, PLATE_Y + 0.3)
         canvas.stack(riser_x, PLATE_Y + 0.3, 3, 5)
-    bank_right = lefts[4] + widths[4]
+
+    # dummy units on VSSA plates, the strips, and the bar that joins them to the integration capacitor's plate
+    for key in ("inner", "outer"):
+        canvas.box("m5", lefts[key], PLATE_Y, lefts[key] + CELL_W, plate_top + STRIP_SPACE)
+        for row in range(2):
+            canvas.place("cmim", lefts[key] + PLATE_MARGIN, row_y[row], w=f"{UNIT_W:g}u", l=f"{UNIT_L[4]:g}u")
+    for key in list(columns)[1:]:
+        canvas.box("m5", lefts[key] - STRIP_SPACE - STRIP_W, PLATE_Y, lefts[key] - STRIP_SPACE, plate_top + STRIP_SPACE)
+    canvas.box("m5", lefts["inner"], plate_top + STRIP_SPACE, bank_right, plate_top + 2 * STRIP_SPACE)
 
     # integration capacitor above the bank, bottom plate to VSSA down the column edge
-    cap_y = row_y[1] + UNIT_L + 3 * PLATE_MARGIN
-    cap_x = SIDE + 1.8
+    # its TopMetal1 stands 1.74 um above the sheet, over the 1.64 um notch rule
+    cap_y = plate_top + 3 * PLATE_MARGIN
+    cap_x = lefts["inner"] + PLATE_MARGIN
     canvas.place("cmim", cap_x, cap_y, w=f"{INTEGRATION:g}u", l=f"{INTEGRATION:g}u")
     canvas.box("m5", cap_x - PLATE_MARGIN, cap_y - PLATE_MARGIN, cap_x + INTEGRATION + PLATE_MARGIN, cap_y + INTEGRATION + PLATE_MARGIN)
     canvas.box("m5", SIDE - 0.7, cap_y - PLATE_MARGIN, cap_x, cap_y)
@@ -317,15 +335,16 @@ def half(canvas):
     canvas.vwire("m4", SIDE - 0.5, cap_y - 0.3, VSS_RAIL[0] + 0.4)
     canvas.stack(SIDE - 0.5, VSS_RAIL[0] + 0.4, 1, 4)
 
-    # top plates: one TopMetal1 sheet over the bank, the integration capacitor and the node's riser
-    canvas.box("tm1", cap_x - 0.06, row_y[0] - 0.06, bank_right + 0.06, row_y[1] + UNIT_L + 0.06)
-    canvas.box("tm1", cap_x - 0.06, row_y[1], cap_x + INTEGRATION + 0.06, cap_y + INTEGRATION + 0.06)
+    # top plates: one TopMetal1 sheet over every plate cell, joined to the integration capacitor
+    # over the inner dummy column alone
+    # separate patches a unit would break the 1.64 um width and space rules of TopMetal1 at this pitch
+    canvas.box("tm1", lefts["inner"], PLATE_Y, bank_right, plate_top)
+    canvas.box("tm1", lefts["inner"], plate_top, lefts["inner"] + CELL_W, cap_y)
+    canvas.box("tm1", cap_x - 0.06, cap_y - 0.06, cap_x + INTEGRATION + 0.06, cap_y + INTEGRATION + 0.06)
 
-    # first-stage node up to the top plates
-    # the riser sits under the sheet between the plates of bits 0 and 1, because TopMetal1 led out
-    # to a riser beside the bank would lie over the bit-0 plate and weight that bit a third more
-    riser_x = SIDE + 1.8 + UNIT_W + PLATE_MARGIN + (GAP + RISER_GAP) / 2
-    riser_y = row_y[0] + UNIT_L / 2
+    # first-stage node up to the sheet, in the free cell above the bit-0 unit
+    riser_x = lefts[0] + CELL_W / 2 + 0.7
+    riser_y = row_y[1] + CELL_H / 2 - PLATE_MARGIN
     canvas.via(1, SIDE + 0.5, EXIT_Y)
     canvas.via(1, riser_x, sum(strap) / 2)
     canvas.vwire("m2", riser_x, sum(strap) / 2, riser_y)
