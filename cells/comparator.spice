@@ -25,10 +25,12 @@ xcpd_0 DIP VSSA cap_cmim w=1.14u l=1.15u
 xcpd_1 DIP VSSA cap_cmim w=1.14u l=1.15u
 xcpd_2 DIP VSSA cap_cmim w=1.14u l=1.15u
 xcpd_3 DIP VSSA cap_cmim w=1.14u l=1.15u
+xcpd_4 DIP VSSA cap_cmim w=1.14u l=1.15u
 xcnd_0 DIN VSSA cap_cmim w=1.14u l=1.15u
 xcnd_1 DIN VSSA cap_cmim w=1.14u l=1.15u
 xcnd_2 DIN VSSA cap_cmim w=1.14u l=1.15u
 xcnd_3 DIN VSSA cap_cmim w=1.14u l=1.15u
+xcnd_4 DIN VSSA cap_cmim w=1.14u l=1.15u
 
 * second stage clock
 xmci clkb CLKC VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -129,87 +131,87 @@ xen0d enn0 bitb0 en0m VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p 
 * units of the least cap_cmim that meets the 1.3 um2 area rule
 xgp4 bp4 enp4 VSSA VSSA sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 xhp4 bp4 enp4 DIP VDDA sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
-xcp4_0 DIP bp4 cap_cmim w=1.14u l=1.15u
-xcp4_1 DIP bp4 cap_cmim w=1.14u l=1.15u
-xcp4_2 DIP bp4 cap_cmim w=1.14u l=1.15u
-xcp4_3 DIP bp4 cap_cmim w=1.14u l=1.15u
-xcp4_4 DIP bp4 cap_cmim w=1.14u l=1.15u
-xcp4_5 DIP bp4 cap_cmim w=1.14u l=1.15u
-xcp4_6 DIP bp4 cap_cmim w=1.14u l=1.15u
-xcp4_7 DIP bp4 cap_cmim w=1.14u l=1.15u
-xcp4_8 DIP bp4 cap_cmim w=1.14u l=1.15u
-xcp4_9 DIP bp4 cap_cmim w=1.14u l=1.15u
-xcp4_10 DIP bp4 cap_cmim w=1.14u l=1.15u
-xcp4_11 DIP bp4 cap_cmim w=1.14u l=1.15u
-xcp4_12 DIP bp4 cap_cmim w=1.14u l=1.15u
-xcp4_13 DIP bp4 cap_cmim w=1.14u l=1.15u
-xcp4_14 DIP bp4 cap_cmim w=1.14u l=1.15u
-xcp4_15 DIP bp4 cap_cmim w=1.14u l=1.15u
+xcp4_0 DIP bp4 cap_cmim w=1.14u l=1.155u
+xcp4_1 DIP bp4 cap_cmim w=1.14u l=1.155u
+xcp4_2 DIP bp4 cap_cmim w=1.14u l=1.155u
+xcp4_3 DIP bp4 cap_cmim w=1.14u l=1.155u
+xcp4_4 DIP bp4 cap_cmim w=1.14u l=1.155u
+xcp4_5 DIP bp4 cap_cmim w=1.14u l=1.155u
+xcp4_6 DIP bp4 cap_cmim w=1.14u l=1.155u
+xcp4_7 DIP bp4 cap_cmim w=1.14u l=1.155u
+xcp4_8 DIP bp4 cap_cmim w=1.14u l=1.155u
+xcp4_9 DIP bp4 cap_cmim w=1.14u l=1.155u
+xcp4_10 DIP bp4 cap_cmim w=1.14u l=1.155u
+xcp4_11 DIP bp4 cap_cmim w=1.14u l=1.155u
+xcp4_12 DIP bp4 cap_cmim w=1.14u l=1.155u
+xcp4_13 DIP bp4 cap_cmim w=1.14u l=1.155u
+xcp4_14 DIP bp4 cap_cmim w=1.14u l=1.155u
+xcp4_15 DIP bp4 cap_cmim w=1.14u l=1.155u
 xgp3 bp3 enp3 VSSA VSSA sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xhp3 bp3 enp3 DIP VDDA sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xcp3_0 DIP bp3 cap_cmim w=1.14u l=1.195u
-xcp3_1 DIP bp3 cap_cmim w=1.14u l=1.195u
-xcp3_2 DIP bp3 cap_cmim w=1.14u l=1.195u
-xcp3_3 DIP bp3 cap_cmim w=1.14u l=1.195u
-xcp3_4 DIP bp3 cap_cmim w=1.14u l=1.195u
-xcp3_5 DIP bp3 cap_cmim w=1.14u l=1.195u
-xcp3_6 DIP bp3 cap_cmim w=1.14u l=1.195u
-xcp3_7 DIP bp3 cap_cmim w=1.14u l=1.195u
+xcp3_0 DIP bp3 cap_cmim w=1.14u l=1.165u
+xcp3_1 DIP bp3 cap_cmim w=1.14u l=1.165u
+xcp3_2 DIP bp3 cap_cmim w=1.14u l=1.165u
+xcp3_3 DIP bp3 cap_cmim w=1.14u l=1.165u
+xcp3_4 DIP bp3 cap_cmim w=1.14u l=1.165u
+xcp3_5 DIP bp3 cap_cmim w=1.14u l=1.165u
+xcp3_6 DIP bp3 cap_cmim w=1.14u l=1.165u
+xcp3_7 DIP bp3 cap_cmim w=1.14u l=1.165u
 xgp2 bp2 enp2 VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xhp2 bp2 enp2 DIP VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xcp2_0 DIP bp2 cap_cmim w=1.14u l=1.275u
-xcp2_1 DIP bp2 cap_cmim w=1.14u l=1.275u
-xcp2_2 DIP bp2 cap_cmim w=1.14u l=1.275u
-xcp2_3 DIP bp2 cap_cmim w=1.14u l=1.275u
+xcp2_0 DIP bp2 cap_cmim w=1.14u l=1.18u
+xcp2_1 DIP bp2 cap_cmim w=1.14u l=1.18u
+xcp2_2 DIP bp2 cap_cmim w=1.14u l=1.18u
+xcp2_3 DIP bp2 cap_cmim w=1.14u l=1.18u
 xgp1 bp1 enp1 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xhp1 bp1 enp1 DIP VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcp1_0 DIP bp1 cap_cmim w=1.14u l=1.42u
-xcp1_1 DIP bp1 cap_cmim w=1.14u l=1.42u
+xcp1_0 DIP bp1 cap_cmim w=1.14u l=1.195u
+xcp1_1 DIP bp1 cap_cmim w=1.14u l=1.195u
 xgp0 bp0 enp0 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xhp0 bp0 enp0 DIP VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * bit 0 sits alone on its bottom plate, whose fixed share of plate parasitics made it 14% light
-xcp0_0 DIP bp0 cap_cmim w=1.14u l=1.545u
+xcp0_0 DIP bp0 cap_cmim w=1.14u l=1.24u
 
 * bank on DIN
 xgn4 bn4 enn4 VSSA VSSA sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 xhn4 bn4 enn4 DIN VDDA sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
-xcn4_0 DIN bn4 cap_cmim w=1.14u l=1.15u
-xcn4_1 DIN bn4 cap_cmim w=1.14u l=1.15u
-xcn4_2 DIN bn4 cap_cmim w=1.14u l=1.15u
-xcn4_3 DIN bn4 cap_cmim w=1.14u l=1.15u
-xcn4_4 DIN bn4 cap_cmim w=1.14u l=1.15u
-xcn4_5 DIN bn4 cap_cmim w=1.14u l=1.15u
-xcn4_6 DIN bn4 cap_cmim w=1.14u l=1.15u
-xcn4_7 DIN bn4 cap_cmim w=1.14u l=1.15u
-xcn4_8 DIN bn4 cap_cmim w=1.14u l=1.15u
-xcn4_9 DIN bn4 cap_cmim w=1.14u l=1.15u
-xcn4_10 DIN bn4 cap_cmim w=1.14u l=1.15u
-xcn4_11 DIN bn4 cap_cmim w=1.14u l=1.15u
-xcn4_12 DIN bn4 cap_cmim w=1.14u l=1.15u
-xcn4_13 DIN bn4 cap_cmim w=1.14u l=1.15u
-xcn4_14 DIN bn4 cap_cmim w=1.14u l=1.15u
-xcn4_15 DIN bn4 cap_cmim w=1.14u l=1.15u
+xcn4_0 DIN bn4 cap_cmim w=1.14u l=1.155u
+xcn4_1 DIN bn4 cap_cmim w=1.14u l=1.155u
+xcn4_2 DIN bn4 cap_cmim w=1.14u l=1.155u
+xcn4_3 DIN bn4 cap_cmim w=1.14u l=1.155u
+xcn4_4 DIN bn4 cap_cmim w=1.14u l=1.155u
+xcn4_5 DIN bn4 cap_cmim w=1.14u l=1.155u
+xcn4_6 DIN bn4 cap_cmim w=1.14u l=1.155u
+xcn4_7 DIN bn4 cap_cmim w=1.14u l=1.155u
+xcn4_8 DIN bn4 cap_cmim w=1.14u l=1.155u
+xcn4_9 DIN bn4 cap_cmim w=1.14u l=1.155u
+xcn4_10 DIN bn4 cap_cmim w=1.14u l=1.155u
+xcn4_11 DIN bn4 cap_cmim w=1.14u l=1.155u
+xcn4_12 DIN bn4 cap_cmim w=1.14u l=1.155u
+xcn4_13 DIN bn4 cap_cmim w=1.14u l=1.155u
+xcn4_14 DIN bn4 cap_cmim w=1.14u l=1.155u
+xcn4_15 DIN bn4 cap_cmim w=1.14u l=1.155u
 xgn3 bn3 enn3 VSSA VSSA sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xhn3 bn3 enn3 DIN VDDA sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xcn3_0 DIN bn3 cap_cmim w=1.14u l=1.195u
-xcn3_1 DIN bn3 cap_cmim w=1.14u l=1.195u
-xcn3_2 DIN bn3 cap_cmim w=1.14u l=1.195u
-xcn3_3 DIN bn3 cap_cmim w=1.14u l=1.195u
-xcn3_4 DIN bn3 cap_cmim w=1.14u l=1.195u
-xcn3_5 DIN bn3 cap_cmim w=1.14u l=1.195u
-xcn3_6 DIN bn3 cap_cmim w=1.14u l=1.195u
-xcn3_7 DIN bn3 cap_cmim w=1.14u l=1.195u
+xcn3_0 DIN bn3 cap_cmim w=1.14u l=1.165u
+xcn3_1 DIN bn3 cap_cmim w=1.14u l=1.165u
+xcn3_2 DIN bn3 cap_cmim w=1.14u l=1.165u
+xcn3_3 DIN bn3 cap_cmim w=1.14u l=1.165u
+xcn3_4 DIN bn3 cap_cmim w=1.14u l=1.165u
+xcn3_5 DIN bn3 cap_cmim w=1.14u l=1.165u
+xcn3_6 DIN bn3 cap_cmim w=1.14u l=1.165u
+xcn3_7 DIN bn3 cap_cmim w=1.14u l=1.165u
 xgn2 bn2 enn2 VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xhn2 bn2 enn2 DIN VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xcn2_0 DIN bn2 cap_cmim w=1.14u l=1.275u
-xcn2_1 DIN bn2 cap_cmim w=1.14u l=1.275u
-xcn2_2 DIN bn2 cap_cmim w=1.14u l=1.275u
-xcn2_3 DIN bn2 cap_cmim w=1.14u l=1.275u
+xcn2_0 DIN bn2 cap_cmim w=1.14u l=1.18u
+xcn2_1 DIN bn2 cap_cmim w=1.14u l=1.18u
+xcn2_2 DIN bn2 cap_cmim w=1.14u l=1.18u
+xcn2_3 DIN bn2 cap_cmim w=1.14u l=1.18u
 xgn1 bn1 enn1 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xhn1 bn1 enn1 DIN VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xcn1_0 DIN bn1 cap_cmim w=1.14u l=1.42u
-xcn1_1 DIN bn1 cap_cmim w=1.14u l=1.42u
+xcn1_0 DIN bn1 cap_cmim w=1.14u l=1.195u
+xcn1_1 DIN bn1 cap_cmim w=1.14u l=1.195u
 xgn0 bn0 enn0 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xhn0 bn0 enn0 DIN VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xcn0_0 DIN bn0 cap_cmim w=1.14u l=1.545u
+xcn0_0 DIN bn0 cap_cmim w=1.14u l=1.24u
 .ends comparator

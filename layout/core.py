@@ -239,15 +239,18 @@ center.hwire("m2", signb_x - 0.1, HALF - 1.0, TRACK["a"])
 UNIT_W = 1.14
 # unit lengths a bit: each bit's plate loses a fixed share of about 1 fF to the VSSA strips on its
 # two sides, which the lower bits carry on fewer units, and bit 0 also faces the node's riser
-UNIT_L = {0: 1.545, 1: 1.42, 2: 1.275, 3: 1.195, 4: 1.15}
+UNIT_L = {0: 1.24, 1: 1.195, 2: 1.18, 3: 1.165, 4: 1.155}
 PLATE_MARGIN = 0.6
 # every unit owns a cell of plate, its MIM and the 0.6 um enclosure round it, so a bit's plate and
 # its share of the TopMetal1 sheet grow with its units
 # rows pitched for units up to 1.45 um long, so that tuning one bit leaves the others' plates alone
 CELL_W = UNIT_W + 2 * PLATE_MARGIN
 CELL_H = 1.45 + 2 * PLATE_MARGIN
-# a VSSA strip in each gap between plates, so no bit's plate couples to another's
-STRIP_SPACE, STRIP_W = 0.6, 0.4
+# a strip in each gap between plates, so no bit's plate couples to another's
+# its lower half is tied to the node through the sheet and its upper half to VSSA, so a plate's
+# edges add about as much to its bit as they take away, and the bit's fixed share stays small
+# at every capacitor corner
+STRIP_SPACE, STRIP_W = 0.6, 0.62
 PLATE_GAP = 2 * STRIP_SPACE + STRIP_W
 
 
@@ -320,8 +323,16 @@ def half(canvas):
         canvas.box("m5", lefts[key], PLATE_Y, lefts[key] + CELL_W, plate_top + STRIP_SPACE)
         for row in range(2):
             canvas.place("cmim", lefts[key] + PLATE_MARGIN, row_y[row], w=f"{UNIT_W:g}u", l=f"{UNIT_L[4]:g}u")
+
+    # one more above the bit-0 unit, whose plate would otherwise face only node-side strip halves
+    bit0_top = PLATE_Y + UNIT_L[0] + 2 * PLATE_MARGIN
+    canvas.box("m5", lefts[0], bit0_top + STRIP_SPACE, lefts[0] + CELL_W, plate_top + STRIP_SPACE)
+    canvas.place("cmim", lefts[0] + PLATE_MARGIN, bit0_top + STRIP_SPACE + PLATE_MARGIN, w=f"{UNIT_W:g}u", l=f"{UNIT_L[4]:g}u")
     for key in list(columns)[1:]:
-        canvas.box("m5", lefts[key] - STRIP_SPACE - STRIP_W, PLATE_Y, lefts[key] - STRIP_SPACE, plate_top + STRIP_SPACE)
+        right = lefts[key] - STRIP_SPACE
+        canvas.box("m5", right - STRIP_W, PLATE_Y, right, PLATE_Y + CELL_H - 0.3)
+        canvas.rect("tv1", right - STRIP_W / 2, PLATE_Y + CELL_H / 2 - 0.15, 0.42, 0.42)
+        canvas.box("m5", right - STRIP_W, PLATE_Y + CELL_H + 0.3, right, plate_top + STRIP_SPACE)
     canvas.box("m5", lefts["inner"], plate_top + STRIP_SPACE, bank_right, plate_top + 2 * STRIP_SPACE)
 
     # integration capacitor above the bank, bottom plate to VSSA down the column edge
@@ -342,15 +353,13 @@ def half(canvas):
     canvas.box("tm1", lefts["inner"], plate_top, lefts["inner"] + CELL_W, cap_y)
     canvas.box("tm1", cap_x - 0.06, cap_y - 0.06, cap_x + INTEGRATION + 0.06, cap_y + INTEGRATION + 0.06)
 
-    # first-stage node up to the sheet, in the free cell above the bit-0 unit
-    riser_x = lefts[0] + CELL_W / 2 + 0.7
-    riser_y = row_y[1] + CELL_H / 2 - PLATE_MARGIN
+    # first-stage node up to the node half of the strip beside bit 0, and through it to the sheet
+    riser_x = lefts[0] - STRIP_SPACE - STRIP_W / 2
+    riser_y = PLATE_Y + 0.4
     canvas.via(1, SIDE + 0.5, EXIT_Y)
     canvas.via(1, riser_x, sum(strap) / 2)
     canvas.vwire("m2", riser_x, sum(strap) / 2, riser_y)
     canvas.stack(riser_x, riser_y, 2, 5)
-    canvas.rect("m5", riser_x, riser_y, 0.62, 0.62)
-    canvas.rect("tv1", riser_x, riser_y, 0.42, 0.42)
 
     # switch well tie to the low VDDA rail at the outer edge
     canvas.via(1, HALF - 0.5, VDD_LOW[0] + 0.5)
