@@ -237,8 +237,10 @@ center.hwire("m2", signb_x - 0.1, HALF - 1.0, TRACK["a"])
 
 # trim switches, bank enables and capacitor banks, drawn for the N half and mirrored
 UNIT_W = 1.14
-# unit lengths a bit: each bit's plate loses a fixed share of about 1 fF to the VSSA strips on its
-# two sides, which the lower bits carry on fewer units, and bit 0 also faces the node's riser
+# unit lengths a bit
+# bits 1 to 4 are 45, 30, 15 and 5 nm over the least unit, so that each carry step also holds the
+# couplings of 0.01 to 0.05 fF between neighbouring bits' bottom plates; bit 0 is longer still,
+# because its plate is one row high and faces the VSSA dummy above it
 UNIT_L = {0: 1.24, 1: 1.195, 2: 1.18, 3: 1.165, 4: 1.155}
 PLATE_MARGIN = 0.6
 # every unit owns a cell of plate, its MIM and the 0.6 um enclosure round it, so a bit's plate and
@@ -246,11 +248,12 @@ PLATE_MARGIN = 0.6
 # rows pitched for units up to 1.45 um long, so that tuning one bit leaves the others' plates alone
 CELL_W = UNIT_W + 2 * PLATE_MARGIN
 CELL_H = 1.45 + 2 * PLATE_MARGIN
-# a strip in each gap between plates, so no bit's plate couples to another's
-# its lower half is tied to the node through the sheet and its upper half to VSSA, so a plate's
-# edges add about as much to its bit as they take away, and the bit's fixed share stays small
-# at every capacitor corner
+# a strip in each gap between plates, so that no bit's plate couples to another's
+# its lower part is tied to the node through the sheet and its upper part to VSSA; split 0.5 um
+# above the rows' middle, a plate's edges then add to its bit about what they take from it, and
+# the bit's fixed share is about 0.02 fF at every capacitor corner
 STRIP_SPACE, STRIP_W = 0.6, 0.62
+STRIP_SPLIT = CELL_H + 0.5
 PLATE_GAP = 2 * STRIP_SPACE + STRIP_W
 
 
@@ -330,9 +333,9 @@ def half(canvas):
     canvas.place("cmim", lefts[0] + PLATE_MARGIN, bit0_top + STRIP_SPACE + PLATE_MARGIN, w=f"{UNIT_W:g}u", l=f"{UNIT_L[4]:g}u")
     for key in list(columns)[1:]:
         right = lefts[key] - STRIP_SPACE
-        canvas.box("m5", right - STRIP_W, PLATE_Y, right, PLATE_Y + CELL_H - 0.3)
+        canvas.box("m5", right - STRIP_W, PLATE_Y, right, PLATE_Y + STRIP_SPLIT - 0.15)
         canvas.rect("tv1", right - STRIP_W / 2, PLATE_Y + CELL_H / 2 - 0.15, 0.42, 0.42)
-        canvas.box("m5", right - STRIP_W, PLATE_Y + CELL_H + 0.3, right, plate_top + STRIP_SPACE)
+        canvas.box("m5", right - STRIP_W, PLATE_Y + STRIP_SPLIT + 0.15, right, plate_top + STRIP_SPACE)
     canvas.box("m5", lefts["inner"], plate_top + STRIP_SPACE, bank_right, plate_top + 2 * STRIP_SPACE)
 
     # integration capacitor above the bank, bottom plate to VSSA down the column edge
