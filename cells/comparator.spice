@@ -17,10 +17,11 @@ xm2 DIN INN cs VSSA sg13_lv_nmos w=8u l=0.2u ng=2 as=2.72p ad=1.52p ps=17.36u pd
 xmr1 DIP CLKC VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmr2 DIN CLKC VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * integration capacitance, sized with the trim bank's residue so one trim unit is about 2.1% of the node
-* 4.8 um square, since the drawn wiring of the node and of the off bottom plates comes to 17 fF
+* 3.4 um square, since the drawn node comes to about 58 fF without it, with the bank's dummy units and strips
 xcp DIP VSSA cap_cmim w=3.4u l=3.4u
 xcn DIN VSSA cap_cmim w=3.4u l=3.4u
-* dummy units at both ends of each bank, top plate on the node and bottom plate on VSSA
+* dummy units, top plate on the node and bottom plate on VSSA: two at each end of the bank and one
+* above the bit-0 unit, so every bit's plate has the same neighbours
 xcpd_0 DIP VSSA cap_cmim w=1.14u l=1.15u
 xcpd_1 DIP VSSA cap_cmim w=1.14u l=1.15u
 xcpd_2 DIP VSSA cap_cmim w=1.14u l=1.15u
@@ -128,7 +129,9 @@ xen0d enn0 bitb0 en0m VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p 
 * so no plate floats while the node integrates down from the precharge level.
 * switch width scales with the bit, so the off residue and the rc scale with it
 * one finger a bit, since the extraction splits a finger-per-unit switch into a transistor a finger
-* units of the least cap_cmim that meets the 1.3 um2 area rule
+* units near the least cap_cmim that meets the 1.3 um2 area rule (1.14 x 1.15 um), bits 1 to 4
+* 45, 30, 15 and 5 nm longer, so that each carry step also holds the couplings between
+* neighbouring bits' bottom plates
 xgp4 bp4 enp4 VSSA VSSA sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 xhp4 bp4 enp4 DIP VDDA sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 xcp4_0 DIP bp4 cap_cmim w=1.14u l=1.155u
@@ -169,7 +172,7 @@ xcp1_0 DIP bp1 cap_cmim w=1.14u l=1.195u
 xcp1_1 DIP bp1 cap_cmim w=1.14u l=1.195u
 xgp0 bp0 enp0 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xhp0 bp0 enp0 DIP VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* bit 0 sits alone on its bottom plate, whose fixed share of plate parasitics made it 14% light
+* bit 0 is one row high and faces the dummy above it, so its length is set on its own
 xcp0_0 DIP bp0 cap_cmim w=1.14u l=1.24u
 
 * bank on DIN
