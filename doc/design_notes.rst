@@ -68,7 +68,7 @@ First-stage node over its estimate
    The drawn wiring of each first-stage node and of the trim bank's off bottom plates came to 22.3 fF, against 11.65 fF of estimated wiring in the schematic. The main parts are the 30 um Metal1 strap over the switch drains beside the VDDA tap row, the fringe of the TopMetal1 sheet that joins a bank's top plates, and the Metal5 bottom plates to substrate. The integration capacitors went from 4.85 to 4.085 um square. The noise bench's integration time at slow and 85 C is 7.86 ns on the extraction against 7.99 ns on the schematic before the layout, so the node is within 2%.
 
 TopMetal1 over the bit-0 plate
-   A TopMetal1 tab from the bank's sheet out to a riser lay over the whole bit-0 bottom plate and added a third of a unit to bit 0. The riser now sits under the sheet in a 1.8 um gap between the bit-0 and bit-1 plates. The extracted unit weights are 1.71, 1.84, 1.88, 1.89 and 1.89 fF for bits 0 to 4, against 1.85 fF in the schematic.
+   A TopMetal1 tab from the bank's sheet out to a riser lay over the whole bit-0 bottom plate and added a third of a unit to bit 0. The riser was moved under the sheet, and now rises through the node part of the gap strip beside bit 0 (see the trim bank weights below). The extracted unit weights are 1.90, 1.96, 1.93, 1.91 and 1.90 fF for bits 0 to 4 at typical.
 
 Trim step above the schematic
    The sheet couples onto each unit's bottom plate, so with the node matched the extracted trim step and range are 5 to 8% above the schematic (trim_step 0.798 mV at typical, trim_range_positive 23.91 mV at slow, each from one signoff sim run of trim_range on the extraction). The node was kept matched.
@@ -80,7 +80,27 @@ Trim step after the switch redraw
    With the switches redrawn alone, trim_step rose from 0.801 to 0.902 mV at typical, over its 0.84 mV limit. The shorter switch wiring cut the drawn capacitance of the first-stage node and the disabled bits' bottom plates from 22.3 to 16.9 fF, and the single fingers roughly halved the junction perimeter on the bottom plates, so both the node and the off-state residue fell. The integration capacitors went from 4.085 to 4.8 um square to restore the node. trim_step is 0.806 mV at typical and trim_range 23.84 mV at slow (signoff sim of trim_range), offset_trimmed at most 1.016 mV over 16 samples at typical (signoff sim of trim), and the first stage integrates for 8.25 ns at slow and 85 C against 7.86 ns before.
 
 Bit 0 of the trim bank light on the extraction
-   On the first drawn bank the trim steps at the carries were 1.31 to 1.41 mV at typical (steps of 0.89 to 1.03 mV elsewhere), in one mismatch sample and again with the MOS mismatch taken out, so the error was systematic. Bit 0 sits alone on its own bottom plate, whose fixed share of plate parasitics to VSSA and VDDA (0.70 fF against 0.40 fF a unit on bit 1) made it about 14% light against the other bits. The worst offset after trim was 1.39 mV at typical and fast over 16 samples, against 1.5 mV. The bit-0 unit of each bank is now 1.14 x 1.33 um in the schematic and the layout. The worst offset after trim at typical over the same 16 samples fell to 1.11 mV (signoff sim of trim and trim_range at tt, 16 samples), with trim_step 0.801 mV.
+   On the first drawn bank the trim steps at the carries were 1.31 to 1.41 mV at typical (steps of 0.89 to 1.03 mV elsewhere), in one mismatch sample and again with the MOS mismatch taken out, so the error was systematic. Bit 0 sits alone on its own bottom plate, whose fixed share of plate parasitics to VSSA and VDDA (0.70 fF against 0.40 fF a unit on bit 1) made it about 14% light against the other bits. The worst offset after trim was 1.39 mV at typical and fast over 16 samples, against 1.5 mV. The bit-0 unit of each bank was made 1.14 x 1.33 um in the schematic and the layout. The worst offset after trim at typical over the same 16 samples fell to 1.11 mV (signoff sim of trim and trim_range at tt, 16 samples), with trim_step 0.801 mV.
+
+Trim bank weights not binary on the extraction
+   In an AC run of the extraction at every trim code (typical, CLKC high, both first-stage nodes at 0.8 V), the bank's steps ran from 1.13 fF at codes 5 to 6 to 2.30 fF at 7 to 8, or DNL -0.35/+0.32 of a step and INL 0.82. The TopMetal1 sheet over each bit plate's margins gave every bit a fixed share (0.51 fF a unit on bit 0, 0.18 fF on bit 4), and the 0.6 um gaps between adjacent bits' plates coupled them by about 0.4 fF, which the node sees only while one bit of the two is enabled. The bank was redrawn:
+
+   - Every unit owns a plate cell of 2.34 x 2.65 um, its MIM with the 0.6 um enclosure, and one TopMetal1 sheet covers every cell, so a bit's plate and its share of the sheet grow exactly with its units. Separate TopMetal1 patches a unit do not fit at this pitch, because the layer's width and space rules are both 1.64 um.
+   - Adjacent bits' plates are 1.82 um apart, with a 0.62 um Metal5 strip in the middle of each gap. A strip wholly on VSSA took about 1.0 fF from every bit through its two plate edges (0.5 fF a unit on bit 1, 0.06 fF on bit 4). The lower part of each strip is therefore tied to the node through the sheet and the upper part to VSSA, split 0.5 um above the rows' middle, which leaves a fixed share of about 0.02 fF a bit.
+   - Two dummy units sit at each end of the bank and one above the bit-0 unit, on VSSA plates. The node rises through the strip beside bit 0.
+   - With every unit of bits 1 to 4 at 1.14 x 1.15 um, the units agreed within 0.7%, but couplings of 0.01 to 0.05 fF left between neighbouring bits' bottom plates made the carry into bit 4 2.22 fF against 1.77 fF at codes 5 to 6 (ratio 1.26 at typical, 1.28 at fast). The units of bits 0 to 4 are now 1.24, 1.195, 1.18, 1.165 and 1.155 um long.
+
+   The integration capacitors went from 4.8 to 3.4 um square, because the dummies and strips raised the node. The trim_bank deck gives on the new extraction:
+
+   ========  ===============================  =============  ============  =====  ==============
+   corner    unit weight, bits 0 to 4 (fF)    largest step   least step    ratio  INL (steps)
+   ========  ===============================  =============  ============  =====  ==============
+   tt        1.90, 1.96, 1.93, 1.91, 1.90     2.016 fF       1.798 fF      1.121  0.083
+   slow      2.10, 2.16, 2.12, 2.10, 2.09     2.217 fF       1.950 fF      1.137  0.081
+   fast      1.70, 1.76, 1.73, 1.71, 1.70     1.814 fF       1.611 fF      1.126  0.087
+   ========  ===============================  =============  ============  =====  ==============
+
+   trim_step is 0.789 mV at typical and trim_range 23.53 mV each way at slow (signoff sim of trim_range at each corner), and offset_trimmed at most 0.98 mV over 16 samples at typical (signoff sim of trim).
 
 Logic and co-simulation
 -----------------------

@@ -321,7 +321,7 @@ def half(canvas):
         canvas.vwire("m3", riser_x, riser_y, PLATE_Y + 0.3)
         canvas.stack(riser_x, PLATE_Y + 0.3, 3, 5)
 
-    # dummy units on VSSA plates, the strips, and the bar that joins them to the integration capacitor's plate
+    # dummy units on VSSA plates
     for key in ("inner", "outer"):
         canvas.box("m5", lefts[key], PLATE_Y, lefts[key] + CELL_W, plate_top + STRIP_SPACE)
         for row in range(2):
@@ -331,6 +331,9 @@ def half(canvas):
     bit0_top = PLATE_Y + UNIT_L[0] + 2 * PLATE_MARGIN
     canvas.box("m5", lefts[0], bit0_top + STRIP_SPACE, lefts[0] + CELL_W, plate_top + STRIP_SPACE)
     canvas.place("cmim", lefts[0] + PLATE_MARGIN, bit0_top + STRIP_SPACE + PLATE_MARGIN, w=f"{UNIT_W:g}u", l=f"{UNIT_L[4]:g}u")
+
+    # gap strips, node below the split and VSSA above, and the bar that joins the VSSA parts to the
+    # integration capacitor's plate
     for key in list(columns)[1:]:
         right = lefts[key] - STRIP_SPACE
         canvas.box("m5", right - STRIP_W, PLATE_Y, right, PLATE_Y + STRIP_SPLIT - 0.15)
@@ -464,8 +467,8 @@ center.box("psd", latch.left - 0.3, latch.top, hold.right + 0.18, hold.bottom)
 center.strap(hold, [1], VDD_CORE[0] + 0.25)
 
 # clock inverter for the latch tail, and its dummy mirrored on the DIP side
-# the dummy switches with clkb and ends its output short of the axis, so that both first-stage
-# nodes see the same clock coupling
+# the dummy switches with clkb and its output ends on a pad where the real one drops to the hold
+# gate, so that both first-stage nodes see the same clock coupling
 def clock_inverter(canvas, dummy=False):
     n = canvas.mos("nmos", 3.7, QUAD_Y, 0.5, 0.13)
     p = canvas.mos("pmos", 3.7, LATCH_P, 1, 0.13)
