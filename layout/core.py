@@ -162,8 +162,8 @@ INTEGRATION = 3.4
 PAIR_Y = 9.9
 TAIL_Y = 8.75
 RING = (3.6, 4.4, 12.7)
-INPUT_X = 1.5
-DIODE_X = 2.4
+INPUT_X = 2.0
+DIODE_X = 2.9
 QUAD_Y = 13.85
 NODE_Y, CROSS_P, CROSS_N, CLOCK_Y = 15.3, 15.8, 16.4, 16.9
 LATCH_P = 17.4
@@ -404,7 +404,7 @@ center.stack(-0.6, inp_y + 0.69, 2, 4)
 center.stack(0.6, inp_y, 1, 4)
 center.vwire("m4", 0.6, inp_y, inp_y + 0.69)
 
-# input columns at 1.5 um off the axis, clear of the lp and ln risers at 0.51 um
+# input columns 2 um off the axis, clear of the lp and ln risers at 0.51 um
 for canvas, name in ((sides["p"], "INP"), (sides["n"], "INN")):
     canvas.hwire("m4", 0.6, INPUT_X, inp_y + 0.69)
     canvas.vwire("m4", INPUT_X, inp_y + 0.69, TOP - 0.3)
