@@ -100,7 +100,7 @@ Trim bank weights not binary on the extraction
    fast      1.70, 1.76, 1.73, 1.71, 1.70     1.814 fF       1.611 fF      1.126  0.087
    ========  ===============================  =============  ============  =====  ==============
 
-   trim_step is 0.789 mV at typical and trim_range 23.53 mV each way at slow (signoff sim of trim_range at each corner), and offset_trimmed at most 0.98 mV over 16 samples at typical (signoff sim of trim).
+   trim_step is 0.789 mV at typical and trim_range 23.53 mV each way at slow (signoff sim of trim_range at each corner), and offset_trimmed at most 0.98 mV at typical and 0.77 mV at fast over 16 samples (signoff sim of trim).
 
 Logic and co-simulation
 -----------------------
