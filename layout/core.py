@@ -151,17 +151,19 @@ VSS_RAIL = (7.3, 8.1)
 SWITCH_N = 8.5
 SWITCH_P = 10.0
 DIP_Y = 10.33
+EXIT_Y = DIP_Y + 0.5
 VDD_SWITCH = (11.3, 12.3)
 PLATE_Y = 12.4
-HALF = 43.8
+HALF = 61.2
 SIDE = 7.5
-RISER_GAP = 1.2
-INTEGRATION = 4.8
+INTEGRATION = 3.4
 
 # core rows
 PAIR_Y = 9.9
 TAIL_Y = 8.75
 RING = (3.6, 4.4, 12.7)
+INPUT_X = 2.0
+DIODE_X = 2.9
 QUAD_Y = 13.85
 NODE_Y, CROSS_P, CROSS_N, CLOCK_Y = 15.3, 15.8, 16.4, 16.9
 LATCH_P = 17.4
@@ -234,21 +236,38 @@ center.hwire("m2", -HALF + 1.0, trim_inputs["a"] + 0.1, TRACK["a"])
 center.hwire("m2", signb_x - 0.1, HALF - 1.0, TRACK["a"])
 
 # trim switches, bank enables and capacitor banks, drawn for the N half and mirrored
-UNIT_W, UNIT_L, GAP = 1.14, 1.15, 0.6
-# bit 0 is longer, because its own bottom plate carries a fixed share of parasitics
-BIT0_L = 1.33
+UNIT_W = 1.14
+# unit lengths a bit
+# bits 1 to 4 are 45, 30, 15 and 5 nm over the least unit, so that each carry step also holds the
+# couplings of 0.01 to 0.05 fF between neighbouring bits' bottom plates; bit 0 is longer still,
+# because its plate is one row high and faces the VSSA dummy above it
+UNIT_L = {0: 1.24, 1: 1.195, 2: 1.18, 3: 1.165, 4: 1.155}
 PLATE_MARGIN = 0.6
+# every unit owns a cell of plate, its MIM and the 0.6 um enclosure round it, so a bit's plate and
+# its share of the TopMetal1 sheet grow with its units
+# rows pitched for units up to 1.45 um long, so that tuning one bit leaves the others' plates alone
+CELL_W = UNIT_W + 2 * PLATE_MARGIN
+CELL_H = 1.45 + 2 * PLATE_MARGIN
+# a strip in each gap between plates, so that no bit's plate couples to another's
+# its lower part is tied to the node through the sheet and its upper part to VSSA; split 0.5 um
+# above the rows' middle, a plate's edges then add to its bit about what they take from it, and
+# the bit's fixed share is about 0.02 fF at every capacitor corner
+STRIP_SPACE, STRIP_W = 0.6, 0.62
+STRIP_SPLIT = CELL_H + 0.5
+PLATE_GAP = 2 * STRIP_SPACE + STRIP_W
 
 
 def half(canvas):
-    # plate columns, one bottom plate a bit
-    columns = {0: 1, 1: 1, 2: 2, 3: 4, 4: 8}
+    # plate columns, one bottom plate a bit and a dummy column at each end
+    columns = {"inner": 1, 0: 1, 1: 1, 2: 2, 3: 4, 4: 8, "outer": 1}
     lefts, widths = {}, {}
-    left = SIDE + 1.8
-    for bit in range(5):
-        lefts[bit] = left
-        widths[bit] = columns[bit] * UNIT_W + (columns[bit] - 1) * GAP
-        left += widths[bit] + 3 * PLATE_MARGIN + (RISER_GAP if bit == 0 else 0)
+    left = SIDE + 1.2
+    for key, count in columns.items():
+        lefts[key] = left
+        widths[key] = count * CELL_W
+        left += widths[key] + PLATE_GAP
+    bank_right = left - PLATE_GAP
+    plate_top = PLATE_Y + 2 * CELL_H
 
     # one switch pair a bit, under the middle of its plate
     switch_gates = {}
@@ -277,7 +296,7 @@ def half(canvas):
     # dip strap and switch well
     strap = (min(box.bottom for box in strips), max(box.top for box in strips))
     canvas.box("m1", SIDE + 0.2, strap[0], max(box.right for box in strips), strap[1])
-    canvas.box("m1", SIDE + 0.2, DIP_Y - 0.13, SIDE + 0.8, strap[1])
+    canvas.box("m1", SIDE + 0.2, EXIT_Y - 0.13, SIDE + 0.8, strap[1])
     canvas.place("ntap1", SIDE, VDD_SWITCH[0], w=f"{HALF - SIDE:g}u", l="1u")
     canvas.box("nwell", SIDE, SWITCH_P - 0.31, HALF, VDD_SWITCH[1])
 
@@ -288,25 +307,44 @@ def half(canvas):
         canvas.vwire("m3", gate_x, out_y, bar_y)
 
     # capacitor banks, each bit on its own bottom plate
-    row_y = [PLATE_Y + PLATE_MARGIN, PLATE_Y + PLATE_MARGIN + UNIT_L + GAP]
+    row_y = [PLATE_Y + PLATE_MARGIN, PLATE_Y + CELL_H + PLATE_MARGIN]
     for bit in range(5):
         count = 2 ** bit
-        rows = 1 if count == 1 else 2
-        left, width = lefts[bit], widths[bit]
-        length = BIT0_L if bit == 0 else UNIT_L
-        plate = (left - PLATE_MARGIN, PLATE_Y, left + width + PLATE_MARGIN, row_y[rows - 1] + length + PLATE_MARGIN)
-        canvas.box("m5", *plate)
+        left = lefts[bit]
+        length = UNIT_L[bit]
+        top = PLATE_Y + length + 2 * PLATE_MARGIN if bit == 0 else plate_top
+        canvas.box("m5", left, PLATE_Y, left + widths[bit], top)
         for unit in range(count):
             column, row = unit % columns[bit], unit // columns[bit]
-            canvas.place("cmim", left + column * (UNIT_W + GAP), row_y[row], w=f"{UNIT_W:g}u", l=f"{length:g}u")
+            canvas.place("cmim", left + column * CELL_W + PLATE_MARGIN, row_y[row], w=f"{UNIT_W:g}u", l=f"{length:g}u")
         riser_x, riser_y = risers[bit]
         canvas.vwire("m3", riser_x, riser_y, PLATE_Y + 0.3)
         canvas.stack(riser_x, PLATE_Y + 0.3, 3, 5)
-    bank_right = lefts[4] + widths[4]
+
+    # dummy units on VSSA plates
+    for key in ("inner", "outer"):
+        canvas.box("m5", lefts[key], PLATE_Y, lefts[key] + CELL_W, plate_top + STRIP_SPACE)
+        for row in range(2):
+            canvas.place("cmim", lefts[key] + PLATE_MARGIN, row_y[row], w=f"{UNIT_W:g}u", l=f"{UNIT_L[4]:g}u")
+
+    # one more above the bit-0 unit, whose plate would otherwise face only node-side strip halves
+    bit0_top = PLATE_Y + UNIT_L[0] + 2 * PLATE_MARGIN
+    canvas.box("m5", lefts[0], bit0_top + STRIP_SPACE, lefts[0] + CELL_W, plate_top + STRIP_SPACE)
+    canvas.place("cmim", lefts[0] + PLATE_MARGIN, bit0_top + STRIP_SPACE + PLATE_MARGIN, w=f"{UNIT_W:g}u", l=f"{UNIT_L[4]:g}u")
+
+    # gap strips, node below the split and VSSA above, and the bar that joins the VSSA parts to the
+    # integration capacitor's plate
+    for key in list(columns)[1:]:
+        right = lefts[key] - STRIP_SPACE
+        canvas.box("m5", right - STRIP_W, PLATE_Y, right, PLATE_Y + STRIP_SPLIT - 0.15)
+        canvas.rect("tv1", right - STRIP_W / 2, PLATE_Y + CELL_H / 2 - 0.15, 0.42, 0.42)
+        canvas.box("m5", right - STRIP_W, PLATE_Y + STRIP_SPLIT + 0.15, right, plate_top + STRIP_SPACE)
+    canvas.box("m5", lefts["inner"], plate_top + STRIP_SPACE, bank_right, plate_top + 2 * STRIP_SPACE)
 
     # integration capacitor above the bank, bottom plate to VSSA down the column edge
-    cap_y = row_y[1] + UNIT_L + 3 * PLATE_MARGIN
-    cap_x = SIDE + 1.8
+    # its TopMetal1 stands 1.74 um above the sheet, over the 1.64 um notch rule
+    cap_y = plate_top + 3 * PLATE_MARGIN
+    cap_x = lefts["inner"] + PLATE_MARGIN
     canvas.place("cmim", cap_x, cap_y, w=f"{INTEGRATION:g}u", l=f"{INTEGRATION:g}u")
     canvas.box("m5", cap_x - PLATE_MARGIN, cap_y - PLATE_MARGIN, cap_x + INTEGRATION + PLATE_MARGIN, cap_y + INTEGRATION + PLATE_MARGIN)
     canvas.box("m5", SIDE - 0.7, cap_y - PLATE_MARGIN, cap_x, cap_y)
@@ -314,21 +352,20 @@ def half(canvas):
     canvas.vwire("m4", SIDE - 0.5, cap_y - 0.3, VSS_RAIL[0] + 0.4)
     canvas.stack(SIDE - 0.5, VSS_RAIL[0] + 0.4, 1, 4)
 
-    # top plates: one TopMetal1 sheet over the bank, the integration capacitor and the node's riser
-    canvas.box("tm1", cap_x - 0.06, row_y[0] - 0.06, bank_right + 0.06, row_y[1] + UNIT_L + 0.06)
-    canvas.box("tm1", cap_x - 0.06, row_y[1], cap_x + INTEGRATION + 0.06, cap_y + INTEGRATION + 0.06)
+    # top plates: one TopMetal1 sheet over every plate cell, joined to the integration capacitor
+    # over the inner dummy column alone
+    # separate patches a unit would break the 1.64 um width and space rules of TopMetal1 at this pitch
+    canvas.box("tm1", lefts["inner"], PLATE_Y, bank_right, plate_top)
+    canvas.box("tm1", lefts["inner"], plate_top, lefts["inner"] + CELL_W, cap_y)
+    canvas.box("tm1", cap_x - 0.06, cap_y - 0.06, cap_x + INTEGRATION + 0.06, cap_y + INTEGRATION + 0.06)
 
-    # first-stage node up to the top plates
-    # the riser sits under the sheet between the plates of bits 0 and 1, because TopMetal1 led out
-    # to a riser beside the bank would lie over the bit-0 plate and weight that bit a third more
-    riser_x = SIDE + 1.8 + UNIT_W + PLATE_MARGIN + (GAP + RISER_GAP) / 2
-    riser_y = row_y[0] + UNIT_L / 2
-    canvas.via(1, SIDE + 0.5, DIP_Y)
+    # first-stage node up to the node half of the strip beside bit 0, and through it to the sheet
+    riser_x = lefts[0] - STRIP_SPACE - STRIP_W / 2
+    riser_y = PLATE_Y + 0.4
+    canvas.via(1, SIDE + 0.5, EXIT_Y)
     canvas.via(1, riser_x, sum(strap) / 2)
     canvas.vwire("m2", riser_x, sum(strap) / 2, riser_y)
     canvas.stack(riser_x, riser_y, 2, 5)
-    canvas.rect("m5", riser_x, riser_y, 0.62, 0.62)
-    canvas.rect("tv1", riser_x, riser_y, 0.42, 0.42)
 
     # switch well tie to the low VDDA rail at the outer edge
     canvas.via(1, HALF - 0.5, VDD_LOW[0] + 0.5)
@@ -354,7 +391,7 @@ for index in (0, 9):
     center.rect("cont", x, strap_y, 0.16, 0.16)
 center.bar(pair, [2, 8], DIP_Y)
 center.bar(pair, [4, 6], DIP_Y + 1.0)
-center.hwire("m2", pair.strips[2], pair.strips[8], DIP_Y + 1.0, 0.29)
+center.hwire("m2", pair.strips[6], pair.strips[8], DIP_Y + 1.0, 0.29)
 inp_y = center.gate(pair, [1, 2], "n")
 center.gate(pair, [3, 4, 5, 6], "n")
 center.gate(pair, [7, 8], "n")
@@ -365,9 +402,20 @@ for x in (a_left, -a_left):
 center.hwire("m2", a_left, -a_left, inp_y + 0.69)
 center.stack(-0.6, inp_y + 0.69, 2, 4)
 center.stack(0.6, inp_y, 1, 4)
-for x, name in ((-0.6, "INP"), (0.6, "INN")):
-    center.vwire("m4", x, inp_y + 0.69 if x < 0 else inp_y, TOP - 0.3)
-    center.label("m4", name, x, TOP - 0.3)
+center.vwire("m4", 0.6, inp_y, inp_y + 0.69)
+
+# input columns 2 um off the axis, clear of the lp and ln risers at 0.51 um
+for canvas, name in ((sides["p"], "INP"), (sides["n"], "INN")):
+    canvas.hwire("m4", 0.6, INPUT_X, inp_y + 0.69)
+    canvas.vwire("m4", INPUT_X, inp_y + 0.69, TOP - 0.3)
+    canvas.label("m4", name, INPUT_X, TOP - 0.3)
+
+    # antenna diode a side, on the substrate above the pair's ring
+    diode_x, diode_y = DIODE_X, RING[2] + 0.8 + 0.69
+    canvas.place("dantenna", diode_x - 0.39, diode_y - 0.39)
+    canvas.rect("m1", diode_x, diode_y, 0.6, 0.6)
+    canvas.stack(diode_x, diode_y, 1, 4, (0.3, 0.3))
+    canvas.hwire("m4", INPUT_X, diode_x, diode_y)
 
 # tail, clocked from below
 tail = center.mos("nmos", -1.34, TAIL_Y, 0.5, 2)
@@ -418,18 +466,29 @@ hold_y = center.gate(hold, [0], "s", span=(0.65, 1.0))
 center.box("psd", latch.left - 0.3, latch.top, hold.right + 0.18, hold.bottom)
 center.strap(hold, [1], VDD_CORE[0] + 0.25)
 
-# clock inverter for the latch tail
-clock_n = center.mos("nmos", 3.7, QUAD_Y, 0.5, 0.13)
-clock_p = center.mos("pmos", 3.7, LATCH_P, 1, 0.13)
-center.strap(clock_n, [0], ring_top + 0.6)
-center.strap(clock_p, [0], VDD_CORE[0] + 0.25)
-center.poly_column(clock_n.fingers[0], clock_n.length, clock_n.top, clock_p.bottom)
-center.box("m1", clock_n.strips[1] - 0.08, clock_n.top - 0.1, clock_n.strips[1] + 0.08, hold_y + 0.13)
-center.via(1, clock_n.strips[1], hold_y)
-center.via(1, 0.8, hold_y)
-center.hwire("m2", 0.8, clock_n.strips[1], hold_y)
-center.pad(clock_n.fingers[0] - 0.4, CLOCK_Y, clock_n.fingers[0])
-center.stack(clock_n.fingers[0] - 0.4, CLOCK_Y, 1, 3)
+# clock inverter for the latch tail, and its dummy mirrored on the DIP side
+# the dummy switches with clkb and its output ends on a pad where the real one drops to the hold
+# gate, so that both first-stage nodes see the same clock coupling
+def clock_inverter(canvas, dummy=False):
+    n = canvas.mos("nmos", 3.7, QUAD_Y, 0.5, 0.13)
+    p = canvas.mos("pmos", 3.7, LATCH_P, 1, 0.13)
+    canvas.strap(n, [0], ring_top + 0.6)
+    canvas.strap(p, [0], VDD_CORE[0] + 0.25)
+    canvas.poly_column(n.fingers[0], n.length, n.top, p.bottom)
+    canvas.box("m1", n.strips[1] - 0.08, n.top - 0.1, n.strips[1] + 0.08, hold_y + 0.13)
+    canvas.via(1, n.strips[1], hold_y)
+    if dummy:
+        canvas.rect("m2", 0.8, hold_y, 0.29, 0.29)
+    else:
+        canvas.via(1, 0.8, hold_y)
+    canvas.hwire("m2", 0.8, n.strips[1], hold_y)
+    canvas.pad(n.fingers[0] - 0.4, CLOCK_Y, n.fingers[0])
+    canvas.stack(n.fingers[0] - 0.4, CLOCK_Y, 1, 3)
+    return n
+
+
+clock_n = clock_inverter(sides["n"])
+clock_inverter(sides["p"], dummy=True)
 
 # core supplies
 center.place("ntap1", -6.6, VDD_CORE[0], w="11.5u", l="1u")
@@ -445,14 +504,14 @@ center.label("m1", "VDDA", -10.0, 0.5)
 center.label("m1", "VSSA", -10.0, (VSS_RAIL[0] + VSS_RAIL[1]) / 2)
 
 # clock track
-center.hwire("m3", -3.005, clock_n.fingers[0] - 0.4, CLOCK_Y)
+center.hwire("m3", -(clock_n.fingers[0] - 0.4), clock_n.fingers[0] - 0.4, CLOCK_Y)
 center.via(3, 0, CLOCK_Y)
 
 
 # precharge, first-stage node wiring and one nor of the output latch
 def core_half(canvas, node, output, other):
-    canvas.vwire("m3", 5.4, DIP_Y, NODE_Y)
-    canvas.via(2, 5.4, DIP_Y)
+    canvas.vwire("m3", 5.4, EXIT_Y, NODE_Y)
+    canvas.via(2, 5.4, EXIT_Y)
     canvas.via(2, 5.4, NODE_Y)
     canvas.hwire("m2", 1.015, 5.4, NODE_Y)
 
@@ -469,16 +528,17 @@ def core_half(canvas, node, output, other):
     canvas.hwire("m2", 0.51, 2.405, SR_TRACK["lp"])
     canvas.hwire("m2", out_x, -2.915, SR_TRACK[output])
     canvas.label("m2", output, 1.5, SR_TRACK[output])
-    canvas.label("m2", node, 6.6, DIP_Y)
+    canvas.label("m2", node, 6.6, EXIT_Y)
 
 
 core_half(sides["n"], "DIN", "OUTP", "OUTN")
 core_half(sides["p"], "DIP", "OUTN", "OUTP")
 
-# first-stage nodes from the pair out to the switch straps
-center.hwire("m2", pair.strips[2], -(SIDE + 0.5), DIP_Y)
-center.hwire("m2", pair.strips[8], 4.8, DIP_Y + 1.0)
-center.vwire("m2", 4.8, DIP_Y, DIP_Y + 1.0)
-center.hwire("m2", 4.8, SIDE + 0.5, DIP_Y)
+# first-stage nodes from the pair out to the switch straps, mirrored
+# the two bars stay a track apart, so each exit jogs half a track to one shared exit row
+for canvas, bar_y in ((sides["p"], DIP_Y), (sides["n"], DIP_Y + 1.0)):
+    canvas.hwire("m2", pair.strips[8], 4.8, bar_y)
+    canvas.vwire("m2", 4.8, bar_y, EXIT_Y)
+    canvas.hwire("m2", 4.8, SIDE + 0.5, EXIT_Y)
 
 layout.write(output)
