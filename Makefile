@@ -4,6 +4,7 @@ PYTHON ?= /usr/bin/python3
 SIGNOFF ?= signoff
 CONFIG := signoff/daltrim.toml
 CORE := signoff/core.toml
+DAC := signoff/dac.toml
 BUILD := build
 JOBS ?= $(shell nproc)
 
@@ -38,7 +39,12 @@ $(BUILD)/gds/comparator.gds: layout/core.py
 	mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd output=$@ -r layout/core.py
 
-layout: $(BUILD)/gds/comparator.gds
+# drawn dac array, one side
+$(BUILD)/gds/dac_array.gds: layout/dac.py
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd output=$@ -r layout/dac.py
+
+layout: $(BUILD)/gds/comparator.gds $(BUILD)/gds/dac_array.gds
 
 # control logic through the stock OpenROAD flow, outside sign-off
 flow:
@@ -78,10 +84,11 @@ unit: model
 convert: rtl layout
 	$(SIGNOFF) sim $(CONFIG) dc --corner tt --at vdd=1.2 --at temp=27 -j 1
 
-# the models configuration, then the drawn core's own
+# the models configuration, then the drawn core's and the drawn array's own
 signoff: rtl layout model
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 	$(SIGNOFF) run $(CORE) -j $(JOBS)
+	$(SIGNOFF) run $(DAC) -j $(JOBS)
 
 test: rtl logic synth cosim unit signoff
 

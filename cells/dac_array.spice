@@ -260,9 +260,9 @@ xcb5_1 TOP B5 cap_cmim w=6u l=6u
 xcb4_0 TOP B4 cap_cmim w=6u l=6u
 
 * bridge
-* area and perimeter both set to 1/15 of the lsb node, parasitics included, so the span holds at
-* every cap corner; 0.25% low on purpose so the residue at each 16-code boundary is positive
-xcbridge TOP LSB cap_cmim w=9.75u l=3.945u
+* the unit's width, its length set on the extracted lsb node so the span sits about 0.25% under
+* one unit, leaving the residue at each 16-code boundary positive at every cap corner
+xcbridge TOP LSB cap_cmim w=6u l=6.5u
 
 * lsb array
 xcb3_0 LSB B3 cap_cmim w=6u l=6u
@@ -280,28 +280,9 @@ xcb2_3 LSB B2 cap_cmim w=6u l=6u
 xcb1_0 LSB B1 cap_cmim w=6u l=6u
 xcb1_1 LSB B1 cap_cmim w=6u l=6u
 xcb0_0 LSB B0 cap_cmim w=6u l=6u
+* half and quarter units keep the unit's width
 xcbh LSB BH cap_cmim w=6u l=3u
-xcbq LSB BQ cap_cmim w=3u l=3u
-xcterm LSB VSSA cap_cmim w=3u l=3u
+xcbq LSB BQ cap_cmim w=6u l=1.5u
+xcterm LSB VSSA cap_cmim w=6u l=1.5u
 
-* estimated wiring
-* top-plate routing over 256 units, shielded by the bottom plates
-xwtop TOP VSSA cparasitic c=8f
-* lsb node routing and the bridge's bottom plate
-xwlsb LSB VSSA cparasitic c=4f
-* bottom plates, about 0.3 fF a unit to substrate plus feed
-xwb11 B11 VSSA cparasitic c=40.4f
-xwb10 B10 VSSA cparasitic c=21.2f
-xwb9 B9 VSSA cparasitic c=11.6f
-xwb8 B8 VSSA cparasitic c=6.8f
-xwb7 B7 VSSA cparasitic c=4.4f
-xwb6 B6 VSSA cparasitic c=3.2f
-xwb5 B5 VSSA cparasitic c=2.6f
-xwb4 B4 VSSA cparasitic c=2.3f
-xwb3 B3 VSSA cparasitic c=4.4f
-xwb2 B2 VSSA cparasitic c=3.2f
-xwb1 B1 VSSA cparasitic c=2.6f
-xwb0 B0 VSSA cparasitic c=2.3f
-xwbh BH VSSA cparasitic c=2.2f
-xwbq BQ VSSA cparasitic c=2.1f
 .ends dac_array

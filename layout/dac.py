@@ -1,0 +1,255 @@
+import klayout.db as db
+
+layout = db.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell("dac_array")
+
+LAYERS = {"m3": (30, 0), "v3": (49, 0), "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0)}
+PIN = {"m3": 30, "m5": 67, "tm1": 126}
+layer = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def box(name, x1, y1, x2, y2):
+    x1, x2 = sorted((snap(x1), snap(x2)))
+    y1, y2 = sorted((snap(y1), snap(y2)))
+    top.shapes(layer[name]).insert(db.DBox(x1, y1, x2, y2))
+
+
+def label(name, text, x, y, width=1.0, height=1.0):
+    shape = db.DBox(snap(x - width / 2), snap(y - height / 2), snap(x + width / 2), snap(y + height / 2))
+    top.shapes(layer[name]).insert(shape)
+    top.shapes(layout.layer(PIN[name], 2)).insert(shape)
+    top.shapes(layout.layer(PIN[name], 25)).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+
+variants = {}
+
+
+def mim(x, y, width, length):
+    key = (width, length)
+    if key not in variants:
+        variants[key] = layout.create_cell("cmim", "SG13_dev", {"w": f"{width:g}u", "l": f"{length:g}u"})
+    top.insert(db.DCellInstArray(variants[key].cell_index(), db.DTrans(db.DVector(snap(x), snap(y)))))
+
+
+# unit grid
+# 6 x 6 um units at an 8 um pitch: the Metal5 plates, 0.6 um beyond each MIM, keep 0.8 um apart
+UNIT = 6.0
+PITCH = 8.0
+MARGIN = 0.6
+COLUMNS, ROWS = 15, 17
+# the lsb columns sit right of the msb array; the second one is set 4 um further out to leave
+# room for the bridge's bottom plate to reach the lsb node's TopMetal1 through a TopVia1
+LSB_COLUMNS = (15, 16)
+LSB_SHIFT = 4.0
+# the bridge keeps the unit's width, and its length is set from the extracted lsb node
+BRIDGE_L = 6.5
+CENTRE = (7, 8)
+
+
+def origin(column, row):
+    return column * PITCH + (LSB_SHIFT if column >= LSB_COLUMNS[1] else 0.0), row * PITCH
+
+
+# common-centroid assignment of the msb units
+# the even cells of a checkerboard take bit 11 and the odd cells with an even column bit 10; the
+# rest, less the centre, form a grid of half the size that splits the same way for bits 9 and 8,
+# and again for 7, 6 and 5. Every bit is symmetric about the centre cell, which takes bit 4.
+def msb_bit(column, row):
+    if (column, row) == CENTRE:
+        return 4
+    i, j = column, row
+    for bit in (11, 9, 7):
+        if (i + j) % 2 == 0:
+            return bit
+        if i % 2 == 0:
+            return bit - 1
+        i, j = (i - 1) // 2, j // 2
+    return 5
+
+
+nets = {(column, row): f"B{msb_bit(column, row)}" for column in range(COLUMNS) for row in range(ROWS)}
+
+# bridge and lsb array beside the centre row, about the middle of the two lsb columns
+# the quarter units take the outer column, where their wide TopMetal1 patch keeps clear of the
+# msb units' stubs
+lsb = {
+    (15, 8): "bridge", (16, 8): "B0",
+    (15, 7): "B1", (16, 9): "B1",
+    (15, 9): "B2", (16, 7): "B2", (15, 6): "B2", (16, 10): "B2",
+    (15, 5): "B3", (16, 11): "B3", (15, 10): "B3", (16, 6): "B3",
+    (16, 4): "B3", (15, 12): "B3", (15, 11): "B3", (16, 5): "B3",
+    (16, 12): "BQ", (15, 4): "BH",
+}
+for column in LSB_COLUMNS:
+    for row in range(ROWS):
+        nets[column, row] = lsb.get((column, row), "dummy")
+
+# ring of dummy units
+for column in range(-1, LSB_COLUMNS[1] + 2):
+    for row in range(-1, ROWS + 1):
+        if (column, row) not in nets:
+            nets[column, row] = "dummy"
+
+MSB_NETS = [f"B{bit}" for bit in range(11, 3, -1)]
+LSB_NETS = ["B3", "B2", "B1", "B0", "BH", "BQ"]
+
+
+def plate(cell):
+    # net of the unit's top plate
+    net = nets.get(cell)
+    if net is None or net == "dummy":
+        return "VSSA" if net else None
+    return "TOP" if cell[0] < COLUMNS or net == "bridge" else "LSB"
+
+
+# capacitors
+for cell, net in nets.items():
+    x, y = origin(*cell)
+    if net == "bridge":
+        mim(x, y + (UNIT - BRIDGE_L) / 2, UNIT, BRIDGE_L)
+    elif net == "BH":
+        mim(x, y + UNIT / 4, UNIT, UNIT / 2)
+    elif net == "BQ":
+        # quarter unit low in its cell, the quarter-unit termination high, its plate on the dummy above
+        mim(x, y, UNIT, UNIT / 4)
+        mim(x, y + UNIT * 3 / 4, UNIT, UNIT / 4)
+        # one TopMetal1 patch over both, past every MIM edge, since the quarter's own is too narrow
+        box("tm1", x - 0.3, y - 0.3, x + UNIT + 0.3, y + UNIT + 0.3)
+        box("m5", x - MARGIN, y + UNIT * 3 / 4 - MARGIN, x + UNIT + MARGIN, y + PITCH)
+    else:
+        mim(x, y, UNIT, UNIT)
+
+# top-plate straps on TopMetal1, 2 um wide across each gap
+# a strap joins two cells of one top-plate net. Toward a cell of another net an msb unit keeps a
+# stub that covers its own plate margin exactly as a strap would, so every msb unit sees the same
+# TopMetal1 over its plate; the lsb units and dummies take no stub.
+STRAP = 2.0
+STUB = UNIT + MARGIN + 0.24
+
+
+def patch(cell):
+    # bottom and top of a cell's TopMetal1 patch, from its origin
+    return {"BH": (1.74, 4.26), "BQ": (-0.3, UNIT + 0.3)}.get(nets[cell], (0.48, UNIT - 0.48))
+
+
+def strap(cell, step):
+    other = (cell[0] + step[0], cell[1] + step[1])
+    net, far = plate(cell), plate(other)
+    x, y = origin(*cell)
+    middle = UNIT / 2
+    if step == (1, 0):
+        end = origin(*other)[0] + 0.48 + 0.5 if net == far else x + STUB
+        box("tm1", x + UNIT - 1.0, y + middle - STRAP / 2, end, y + middle + STRAP / 2)
+    else:
+        end = origin(*other)[1] + patch(other)[0] + 0.5 if net == far else y + STUB
+        box("tm1", x + middle - STRAP / 2, y + patch(cell)[1] - 0.5, x + middle + STRAP / 2, end)
+
+
+def stub(cell, step):
+    # a stub toward a lower or left neighbour of another net
+    x, y = origin(*cell)
+    middle = UNIT / 2
+    if step == (-1, 0):
+        box("tm1", x - MARGIN - 0.24, y + middle - STRAP / 2, x + 1.0, y + middle + STRAP / 2)
+    else:
+        box("tm1", x + middle - STRAP / 2, y - MARGIN - 0.24, x + middle + STRAP / 2, y + 1.0)
+
+
+for cell in nets:
+    net = plate(cell)
+    if net in ("VSSA", None) or nets[cell] == "bridge":
+        continue
+    for step in ((1, 0), (0, 1)):
+        other = (cell[0] + step[0], cell[1] + step[1])
+        if plate(other) == net or net == "TOP":
+            strap(cell, step)
+    if net == "TOP":
+        for step in ((-1, 0), (0, -1)):
+            other = (cell[0] + step[0], cell[1] + step[1])
+            if plate(other) != "TOP":
+                stub(cell, step)
+
+bx, by = origin(15, 8)
+
+# bridge bottom plate to the lsb node
+# its Metal5 runs out into the wide gap, where the lsb node's TopMetal1 comes down on a TopVia1
+# 1.64 um clear of the bridge's own top plate
+landing = bx + UNIT + 1.6
+box("m5", bx + UNIT, by + (UNIT - BRIDGE_L) / 2 - MARGIN, landing + 0.62, by + (UNIT + BRIDGE_L) / 2 + MARGIN)
+box("tv1", landing, by + UNIT / 2 - 0.21, landing + 0.42, by + UNIT / 2 + 0.21)
+lx, _ = origin(16, 8)
+box("tm1", landing - 0.42, by + UNIT / 2 - STRAP / 2, lx + 1.0, by + UNIT / 2 + STRAP / 2)
+
+# dummies: plates merged with their dummy neighbours and tied to VSSA
+for cell, net in nets.items():
+    if plate(cell) != "VSSA":
+        continue
+    x, y = origin(*cell)
+    for step in ((1, 0), (0, 1)):
+        other = (cell[0] + step[0], cell[1] + step[1])
+        if plate(other) != "VSSA":
+            continue
+        ox, oy = origin(*other)
+        box("m5", x - MARGIN, y - MARGIN, ox + UNIT + MARGIN, oy + UNIT + MARGIN)
+        box("tm1", x + 0.48, y + 0.48, ox + UNIT - 0.48, oy + UNIT - 0.48)
+        along_row = step == (1, 0) and cell[1] in (-1, ROWS)
+        along_column = step == (0, 1) and cell[0] in (-1, LSB_COLUMNS[1] + 1)
+        if along_row or along_column:
+            # top plate to bottom plate in the gaps of the outer ring
+            cx, cy = ((x + UNIT + ox) / 2, y + UNIT / 2) if step == (1, 0) else (x + UNIT / 2, (y + UNIT + oy) / 2)
+            box("tv1", cx - 0.21, cy - 0.21, cx + 0.21, cy + 0.21)
+
+# bottom-plate tracks
+# one Metal4 track for each net in each column, under the plates and never below a TopMetal1
+# strap, so a track crosses a gap only where no top plate lies over it
+SLOTS = [-0.4 + 0.42 * index for index in range(5)] + [UNIT + 0.4 - 0.42 * index for index in range(5)]
+BUS_NETS = MSB_NETS + LSB_NETS
+BUS_PITCH, BUS_W = 1.6, 1.0
+bus_top = -PITCH - MARGIN - 1.0
+bus_y = {net: bus_top - BUS_W / 2 - index * BUS_PITCH for index, net in enumerate(BUS_NETS)}
+bus_span = {}
+
+for column in range(LSB_COLUMNS[1] + 1):
+    column_nets = sorted({nets[column, row] for row in range(ROWS)} & set(BUS_NETS), key=BUS_NETS.index)
+    x0, _ = origin(column, 0)
+    for slot, net in zip(SLOTS, column_nets):
+        x = x0 + slot
+        vias = []
+        for row in range(ROWS):
+            if nets[column, row] != net:
+                continue
+            _, y = origin(column, row)
+            if net == "BH":
+                vias += [y + UNIT * 3 / 8, y + UNIT * 5 / 8]
+            elif net == "BQ":
+                vias += [y + UNIT / 8]
+            else:
+                vias += [y + UNIT / 4, y + UNIT * 3 / 4]
+        box("m4", x - 0.1, bus_y[net] - 0.2, x + 0.1, max(vias) + 0.2)
+        for via_y in vias:
+            box("v4", x - 0.095, via_y - 0.095, x + 0.095, via_y + 0.095)
+        box("v3", x - 0.095, bus_y[net] - 0.095, x + 0.095, bus_y[net] + 0.095)
+        low, high = bus_span.get(net, (x, x))
+        bus_span[net] = (min(low, x), max(high, x))
+
+# buses below the ring, each bit's pin at its left end
+left_edge = -PITCH - MARGIN
+for net, (low, high) in bus_span.items():
+    box("m3", left_edge, bus_y[net] - BUS_W / 2, high + 0.5, bus_y[net] + BUS_W / 2)
+    label("m3", net, left_edge + 0.5, bus_y[net], 0.8, 0.8)
+
+# top-plate pins on TopMetal1 over their units, and VSSA on the ring
+cx, cy = origin(*CENTRE)
+label("tm1", "TOP", cx + UNIT / 2, cy + UNIT / 2, 2.0, 2.0)
+lx, ly = origin(16, 8)
+label("tm1", "LSB", lx + UNIT / 2, ly + UNIT / 2, 2.0, 2.0)
+rx, ry = origin(-1, ROWS // 2)
+label("m5", "VSSA", rx + UNIT / 2, ry + UNIT / 2, 2.0, 2.0)
+
+layout.write(output)
