@@ -38,22 +38,27 @@ def mim(x, y, width, length):
 
 
 # unit grid
-# 6 x 6 um units at an 8 um pitch: the Metal5 plates, 0.6 um beyond each MIM, keep 0.8 um apart
+# 6 x 6 um units at an 8 um pitch. Each bottom plate runs 0.88 um past its MIM, leaving gaps of
+# 0.24 um, because the top-plate straps see the substrate through every gap they cross.
 UNIT = 6.0
 PITCH = 8.0
-MARGIN = 0.6
+MARGIN = 0.88
 COLUMNS, ROWS = 15, 17
 # the lsb columns sit right of the msb array; the second one is set 4 um further out to leave
 # room for the bridge's bottom plate to reach the lsb node's TopMetal1 through a TopVia1
 LSB_COLUMNS = (15, 16)
 LSB_SHIFT = 4.0
+# the lsb columns stand off the msb array, because their top plate's coupling to the msb top plate
+# adds to the bridge a part that does not follow the cap corner
+LSB_GAP = float(globals().get("lsb_gap", "4.0"))
 # the bridge keeps the unit's width, and its length is set from the extracted lsb node
-BRIDGE_L = 6.5
+BRIDGE_L = 6.335
 CENTRE = (7, 8)
 
 
 def origin(column, row):
-    return column * PITCH + (LSB_SHIFT if column >= LSB_COLUMNS[1] else 0.0), row * PITCH
+    shift = LSB_GAP * (column >= LSB_COLUMNS[0]) + LSB_SHIFT * (column >= LSB_COLUMNS[1])
+    return column * PITCH + shift, row * PITCH
 
 
 # common-centroid assignment of the msb units
@@ -121,16 +126,19 @@ for cell, net in nets.items():
         mim(x, y + UNIT * 3 / 4, UNIT, UNIT / 4)
         # one TopMetal1 patch over both, past every MIM edge, since the quarter's own is too narrow
         box("tm1", x - 0.3, y - 0.3, x + UNIT + 0.3, y + UNIT + 0.3)
-        box("m5", x - MARGIN, y + UNIT * 3 / 4 - MARGIN, x + UNIT + MARGIN, y + PITCH)
+        box("m5", x - MARGIN, y - MARGIN, x + UNIT + MARGIN, y + UNIT / 4 + 0.6)
+        box("m5", x - MARGIN, y + UNIT * 3 / 4 - 0.6, x + UNIT + MARGIN, y + PITCH)
     else:
         mim(x, y, UNIT, UNIT)
+    if net not in ("bridge", "BQ"):
+        box("m5", x - MARGIN, y - MARGIN, x + UNIT + MARGIN, y + UNIT + MARGIN)
 
 # top-plate straps on TopMetal1, 2 um wide across each gap
 # a strap joins two cells of one top-plate net. Toward a cell of another net an msb unit keeps a
 # stub that covers its own plate margin exactly as a strap would, so every msb unit sees the same
 # TopMetal1 over its plate; the lsb units and dummies take no stub.
-STRAP = 2.0
-STUB = UNIT + MARGIN + 0.24
+STRAP = 1.64
+STUB = UNIT + 0.84
 
 
 def patch(cell):
@@ -156,9 +164,9 @@ def stub(cell, step):
     x, y = origin(*cell)
     middle = UNIT / 2
     if step == (-1, 0):
-        box("tm1", x - MARGIN - 0.24, y + middle - STRAP / 2, x + 1.0, y + middle + STRAP / 2)
+        box("tm1", x - 0.84, y + middle - STRAP / 2, x + 1.0, y + middle + STRAP / 2)
     else:
-        box("tm1", x + middle - STRAP / 2, y - MARGIN - 0.24, x + middle + STRAP / 2, y + 1.0)
+        box("tm1", x + middle - STRAP / 2, y - 0.84, x + middle + STRAP / 2, y + 1.0)
 
 
 for cell in nets:
@@ -181,7 +189,7 @@ bx, by = origin(15, 8)
 # its Metal5 runs out into the wide gap, where the lsb node's TopMetal1 comes down on a TopVia1
 # 1.64 um clear of the bridge's own top plate
 landing = bx + UNIT + 1.6
-box("m5", bx + UNIT, by + (UNIT - BRIDGE_L) / 2 - MARGIN, landing + 0.62, by + (UNIT + BRIDGE_L) / 2 + MARGIN)
+box("m5", bx + UNIT, by + (UNIT - BRIDGE_L) / 2 - 0.6, landing + 0.62, by + (UNIT + BRIDGE_L) / 2 + 0.6)
 box("tv1", landing, by + UNIT / 2 - 0.21, landing + 0.42, by + UNIT / 2 + 0.21)
 lx, _ = origin(16, 8)
 box("tm1", landing - 0.42, by + UNIT / 2 - STRAP / 2, lx + 1.0, by + UNIT / 2 + STRAP / 2)
