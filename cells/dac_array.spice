@@ -262,7 +262,7 @@ xcb4_0 TOP B4 cap_cmim w=6u l=6u
 * bridge
 * the unit's width, its length set on the extracted lsb node so the span sits about 0.25% under
 * one unit, leaving the residue at each 16-code boundary positive at every cap corner
-xcbridge TOP LSB cap_cmim w=6u l=6.335u
+xcbridge TOP LSB cap_cmim w=6u l=6.26u
 
 * lsb array
 xcb3_0 LSB B3 cap_cmim w=6u l=6u

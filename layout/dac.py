@@ -5,7 +5,10 @@ layout.technology_name = "sg13g2"
 layout.dbu = 0.001
 top = layout.create_cell("dac_array")
 
-LAYERS = {"m3": (30, 0), "v3": (49, 0), "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0)}
+LAYERS = {
+    "m3": (30, 0), "v3": (49, 0), "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "vmim": (129, 0),
+    "tv1": (125, 0), "tm1": (126, 0),
+}
 PIN = {"m3": 30, "m5": 67, "tm1": 126}
 layer = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
 
@@ -39,7 +42,7 @@ def mim(x, y, width, length):
 
 # unit grid
 # 6 x 6 um units at an 8 um pitch. Each bottom plate runs 0.88 um past its MIM, leaving gaps of
-# 0.24 um, because the top-plate straps see the substrate through every gap they cross.
+# 0.24 um, because the top plate sees the substrate through every gap.
 UNIT = 6.0
 PITCH = 8.0
 MARGIN = 0.88
@@ -52,7 +55,7 @@ LSB_SHIFT = 4.0
 # adds to the bridge a part that does not follow the cap corner
 LSB_GAP = float(globals().get("lsb_gap", "4.0"))
 # the bridge keeps the unit's width, and its length is set from the extracted lsb node
-BRIDGE_L = 6.335
+BRIDGE_L = 6.26
 CENTRE = (7, 8)
 
 
@@ -82,7 +85,7 @@ nets = {(column, row): f"B{msb_bit(column, row)}" for column in range(COLUMNS) f
 
 # bridge and lsb array beside the centre row, about the middle of the two lsb columns
 # the quarter units take the outer column, where their wide TopMetal1 patch keeps clear of the
-# msb units' stubs
+# msb top plate
 lsb = {
     (15, 8): "bridge", (16, 8): "B0",
     (15, 7): "B1", (16, 9): "B1",
@@ -113,6 +116,46 @@ def plate(cell):
     return "TOP" if cell[0] < COLUMNS or net == "bridge" else "LSB"
 
 
+# dummies
+# drawn by hand with a small top-plate patch on the side away from the array, because the
+# PCell's full patch beside an edge unit couples the top plate to VSSA by its sidewall
+LAST = LSB_COLUMNS[1] + 1
+TIE = 1.9
+
+
+def outward(cell):
+    column, row = cell
+    if row < 0 or row >= ROWS:
+        return (0, 1 if row >= 0 else -1)
+    if column < 0 or column == LAST:
+        return (1 if column >= 0 else -1, 0)
+    return (0, 1 if row > ROWS // 2 else -1)
+
+
+def dummy(cell, x, y):
+    top.shapes(layout.layer(36, 0)).insert(db.DBox(snap(x), snap(y), snap(x + UNIT), snap(y + UNIT)))
+    step = outward(cell)
+    middle = UNIT / 2
+    ring = cell[0] in (-1, LAST) or cell[1] in (-1, ROWS)
+    # patch and its Vmim centred on the outer side, carried out past the MIM edge
+    if step[1]:
+        edge = 0.9 if step[1] < 0 else UNIT - 1.32
+        box("vmim", x + middle - 0.21, y + edge, x + middle + 0.21, y + edge + 0.42)
+        inner = y + edge + 0.42 + 0.64 if step[1] < 0 else y + edge - 0.64
+        # the lsb columns' dummies chain onto the next dummy out
+        if ring:
+            outer = y - PITCH / 2 if step[1] < 0 else y + UNIT + PITCH / 2
+        else:
+            outer = y - PITCH + 1.5 if step[1] < 0 else y + PITCH + 4.5
+        box("tm1", x + middle - TIE / 2, inner, x + middle + TIE / 2, outer)
+    else:
+        edge = 0.9 if step[0] < 0 else UNIT - 1.32
+        box("vmim", x + edge, y + middle - 0.21, x + edge + 0.42, y + middle + 0.21)
+        inner = x + edge + 0.42 + 0.64 if step[0] < 0 else x + edge - 0.64
+        outer = x - PITCH / 2 if step[0] < 0 else x + UNIT + PITCH / 2
+        box("tm1", inner, y + middle - TIE / 2, outer, y + middle + TIE / 2)
+
+
 # capacitors
 for cell, net in nets.items():
     x, y = origin(*cell)
@@ -128,17 +171,21 @@ for cell, net in nets.items():
         box("tm1", x - 0.3, y - 0.3, x + UNIT + 0.3, y + UNIT + 0.3)
         box("m5", x - MARGIN, y - MARGIN, x + UNIT + MARGIN, y + UNIT / 4 + 0.6)
         box("m5", x - MARGIN, y + UNIT * 3 / 4 - 0.6, x + UNIT + MARGIN, y + PITCH)
+    elif net == "dummy":
+        dummy(cell, x, y)
     else:
         mim(x, y, UNIT, UNIT)
     if net not in ("bridge", "BQ"):
         box("m5", x - MARGIN, y - MARGIN, x + UNIT + MARGIN, y + UNIT + MARGIN)
 
-# top-plate straps on TopMetal1, 2 um wide across each gap
-# a strap joins two cells of one top-plate net. Toward a cell of another net an msb unit keeps a
-# stub that covers its own plate margin exactly as a strap would, so every msb unit sees the same
-# TopMetal1 over its plate; the lsb units and dummies take no stub.
+# msb top plate: one TopMetal1 sheet over the whole array, out to the edge of every bottom plate
+# straps across the gaps would see the substrate through each gap, and a sheet also gives every
+# unit, the edge units included, the same TopMetal1 over its plate margin
+sheet_x = (COLUMNS - 1) * PITCH + UNIT + MARGIN
+box("tm1", -MARGIN, -MARGIN, sheet_x, (ROWS - 1) * PITCH + UNIT + MARGIN)
+
+# lsb top plates: 1.64 um straps across the gaps between units of the node
 STRAP = 1.64
-STUB = UNIT + 0.84
 
 
 def patch(cell):
@@ -146,44 +193,20 @@ def patch(cell):
     return {"BH": (1.74, 4.26), "BQ": (-0.3, UNIT + 0.3)}.get(nets[cell], (0.48, UNIT - 0.48))
 
 
-def strap(cell, step):
-    other = (cell[0] + step[0], cell[1] + step[1])
-    net, far = plate(cell), plate(other)
-    x, y = origin(*cell)
-    middle = UNIT / 2
-    if step == (1, 0):
-        end = origin(*other)[0] + 0.48 + 0.5 if net == far else x + STUB
-        box("tm1", x + UNIT - 1.0, y + middle - STRAP / 2, end, y + middle + STRAP / 2)
-    else:
-        end = origin(*other)[1] + patch(other)[0] + 0.5 if net == far else y + STUB
-        box("tm1", x + middle - STRAP / 2, y + patch(cell)[1] - 0.5, x + middle + STRAP / 2, end)
-
-
-def stub(cell, step):
-    # a stub toward a lower or left neighbour of another net
-    x, y = origin(*cell)
-    middle = UNIT / 2
-    if step == (-1, 0):
-        box("tm1", x - 0.84, y + middle - STRAP / 2, x + 1.0, y + middle + STRAP / 2)
-    else:
-        box("tm1", x + middle - STRAP / 2, y - 0.84, x + middle + STRAP / 2, y + 1.0)
-
-
 for cell in nets:
-    net = plate(cell)
-    if net in ("VSSA", None) or nets[cell] == "bridge":
+    if plate(cell) != "LSB":
         continue
-    for step in ((1, 0), (0, 1)):
-        other = (cell[0] + step[0], cell[1] + step[1])
-        if plate(other) == net or net == "TOP":
-            strap(cell, step)
-    if net == "TOP":
-        for step in ((-1, 0), (0, -1)):
-            other = (cell[0] + step[0], cell[1] + step[1])
-            if plate(other) != "TOP":
-                stub(cell, step)
+    x, y = origin(*cell)
+    middle = UNIT / 2
+    right, above = (cell[0] + 1, cell[1]), (cell[0], cell[1] + 1)
+    if plate(right) == "LSB":
+        box("tm1", x + UNIT - 1.0, y + middle - STRAP / 2, origin(*right)[0] + 1.0, y + middle + STRAP / 2)
+    if plate(above) == "LSB":
+        box("tm1", x + middle - STRAP / 2, y + patch(cell)[1] - 0.5, x + middle + STRAP / 2, origin(*above)[1] + patch(above)[0] + 0.5)
 
+# bridge top plate joined to the sheet
 bx, by = origin(15, 8)
+box("tm1", sheet_x - 1.0, by + UNIT / 2 - STRAP / 2, bx + 1.0, by + UNIT / 2 + STRAP / 2)
 
 # bridge bottom plate to the lsb node
 # its Metal5 runs out into the wide gap, where the lsb node's TopMetal1 comes down on a TopVia1
@@ -194,32 +217,45 @@ box("tv1", landing, by + UNIT / 2 - 0.21, landing + 0.42, by + UNIT / 2 + 0.21)
 lx, _ = origin(16, 8)
 box("tm1", landing - 0.42, by + UNIT / 2 - STRAP / 2, lx + 1.0, by + UNIT / 2 + STRAP / 2)
 
-# dummies: plates merged with their dummy neighbours and tied to VSSA
+# dummy bottom plates merged, and a VSSA frame outside the ring
 for cell, net in nets.items():
     if plate(cell) != "VSSA":
         continue
     x, y = origin(*cell)
     for step in ((1, 0), (0, 1)):
         other = (cell[0] + step[0], cell[1] + step[1])
-        if plate(other) != "VSSA":
-            continue
-        ox, oy = origin(*other)
-        box("m5", x - MARGIN, y - MARGIN, ox + UNIT + MARGIN, oy + UNIT + MARGIN)
-        box("tm1", x + 0.48, y + 0.48, ox + UNIT - 0.48, oy + UNIT - 0.48)
-        along_row = step == (1, 0) and cell[1] in (-1, ROWS)
-        along_column = step == (0, 1) and cell[0] in (-1, LSB_COLUMNS[1] + 1)
-        if along_row or along_column:
-            # top plate to bottom plate in the gaps of the outer ring
-            cx, cy = ((x + UNIT + ox) / 2, y + UNIT / 2) if step == (1, 0) else (x + UNIT / 2, (y + UNIT + oy) / 2)
-            box("tv1", cx - 0.21, cy - 0.21, cx + 0.21, cy + 0.21)
+        if plate(other) == "VSSA":
+            ox, oy = origin(*other)
+            box("m5", x - MARGIN, y - MARGIN, ox + UNIT + MARGIN, oy + UNIT + MARGIN)
+
+# the frame's TopMetal1 keeps 0.6 um from every MIM, and a TopVia1 at each tie lands it on Metal5
+low_x, low_y = origin(-1, -1)
+high_x, high_y = origin(LAST, ROWS)
+frame = (low_x - PITCH / 2 - 0.2, low_y - PITCH / 2 - 0.2, high_x + UNIT + PITCH / 2 + 0.2, high_y + UNIT + PITCH / 2 + 0.2)
+inside = (low_x - 0.6 - 0.1, low_y - 0.6 - 0.1, high_x + UNIT + 0.6 + 0.1, high_y + UNIT + 0.6 + 0.1)
+for name, grow in (("tm1", 0.0), ("m5", 0.3)):
+    box(name, frame[0] - grow, frame[1] - grow, inside[0], frame[3] + grow)
+    box(name, inside[2], frame[1] - grow, frame[2] + grow, frame[3] + grow)
+    box(name, frame[0] - grow, frame[1] - grow, frame[2] + grow, inside[1])
+    box(name, frame[0] - grow, inside[3], frame[2] + grow, frame[3] + grow)
+for cell in nets:
+    if plate(cell) != "VSSA" or not (cell[0] in (-1, LAST) or cell[1] in (-1, ROWS)):
+        continue
+    x, y = origin(*cell)
+    step = outward(cell)
+    if step[1]:
+        cx, cy = x + UNIT / 2, (frame[1] + inside[1]) / 2 if step[1] < 0 else (frame[3] + inside[3]) / 2
+    else:
+        cx, cy = (frame[0] + inside[0]) / 2 if step[0] < 0 else (frame[2] + inside[2]) / 2, y + UNIT / 2
+    box("tv1", cx - 0.21, cy - 0.21, cx + 0.21, cy + 0.21)
 
 # bottom-plate tracks
-# one Metal4 track for each net in each column, under the plates and never below a TopMetal1
-# strap, so a track crosses a gap only where no top plate lies over it
+# one Metal4 track for each net in each column, under the plates; in the lsb columns a track
+# never passes below a strap, so it crosses a gap only where no lsb top plate lies over it
 SLOTS = [-0.4 + 0.42 * index for index in range(5)] + [UNIT + 0.4 - 0.42 * index for index in range(5)]
 BUS_NETS = MSB_NETS + LSB_NETS
 BUS_PITCH, BUS_W = 1.6, 1.0
-bus_top = -PITCH - MARGIN - 1.0
+bus_top = -PITCH - PITCH / 2 - 1.5
 bus_y = {net: bus_top - BUS_W / 2 - index * BUS_PITCH for index, net in enumerate(BUS_NETS)}
 bus_span = {}
 
@@ -247,7 +283,7 @@ for column in range(LSB_COLUMNS[1] + 1):
         bus_span[net] = (min(low, x), max(high, x))
 
 # buses below the ring, each bit's pin at its left end
-left_edge = -PITCH - MARGIN
+left_edge = -PITCH - PITCH / 2 - 0.5
 for net, (low, high) in bus_span.items():
     box("m3", left_edge, bus_y[net] - BUS_W / 2, high + 0.5, bus_y[net] + BUS_W / 2)
     label("m3", net, left_edge + 0.5, bus_y[net], 0.8, 0.8)
