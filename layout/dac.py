@@ -53,7 +53,7 @@ LSB_COLUMNS = (15, 16)
 LSB_SHIFT = 4.0
 # the lsb columns stand off the msb array, because their top plate's coupling to the msb top plate
 # adds to the bridge a part that does not follow the cap corner
-LSB_GAP = float(globals().get("lsb_gap", "4.0"))
+LSB_GAP = 4.0
 # the bridge keeps the unit's width, and its length is set from the extracted lsb node
 BRIDGE_L = 6.26
 CENTRE = (7, 8)
@@ -156,6 +156,17 @@ def dummy(cell, x, y):
         box("tm1", inner, y + middle - TIE / 2, outer, y + middle + TIE / 2)
 
 
+def bottom_plate(cell):
+    # a dummy keeps the least Metal5 margin toward a unit, to stay clear of the top-plate sheet
+    x, y = origin(*cell)
+    margins = [MARGIN] * 4
+    if nets[cell] == "dummy":
+        for index, step in enumerate(((-1, 0), (0, -1), (1, 0), (0, 1))):
+            if nets.get((cell[0] + step[0], cell[1] + step[1]), "dummy") != "dummy":
+                margins[index] = 0.6
+    return x - margins[0], y - margins[1], x + UNIT + margins[2], y + UNIT + margins[3]
+
+
 # capacitors
 for cell, net in nets.items():
     x, y = origin(*cell)
@@ -176,7 +187,7 @@ for cell, net in nets.items():
     else:
         mim(x, y, UNIT, UNIT)
     if net not in ("bridge", "BQ"):
-        box("m5", x - MARGIN, y - MARGIN, x + UNIT + MARGIN, y + UNIT + MARGIN)
+        box("m5", *bottom_plate(cell))
 
 # msb top plate: one TopMetal1 sheet over the whole array, out to the edge of every bottom plate
 # straps across the gaps would see the substrate through each gap, and a sheet also gives every
@@ -225,8 +236,11 @@ for cell, net in nets.items():
     for step in ((1, 0), (0, 1)):
         other = (cell[0] + step[0], cell[1] + step[1])
         if plate(other) == "VSSA":
-            ox, oy = origin(*other)
-            box("m5", x - MARGIN, y - MARGIN, ox + UNIT + MARGIN, oy + UNIT + MARGIN)
+            near, far = bottom_plate(cell), bottom_plate(other)
+            if step == (1, 0):
+                box("m5", near[0], max(near[1], far[1]), far[2], min(near[3], far[3]))
+            else:
+                box("m5", max(near[0], far[0]), near[1], min(near[2], far[2]), far[3])
 
 # the frame's TopMetal1 keeps 0.6 um from every MIM, and a TopVia1 at each tie lands it on Metal5
 low_x, low_y = origin(-1, -1)
