@@ -146,7 +146,7 @@ def dummy(cell, x, y):
         if ring:
             outer = y - PITCH / 2 if step[1] < 0 else y + UNIT + PITCH / 2
         else:
-            outer = y - PITCH + 1.5 if step[1] < 0 else y + PITCH + 4.5
+            outer = origin(cell[0], cell[1] + step[1])[1] + (1.5 if step[1] < 0 else 4.5)
         box("tm1", x + middle - TIE / 2, inner, x + middle + TIE / 2, outer)
     else:
         edge = 0.9 if step[0] < 0 else UNIT - 1.32
