@@ -19,7 +19,7 @@ Full scale is plus or minus VREF = 1.0 V differential about a 0.6 V common mode,
 | block | file | function |
 |---|---|---|
 | sampler | cells/sampler.spice | CMOS transmission gate per side onto the MSB top plate, its gates on two boosted rails at about 1.16 VDDA, an input-tracking injection return, LSB-node resets |
-| dac_array | cells/dac_array.spice | one side: MSB caps of 128 to 1 units, bridge, LSB caps of 8 to 1/4 units and a 1/4-unit termination, 6 x 6 um cap_cmim units |
+| dac_array | cells/dac_array.spice, layout/dac.py | one side: MSB caps of 128 to 1 units, bridge, LSB caps of 8 to 1/4 units and a 1/4-unit termination, 6 x 6 um cap_cmim units; drawn and extracted |
 | dac_driver | cells/dac_driver.spice | bottom-plate inverter between VREF and VSSA, sized by the bit |
 | comparator | cells/comparator.spice, layout/core.py | double-tail dynamic comparator with an output SR latch, and its trim bank: two 5-bit binary banks of cap_cmim on the first-stage outputs, TRIM5 selects the bank; drawn and extracted |
 | clock_gate | cells/clock_gate.spice | logic clock buffer and the comparator clock CLKC = CMP_EN and not CLK |
@@ -103,6 +103,23 @@ The real-number model in model/ runs around the unchanged rtl/daltrim_ctrl.sv, c
 
 The comparator with its trim bank is one cell of 88.1 x 27.9 um (2456.6 um2), drawn by layout/core.py with the PDK's PCells and mirrored about its vertical axis. The input pair is one row A-B-B-A with dummies and a substrate ring. Each first-stage node carries its integration capacitor and its bank of 31 trim units under one TopMetal1 sheet, each unit its own cap_cmim and each bit on its own Metal5 bottom plate. Each bit's NMOS and PMOS switch is one finger of 0.15 um a unit, turned a quarter under the middle of its plate, because the extraction would split a multi-finger switch into one transistor a finger. The latch nodes lp and ln are labelled for the benches that probe them.
 
+## Drawn DAC
+
+![dac array layout](doc/dac_layout.png)
+
+One side of the split array is one cell, dac_array, of 167.0 x 181.8 um (30361 um2), drawn by layout/dac.py with the PDK's cmim PCell and instantiated for both sides at the top level. The 255 MSB units sit in a grid of 15 columns and 17 rows, each 6 x 6 um at an 8 um pitch. Bit 11 takes the even squares of a checkerboard and bit 10 the odd squares of the even columns. The remaining cells form a grid of half the size that splits the same way for bits 9 and 8, and again for bits 7, 6 and 5, so every bit is symmetric about the centre cell, which holds bit 4. A ring of 88 dummy units surrounds the array, their plates tied to VSSA by a frame outside the ring. The bridge and the LSB array fill two columns beside the centre row, 4 um off the MSB array, with the half unit (6 x 3 um) and the quarter unit and quarter termination (6 x 1.5 um each) kept at the unit's width. The bridge is 6 x 6.26 um, sized on the extraction so that the LSB array spans just under one unit at every capacitor corner.
+
+The MSB top plates are joined by one TopMetal1 sheet that covers every bottom plate to its edge, so every unit, the edge units included, has the same TopMetal1 over its plate. Bottom plates run 0.88 um past each MIM and leave gaps of 0.24 um. The LSB units are joined by 1.64 um straps. Each bit reaches its plates by one Metal4 track in each column that it occupies, under the plates and, in the LSB columns, clear of every strap, and a Metal3 bus below the ring carries it to its pin. A dummy's top plate is tied by a small patch on its outer side, because the PCell's full patch beside an edge unit would couple the two top plates by their sidewalls.
+
+| figure, extracted | tt | slow | fast |
+|---|---|---|---|
+| lsb_span (N side, dac_span) | 0.9975 | 0.9959 | 0.9994 |
+| lsb_span_p (P side, dac_span) | 0.9973 | 0.9958 | 0.9992 |
+| dac_lsb_span (array alone, signoff/dac.toml) | 0.9978 | 0.9962 | 0.9997 |
+| top_plate_gain_error, % | 0.441 | 0.406 | 0.487 |
+
+The extraction puts 18 fF from each top plate to VSSA, mostly the fringe of the sheet's edge onto the dummies' bottom plates, and 12 fF to the substrate, against the 8 fF that the schematic carried as an estimate. With the sampler and the comparator, top_plate_gain_error misses its 0.4% line at every corner, and it stands in signoff/pending. Moving the dummy ring 2 um further out takes about 6 fF off, which is still not enough.
+
 ## Routed logic
 
 ![routed conversion control](doc/logic_layout.png)
@@ -119,7 +136,7 @@ The model compiled by Verilator, which the model benches and the unit tests run:
 
     make model
 
-The drawn comparator, written to build/gds/comparator.gds by layout/core.py in KLayout with the PDK's PCells, and the control logic through the stock flow into build/flow:
+The drawn comparator and DAC array, written to build/gds/comparator.gds and build/gds/dac_array.gds by layout/core.py and layout/dac.py in KLayout with the PDK's PCells, and the control logic through the stock flow into build/flow:
 
     make layout
     make flow
