@@ -50,12 +50,13 @@ layout: $(BUILD)/gds/comparator.gds $(BUILD)/gds/dac_array.gds
 flow:
 	$(PYTHON) flow/run_flow.py $(BUILD)/flow
 
-# committed pictures: the drawn core, the routed logic and the model's curves from the
+# committed pictures: the drawn core and DAC array, the routed logic and the model's curves from the
 # run folders of the last `make signoff`
 PLOT_RUN ?= $(BUILD)/signoff/daltrim/spec
 PLOT_SAMPLE ?= 1
 plots: layout flow
 	$(PYTHON_EXE) layout/render.py $(BUILD)/gds/comparator.gds doc/comparator_layout.png
+	$(PYTHON_EXE) layout/render.py $(BUILD)/gds/dac_array.gds doc/dac_layout.png
 	$(PYTHON_EXE) flow/render.py $(BUILD)/flow doc/logic_layout.png
 	$(PYTHON) doc/plots.py --out doc \
 	  --linearity $(PLOT_RUN)/model_linearity/tt_sample_$(PLOT_SAMPLE) \

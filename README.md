@@ -149,7 +149,7 @@ The tests, as CI runs them (builds the co-simulation model, the compiled real-nu
 
     make test
 
-The committed pictures (the drawn core, the routed logic, DNL and INL, the sine's spectrum and the trim transfer), from the run folders of the last `make signoff` (PLOT_RUN and PLOT_SAMPLE choose another run and sample):
+The committed pictures (the drawn core and DAC array, the routed logic, DNL and INL, the sine's spectrum and the trim transfer), from the run folders of the last `make signoff` (PLOT_RUN and PLOT_SAMPLE choose another run and sample):
 
     make plots
 
