@@ -145,7 +145,7 @@ The logic bench around the model, on the RTL and on its sg13g2_stdcell netlist:
 
     make logic
 
-The tests, as CI runs them (builds the co-simulation model, the compiled real-number model and the layout, runs the logic bench, synthesis, the co-simulation smoke test, the measurement code's unit tests, and the whole sign-off run of signoff/daltrim.toml and then of signoff/core.toml):
+The tests, as CI runs them (builds the co-simulation model, the compiled real-number model and the layout, runs the logic bench, synthesis, the co-simulation smoke test, the measurement code's unit tests, and the whole sign-off run of signoff/daltrim.toml, then of signoff/core.toml and signoff/dac.toml):
 
     make test
 
