@@ -120,6 +120,8 @@ The MSB top plates are joined by one TopMetal1 sheet that covers every bottom pl
 
 The extraction puts 18 fF from each top plate to VSSA, mostly the fringe of the sheet's edge onto the dummies' bottom plates, and 12 fF to the substrate, against the 8 fF that the schematic carried as an estimate. With the sampler and the comparator, top_plate_gain_error misses its 0.4% line at every corner, and it stands in signoff/pending. Moving the dummy ring 2 um further out takes about 6 fF off, which is still not enough.
 
+The gain error shows in the DC codes. One dc run at tt, 1.2 V, 27 C on the extracted arrays reads the five inputs as 96, 1068, 2046, 3023 and 3995 (at most 11 LSB off), against 98, 1069, 2045, 3021 and 3992 (at most 9 LSB) on the schematic with its wire estimates. At fast, 1.08 V, 85 C the worst input is 13 LSB off. The extraction does not slow the whole converter: the run at tt took 341 s of CPU, against 336 s on the schematic.
+
 ## Routed logic
 
 ![routed conversion control](doc/logic_layout.png)
