@@ -205,35 +205,88 @@ def shown_capacitances(text):
     return values
 
 
-def array_capacitances(values, instance):
-    """Each bit's capacitance, the bridge and the wiring estimates of one dac_array instance."""
+def subckt_devices(netlist_text, name="dac_array"):
+    """{device name: (first node, second node, model)} of one subcircuit's capacitors and instances, in lower case."""
+    lines = []
+    for line in netlist_text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    devices = None
+    for line in lines:
+        fields = line.lower().split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0] == ".subckt" and len(fields) > 1 and fields[1] == name.lower():
+            devices = {}
+        elif devices is not None and fields[0].startswith(".ends"):
+            return devices
+        elif devices is not None and fields[0][0] in "cx" and len(fields) >= 3:
+            model = [field for field in fields[1:] if "=" not in field][-1] if fields[0][0] == "x" else "c"
+            devices[fields[0]] = (fields[1], fields[2], model)
+    raise BlockRunFailed(f"the netlist holds no complete subcircuit {name}")
+
+
+def port_of(node):
+    """The array's port that a node belongs to (pieces of an rc extraction included), else None."""
+    base = node.split("__")[0]
+    if base in ("top", "lsb", "vssa") or re.fullmatch(r"b(1[01]|\d|h|q)", base):
+        return base
+    if base in ("0", "gnd") or "substrate" in base:
+        return "vssa"
+    return None
+
+
+def array_capacitances(values, instance, devices):
+    """Each bit's capacitance, the bridge and the wiring to ground of one dac_array instance.
+
+    Every capacitor is placed by the two nets that it joins, so the schematic's names and the
+    extraction's serve alike. A coupling between the top node and an LSB bit's plate counts in that
+    bit A_L / C_bridge times, and one between the LSB node and an MSB bit's plate C_bridge / A_L
+    times, which moves the top node alike. The node parasitics that the steps give then lose what
+    the bits gained, so both node totals stay as measured.
+    """
     prefix = f"c.{instance}."
-    bits = {}
+    msb = {f"b{bit}" for bit in MSB_BITS}
+    bits = {"top_wiring": 0.0, "lsb_wiring": 0.0}
+    crossed = []
     for device, farads in values.items():
         if not device.startswith(prefix):
             continue
-        name = device[len(prefix):]
-        if not name.endswith(".c1"):
-            raise BlockRunFailed(f"unexpected capacitor {device}")
-        name = name[:-3]
-        if found := re.fullmatch(r"xcb(\d+)_\d+", name):
-            key = f"b{int(found[1])}"
-        elif name in ("xcbh", "xcbq"):
-            key = "b" + name[-1]
-        elif name == "xcterm":
-            key = "bt"
-        elif name == "xcbridge":
-            key = "bridge"
-        elif name in ("xwtop", "xwlsb"):
-            key = name[2:] + "_wiring"
-        elif re.fullmatch(r"xwb\w+", name):
+        local = device[len(prefix):].split(".")[0]
+        if local not in devices:
+            raise BlockRunFailed(f"unexpected capacitor {device}: the netlist's dac_array has no {local}")
+        *nodes, model = devices[local]
+        ends = [port_of(node) for node in nodes]
+        array = [end for end in ends if end in ("top", "lsb")]
+        if not array:
             continue
+        if None in ends or ends[0] == ends[1]:
+            raise BlockRunFailed(f"unexpected capacitor {device} between {' and '.join(nodes)}")
+        node = array[0]
+        other = ends[1] if ends[0] == node else ends[0]
+        if other in ("top", "lsb"):
+            key = "bridge"
+        elif other == "vssa" and node == "lsb" and model == "cap_cmim":
+            key = "bt"
+        elif other == "vssa":
+            key = f"{node}_wiring"
+        elif (node == "top") == (other in msb):
+            key = other
         else:
-            raise BlockRunFailed(f"unexpected capacitor {device}")
+            crossed.append((node, other, farads))
+            continue
         bits[key] = bits.get(key, 0.0) + farads
-    wanted = [f"b{bit}" for bit in range(11, -1, -1)] + ["bh", "bq", "bt", "bridge", "top_wiring", "lsb_wiring"]
+    wanted = [f"b{bit}" for bit in range(11, -1, -1)] + ["bh", "bq", "bt", "bridge"]
     if missing := [key for key in wanted if key not in bits]:
         raise BlockRunFailed(f"{instance} lacks {', '.join(missing)}")
+
+    # lsb node total less the sampler's reset switch, a few fF, so within 1% for these small terms
+    ratio = (bits["bridge"] + bits["lsb_wiring"] + sum(bits[name] for name in LSB_NAMES)
+             + sum(farads for node, _, farads in crossed if node == "lsb")) / bits["bridge"]
+    for node, other, farads in crossed:
+        bits[other] += farads * ratio if node == "top" else farads / ratio
     return bits
 
 
@@ -309,8 +362,9 @@ def front_end(header_path, netlist_path, folder, vdd, vref, vcm):
         raise BlockRunFailed(f"front-end measures found nothing: {', '.join(missing[:6])}")
     result = tracking(values, vcm)
     shown = shown_capacitances(text)
+    devices = subckt_devices(Path(netlist_path).read_text())
     for side in SIDES:
-        caps = array_capacitances(shown, f"xarr{side}")
+        caps = array_capacitances(shown, f"xarr{side}", devices)
         gains = {}
         for group in ("msb", "count"):
             top = values[f"top_{side}{group}_after"] - values[f"top_{side}{group}_before"]

@@ -81,40 +81,139 @@ def test_shown_capacitances_refuse_garbled_rows():
         model_blocks.shown_capacitances("no capacitor here\n")
 
 
+SCHEMATIC = Path(__file__).resolve().parent.parent / "cells" / "dac_array.spice"
+
+
 def listing(instance, caps_per_unit=UNIT):
+    """What 'show c' lists for one schematic instance, every unit at caps_per_unit."""
     values = {}
-    for bit in range(4, 12):
-        for unit in range(2 ** (bit - 4)):
-            values[f"c.{instance}.xcb{bit}_{unit}.c1"] = caps_per_unit
-    for bit in range(4):
-        for unit in range(2 ** bit):
-            values[f"c.{instance}.xcb{bit}_{unit}.c1"] = caps_per_unit
-    values.update({f"c.{instance}.xcbh.c1": UNIT / 2, f"c.{instance}.xcbq.c1": UNIT / 4, f"c.{instance}.xcterm.c1": UNIT / 4,
-                   f"c.{instance}.xcbridge.c1": UNIT, f"c.{instance}.xwtop.c1": 8e-15, f"c.{instance}.xwlsb.c1": 4e-15,
-                   f"c.{instance}.xwb11.c1": 40e-15})
+    for device, (_, minus, _) in model_blocks.subckt_devices(SCHEMATIC.read_text()).items():
+        values[f"c.{instance}.{device}.c1"] = caps_per_unit if minus != "vssa" else UNIT / 4
+    values[f"c.{instance}.xcbh.c1"] = UNIT / 2
+    values[f"c.{instance}.xcbq.c1"] = UNIT / 4
     return values
 
 
 def test_array_capacitances_sum_each_bit():
+    devices = model_blocks.subckt_devices(SCHEMATIC.read_text())
     values = listing("xarrn")
     values.update(listing("xarrp", caps_per_unit=2 * UNIT))
-    caps = model_blocks.array_capacitances(values, "xarrn")
+    caps = model_blocks.array_capacitances(values, "xarrn", devices)
     assert caps["b11"] == pytest.approx(128 * UNIT)
     assert caps["b4"] == pytest.approx(UNIT)
     assert caps["b3"] == pytest.approx(8 * UNIT)
     assert caps["bt"] == pytest.approx(UNIT / 4)
-    assert model_blocks.array_capacitances(values, "xarrp")["b11"] == pytest.approx(256 * UNIT)
+    assert caps["bridge"] == pytest.approx(UNIT)
+    assert caps["top_wiring"] == caps["lsb_wiring"] == 0
+    assert model_blocks.array_capacitances(values, "xarrp", devices)["b11"] == pytest.approx(256 * UNIT)
 
 
 def test_array_capacitances_refuse_a_missing_bit_or_a_stranger():
+    devices = model_blocks.subckt_devices(SCHEMATIC.read_text())
     values = listing("xarrn")
     del values["c.xarrn.xcb4_0.c1"]
     with pytest.raises(model_blocks.BlockRunFailed):
-        model_blocks.array_capacitances(values, "xarrn")
+        model_blocks.array_capacitances(values, "xarrn", devices)
     values = listing("xarrn")
     values["c.xarrn.xextra.c1"] = 1e-15
     with pytest.raises(model_blocks.BlockRunFailed):
-        model_blocks.array_capacitances(values, "xarrn")
+        model_blocks.array_capacitances(values, "xarrn", devices)
+
+
+EXTRACTED = """* dac_array, extracted
+.subckt dac_array TOP LSB B11 B10 B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 BH BQ VSSA
+X0 TOP B11 cap_cmim l=6u w=6u
+X1 TOP B10 cap_cmim l=6u w=6u
+X2 TOP B9 cap_cmim l=6u w=6u
+X3 TOP B8 cap_cmim l=6u w=6u
+X4 TOP B7 cap_cmim l=6u w=6u
+X5 TOP B6 cap_cmim l=6u w=6u
+X6 TOP B5 cap_cmim l=6u w=6u
+X7 TOP B4 cap_cmim l=6u w=6u
+X8 VSSA VSSA cap_cmim l=6u w=6u
+X9 TOP LSB cap_cmim l=6.26u
++ w=6u
+X10 LSB B3 cap_cmim l=6u w=6u
+X11 LSB B2 cap_cmim l=6u w=6u
+X12 LSB B1 cap_cmim l=6u w=6u
+X13 LSB B0 cap_cmim l=6u w=6u
+X14 LSB BH cap_cmim l=3u w=6u
+X15 LSB BQ cap_cmim l=1.5u w=6u
+X16 LSB VSSA cap_cmim l=1.5u w=6u
+Cw0 B11 TOP 1.5e-13
+Cw1 B3 TOP 1e-16
+Cw2 B11 LSB 2e-16
+Cw3 LSB TOP 3e-15
+Cw4 TOP VSSA 1.8e-14
+Cw5 TOP untied_substrate 1.2e-14
+Cw6 LSB untied_substrate 8e-15
+Cw7 B11 B10 7e-13
+Cw8 B0 VSSA 2e-15
+Rsubstrate untied_substrate 0 1m
+.ends dac_array
+"""
+
+
+def extracted_listing(instance):
+    values = {f"c.{instance}.x{index}.c1": UNIT for index in range(16)}
+    values.update({f"c.{instance}.x14.c1": UNIT / 2, f"c.{instance}.x15.c1": UNIT / 4, f"c.{instance}.x16.c1": UNIT / 4})
+    for line in EXTRACTED.splitlines():
+        if line.startswith("Cw"):
+            name, _, _, farads = line.split()
+            values[f"c.{instance}.{name.lower()}"] = float(farads)
+    return values
+
+
+def test_array_capacitances_place_extracted_devices_by_their_nets():
+    devices = model_blocks.subckt_devices(EXTRACTED)
+    assert devices["x9"] == ("top", "lsb", "cap_cmim")
+    caps = model_blocks.array_capacitances(extracted_listing("xarrp"), "xarrp", devices)
+    assert caps["b10"] == pytest.approx(UNIT)
+    assert caps["bridge"] == pytest.approx(UNIT + 3e-15)
+    assert caps["bt"] == pytest.approx(UNIT / 4)
+    assert caps["top_wiring"] == pytest.approx(30e-15)
+    assert caps["lsb_wiring"] == pytest.approx(8e-15)
+
+    # couplings across the bridge count in their bit by the lsb node's total against the bridge
+    total_lsb = UNIT + 3e-15 + 4 * UNIT + UNIT / 2 + UNIT / 4 + UNIT / 4 + 8e-15 + 2e-16
+    ratio = total_lsb / (UNIT + 3e-15)
+    assert caps["b11"] == pytest.approx(UNIT + 1.5e-13 + 2e-16 / ratio)
+    assert caps["b3"] == pytest.approx(UNIT + 1e-16 * ratio)
+
+
+def test_crossed_couplings_keep_the_top_node_steps():
+    """The model's gains from the folded bits match the two-node equations with the couplings in place."""
+    values = extracted_listing("xarrp")
+    devices = model_blocks.subckt_devices(EXTRACTED)
+    caps = model_blocks.array_capacitances(values, "xarrp", devices)
+    bridge = UNIT + 3e-15
+    top_outside, lsb_outside = 20e-15, 3e-15
+    total_top = 8 * UNIT + 1.5e-13 + 1e-16 + bridge + 30e-15 + top_outside
+    total_lsb = bridge + 4 * UNIT + UNIT + 2e-16 + 8e-15 + lsb_outside
+    determinant = total_top * total_lsb - bridge ** 2
+    true_gains = {"b10": UNIT * total_lsb / determinant,
+                  "b11": ((UNIT + 1.5e-13) * total_lsb + 2e-16 * bridge) / determinant,
+                  "count": (4 * UNIT * bridge + 1e-16 * total_lsb) / determinant,
+                  "b3": (UNIT * bridge + 1e-16 * total_lsb) / determinant}
+
+    top, lsb = model_blocks.node_parasitics(caps, true_gains["b10"], true_gains["count"])
+    model_top = top + caps["bridge"] + sum(caps[f"b{bit}"] for bit in model_blocks.MSB_BITS)
+    model_lsb = lsb + caps["bridge"] + sum(caps[name] for name in model_blocks.LSB_NAMES)
+    model_determinant = model_top * model_lsb - caps["bridge"] ** 2
+    assert model_top == pytest.approx(total_top, rel=1e-5)
+    assert model_lsb == pytest.approx(total_lsb, rel=1e-5)
+    assert caps["b11"] * model_lsb / model_determinant == pytest.approx(true_gains["b11"], rel=1e-5)
+    # the fold reckons the lsb node without the 3 fF outside the array, 1% off on a 0.1 fF coupling
+    assert caps["b3"] * caps["bridge"] / model_determinant == pytest.approx(true_gains["b3"], rel=2e-4)
+    with pytest.raises(model_blocks.BlockRunFailed):
+        model_blocks.array_capacitances({"c.xarrp.cw9": 1e-15, **values}, "xarrp", devices)
+
+
+def test_a_coupling_to_an_unknown_net_is_refused():
+    text = EXTRACTED.replace("Cw8 B0 VSSA", "Cw8 TOP stray")
+    values = extracted_listing("xarrp")
+    with pytest.raises(model_blocks.BlockRunFailed):
+        model_blocks.array_capacitances(values, "xarrp", model_blocks.subckt_devices(text))
 
 
 # sampler tracking
