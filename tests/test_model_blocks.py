@@ -205,15 +205,17 @@ def test_crossed_couplings_keep_the_top_node_steps():
     assert caps["b11"] * model_lsb / model_determinant == pytest.approx(true_gains["b11"], rel=1e-5)
     # the fold reckons the lsb node without the 3 fF outside the array, 1% off on a 0.1 fF coupling
     assert caps["b3"] * caps["bridge"] / model_determinant == pytest.approx(true_gains["b3"], rel=2e-4)
-    with pytest.raises(model_blocks.BlockRunFailed):
-        model_blocks.array_capacitances({"c.xarrp.cw9": 1e-15, **values}, "xarrp", devices)
 
 
-def test_a_coupling_to_an_unknown_net_is_refused():
+def test_an_unknown_net_or_device_is_refused():
     text = EXTRACTED.replace("Cw8 B0 VSSA", "Cw8 TOP stray")
     values = extracted_listing("xarrp")
     with pytest.raises(model_blocks.BlockRunFailed):
         model_blocks.array_capacitances(values, "xarrp", model_blocks.subckt_devices(text))
+    with pytest.raises(model_blocks.BlockRunFailed):
+        model_blocks.array_capacitances({"c.xarrp.cw9": 1e-15, **values}, "xarrp", model_blocks.subckt_devices(EXTRACTED))
+    with pytest.raises(model_blocks.BlockRunFailed):
+        model_blocks.subckt_devices(EXTRACTED.replace(".ends dac_array", ""))
 
 
 # sampler tracking
