@@ -57,11 +57,17 @@ LSB_GAP = 4.0
 # the bridge keeps the unit's width, and its length is set from the extracted lsb node
 BRIDGE_L = 6.26
 CENTRE = (7, 8)
+# the dummy ring stands 6 um further out than the pitch, to make room for the guard below the
+# sheet's edge (see the guard segments)
+RING_OUT = 6.0
 
 
 def origin(column, row):
     shift = LSB_GAP * (column >= LSB_COLUMNS[0]) + LSB_SHIFT * (column >= LSB_COLUMNS[1])
-    return column * PITCH + shift, row * PITCH
+    x, y = column * PITCH + shift, row * PITCH
+    x += RING_OUT * ((column > LSB_COLUMNS[1]) - (column < 0))
+    y += RING_OUT * ((row >= ROWS) - (row < 0))
+    return x, y
 
 
 # common-centroid assignment of the msb units
@@ -269,15 +275,17 @@ for cell in nets:
 SLOTS = [-0.4 + 0.42 * index for index in range(5)] + [UNIT + 0.4 - 0.42 * index for index in range(5)]
 BUS_NETS = MSB_NETS + LSB_NETS
 BUS_PITCH, BUS_W = 1.6, 1.0
-bus_top = -PITCH - PITCH / 2 - 1.5
+bus_top = -PITCH - PITCH / 2 - 1.5 - RING_OUT
 bus_y = {net: bus_top - BUS_W / 2 - index * BUS_PITCH for index, net in enumerate(BUS_NETS)}
 bus_span = {}
+track_x = {}
 
 for column in range(LSB_COLUMNS[1] + 1):
     column_nets = sorted({nets[column, row] for row in range(ROWS)} & set(BUS_NETS), key=BUS_NETS.index)
     x0, _ = origin(column, 0)
     for slot, net in zip(SLOTS, column_nets):
         x = x0 + slot
+        track_x.setdefault(column, {})[net] = x
         vias = []
         for row in range(ROWS):
             if nets[column, row] != net:
@@ -296,8 +304,73 @@ for column in range(LSB_COLUMNS[1] + 1):
         low, high = bus_span.get(net, (x, x))
         bus_span[net] = (min(low, x), max(high, x))
 
+
+
+def via4(x, y):
+    box("v4", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+# guard below the sheet's edge
+# The fringe of the TopMetal1 sheet's outer edge reached the dummies and the substrate (about
+# 18 fF to VSSA and 12 fF to the substrate on the extraction), a top-plate parasitic that costs
+# gain. A Metal5 guard 0.24 um outside the edge units' bottom plates takes that fringe onto
+# bottom-plate nets instead, where it is weight. It is 4.98 um wide, just under the wide-metal
+# width, and keeps 1 um from the dummies. The guard is cut into segments, one bit each, with
+# lengths set on the extraction so that every bit's fringe to the top plate stays in proportion
+# to its units (within 0.12 fF of its share). The left side is bit 11, tied to column 0's bit-11
+# track by a Metal4 spur; the top and bottom segments land on a Via4 over a track of their bit,
+# the top ones on a track carried up through the top row. The side that faces the lsb columns
+# has no guard, since it would couple to the lsb node.
+GUARD_IN = MARGIN + 0.24
+GUARD_W = 4.98
+top_y = (ROWS - 1) * PITCH + UNIT
+right_x = (COLUMNS - 1) * PITCH + UNIT
+GUARD_SEGMENTS = {
+    "top": [("B10", -MARGIN, 67.5), ("B11", 67.74, right_x + MARGIN)],
+    "bottom": [
+        ("B10", -MARGIN, 7.8), ("B8", 8.04, 12.0), ("B7", 12.24, 24.8), ("B9", 25.04, 56.3),
+        ("B5", 56.54, 60.5), ("B9", 60.74, 76.5), ("B11", 76.74, 86.5), ("B6", 86.74, 91.5),
+        ("B8", 91.74, 106.0), ("B10", 106.24, right_x + MARGIN),
+    ],
+}
+
+left = (-GUARD_IN - GUARD_W, -GUARD_IN)
+box("m5", left[0], -GUARD_IN - GUARD_W, left[1], top_y + GUARD_IN + GUARD_W)
+spur_y = 8 * PITCH + UNIT / 2
+box("m4", left[0] + 0.5, spur_y - 0.15, track_x[0]["B11"] + 0.1, spur_y + 0.15)
+for index in range(3):
+    via4(left[0] + 1.0 + 0.5 * index, spur_y)
+
+for name, (low, high) in (("bottom", (-GUARD_IN - GUARD_W, -GUARD_IN)), ("top", (top_y + GUARD_IN, top_y + GUARD_IN + GUARD_W))):
+    middle = (low + high) / 2
+    for net, start, end in GUARD_SEGMENTS[name]:
+        box("m5", start, low, end, high)
+        # the first column whose track of this bit lies inside the segment
+        x = next(track_x[column][net] for column in sorted(track_x)
+                 if net in track_x[column] and start + 0.3 <= track_x[column][net] <= end - 0.3)
+        if name == "top":
+            box("m4", x - 0.1, 0.0, x + 0.1, middle + 0.3)
+        via4(x, middle)
+
+# gap shields
+# Each 0.24 um gap between two msb bottom plates showed the sheet the substrate. Each unit owns the
+# gap on its right, shielded by a Metal4 strip beside its unused right track slots, and the gap
+# above it, shielded by a Metal3 strip that reaches its plate through a Metal4 landing in the
+# trackless middle of the cell. The units of the top row and the right column have no such gap.
+for column in range(COLUMNS):
+    for row in range(ROWS):
+        x0, y0 = origin(column, row)
+        if column + 1 < COLUMNS:
+            box("m4", x0 + 6.0, y0 - 1.0, x0 + 7.25, y0 + 6.76)
+            via4(x0 + 6.3, y0 + 3.0)
+        if row + 1 < ROWS:
+            box("m3", x0 - MARGIN + 0.12, y0 + 6.74, x0 + UNIT + MARGIN - 0.12, y0 + 7.26)
+            box("m4", x0 + 2.8, y0 + 5.9, x0 + 3.2, y0 + 7.2)
+            via4(x0 + 3.0, y0 + 6.2)
+            box("v3", x0 + 2.905, y0 + 6.905, x0 + 3.095, y0 + 7.095)
+
 # buses below the ring, each bit's pin at its left end
-left_edge = -PITCH - PITCH / 2 - 0.5
+left_edge = -PITCH - PITCH / 2 - 0.5 - RING_OUT
 for net, (low, high) in bus_span.items():
     box("m3", left_edge, bus_y[net] - BUS_W / 2, high + 0.5, bus_y[net] + BUS_W / 2)
     label("m3", net, left_edge + 0.5, bus_y[net], 0.8, 0.8)
