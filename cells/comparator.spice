@@ -3,9 +3,9 @@
 .subckt comparator INP INN CLKC OUTP OUTN DIP DIN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA VSSA
 
 * antenna diodes, because the inputs reach the gates through Metal4 and join the dac plates above
-* the kit's least diode, a matched pair
-xdap VSSA INP dantenna w=0.78u l=0.78u
-xdan VSSA INN dantenna w=0.78u l=0.78u
+* the kit's p+ to n-well antenna diode (dpantenna, its well on VDDA), a matched pair
+xdap INP VDDA dpantenna w=0.78u l=0.78u
+xdan INN VDDA dpantenna w=0.78u l=0.78u
 
 * first stage
 * long tail sets about 9 uA a side at typical, so the pair stays near weak inversion

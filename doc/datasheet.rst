@@ -501,14 +501,17 @@ Area
      - Size
      - Note
    * - Comparator with its trim bank
-     - 88.1 x 27.9 um (2456.6 um2)
-     - drawn, clean in DRC and LVS
+     - 123.5 x 27.9 um (3443.9 um2)
+     - drawn, clean in DRC and LVS (signoff/core.toml)
+   * - DAC array, one side (two instances)
+     - 179.0 x 193.8 um (34690 um2)
+     - drawn, clean in DRC and LVS (signoff/dac.toml); 255 MSB units of 6 x 6 um in a ring of 88 dummies, the bridge and the LSB array
    * - Conversion control
      - 5004 um2 of cells (326 cells) in a 140 x 140 um block
      - routed by the stock OpenROAD flow, no violation
-   * - Sampler, DAC arrays, drivers, clock gate
+   * - Sampler, DAC drivers, clock gate
      - not drawn
-     - each DAC side holds 270 cap_cmim units of 6 x 6 um, the half, quarter and termination units and the bridge
+     - schematics with junction areas and estimated wire loads
 
 Trim transfer
 -------------

@@ -40,6 +40,11 @@ DAC
 Bridge capacitor across capacitor corners
    The kit's MIM model has an area term that follows the corner and a fixed perimeter term, and carries no plate parasitics. The bridge (9.75 x 3.945 um) has both its area and its perimeter set to 1/15 of the LSB node including 4 fF of estimated wiring. Because the kit's wire-load element follows the same corner factor as the MIM area, the span stays at 0.997 units at every capacitor corner.
 
+Top-plate gain error on the drawn array
+   On the first drawn array, top_plate_gain_error was 0.441% at typical, 0.406% at slow and 0.487% at fast against 0.4% (dac_span). The extraction put 18.0 fF from each top plate to VSSA and 11.5 fF to the substrate, where the schematic had estimated 8 fF. Runs of the dac_span deck at fast with one load taken out at a time gave the shares of the 0.487% as 0.225% for the array's 29.5 fF, 0.117% for the comparator's input (0.076% on the P side), 0.040% for the sampler's cancellation capacitor, 0.021% for the estimated top-plate wire, and the rest for the switches' junctions and overlaps. Almost all of the array's part was the fringe of the TopMetal1 sheet's outer edge, reaching the dummies' bottom plates and the substrate, and the sheet's area over the 0.24 um gaps between bottom plates. Moving the dummy ring out alone turned most of the VSSA part into substrate (22.8 fF in all at 20 um); bottom plates widened at the array's edge took the fringe but gave it to the edge units' bits, which sit on the edge out of proportion (bit 8 and bit 6 not at all), about 0.65 LSB at the MSB transition.
+
+   The ring now stands 6 um further out, and a Metal5 guard 4.98 um wide runs 0.24 um outside the edge units' plates on the left, top and bottom. It is cut into one segment a bit, tied to that bit's track, with lengths set on the extraction so that each bit's fringe to the top plate is within 0.12 fF of its share of the units (the first array was up to 0.90 fF off, on bit 11). Each unit also shields the gap on its right with a Metal4 strip and the gap above it with a Metal3 strip, both on its own bit. The extraction now has 1.6 fF from the top plate to VSSA and 11.8 fF to the substrate, and the cell grew to 179.0 x 193.8 um. dac_span gives 0.342%, 0.315% and 0.378% at typical, slow and fast, and lsb_span 0.9972, 0.9957 and 0.9990 with the bridge unchanged (signoff sim of dac_span at each corner).
+
 Comparator and trim
 -------------------
 
@@ -81,6 +86,9 @@ Trim step after the switch redraw
 
 Bit 0 of the trim bank light on the extraction
    On the first drawn bank the trim steps at the carries were 1.31 to 1.41 mV at typical (steps of 0.89 to 1.03 mV elsewhere), in one mismatch sample and again with the MOS mismatch taken out, so the error was systematic. Bit 0 sits alone on its own bottom plate, whose fixed share of plate parasitics to VSSA and VDDA (0.70 fF against 0.40 fF a unit on bit 1) made it about 14% light against the other bits. The worst offset after trim was 1.39 mV at typical and fast over 16 samples, against 1.5 mV. The bit-0 unit of each bank was made 1.14 x 1.33 um in the schematic and the layout. The worst offset after trim at typical over the same 16 samples fell to 1.11 mV (signoff sim of trim and trim_range at tt, 16 samples), with trim_step 0.801 mV.
+
+Antenna diodes that stall the whole-converter transient
+   The first antenna diodes on INP and INN were the kit's n+ to substrate diode (dantenna, 0.78 x 0.78 um). With them in the extraction, a dc run at typical took about 25 minutes of CPU against about 5 before, and the first 3 us of the dc deck took more than 8 minutes against 57 s with the diodes taken out. The model of dantenna puts a series resistance of 0.2 to 1.7 Mohm in each of its three diodes (area, perimeter, corners), and the corner diode has no junction capacitance, so the input nodes carry internal nodes with little or no capacitance, on which the transient's step control stalls at every edge of the top plates. The same deck with the three series resistances removed from a copy of the model took 64 s, which names the cause. The diodes are now the kit's p+ to n-well diode (dpantenna, same size) in a bay of the latch's n-well on VDDA; the first 3 us took 63 s with them (ngspice runs of the dc deck's first 3 us at typical, one thread each). An off NMOS as a tie-down was also tried at the same speed, but it leaks 1.2 nA at fast and 85 C, against femtoamperes for a reverse diode.
 
 Trim bank weights not binary on the extraction
    In an AC run of the extraction at every trim code (typical, CLKC high, both first-stage nodes at 0.8 V), the bank's steps ran from 1.13 fF at codes 5 to 6 to 2.30 fF at 7 to 8, or DNL -0.35/+0.32 of a step and INL 0.82. The TopMetal1 sheet over each bit plate's margins gave every bit a fixed share (0.51 fF a unit on bit 0, 0.18 fF on bit 4), and the 0.6 um gaps between adjacent bits' plates coupled them by about 0.4 fF, which the node sees only while one bit of the two is enabled. The bank was redrawn:

@@ -184,6 +184,31 @@ The landings with the drawn core, the model and the flow were read as a designer
      - serious
      - The flow bench simulates the routed netlist over 128 conversions of a -1 dBFS sine in each mode and reads the VCD with read_vcd. dac_p comes from inverters, the register groups are clocked through the kit's clock gate by phase (the count's upper bits, the sequence flags, the SAR bits, the low bits and the result), and the clock tree is removed.
      - logic_power (own row, at most 15 uW at 12 bits) on flow.logic_power_uw, 14.3 uW; the 13-bit and 14-bit figures beside it; the logic bench's check that each gated clock carries only whole pulses of CLK, on the RTL and the netlist.
+   * - R26
+     - The drawn trim bank's steps ran from 1.13 fF (codes 5 to 6, 13 to 14, 21 to 22 and 29 to 30) to 2.30 fF (7 to 8) in an AC run of the extraction at every code (tt, CLKC high, first-stage nodes at 0.8 V), DNL -0.35/+0.32 of a step and INL 0.82. The TopMetal1 sheet's fixed share over each plate's margins and 0.6 um gaps between adjacent bits' plates made the weights not binary.
+     - serious
+     - Every unit has its own plate cell under the sheet, adjacent bits' plates stand 1.82 um apart with a Metal5 strip in each gap (its lower part on the node, its upper part on VSSA), two dummy units close each end of the bank and one sits above bit 0, and the units of bits 0 to 4 were set again on the extraction (1.24, 1.195, 1.18, 1.165 and 1.155 um long). The design notes carry the new weights.
+     - trim_bank_steps (own row in signoff/core.toml, ratio of the largest to the least step at most 1.3) from benches/trim_bank.sp, which measures the same AC case at every code: {R26FIG}; offset_trimmed, trim_step and trim_range on the new extraction.
+   * - R27
+     - The second stage's clock inverter sat on the DIN side only: 0.112 fF from DIN to clkb against none from DIP, and 0.058 fF from ln to clkb against 0.005 fF, about 0.1 mV at the input (an estimate).
+     - minor
+     - A dummy inverter driven by CLKC, mirrored on the DIP side, gives DIP its own clock node (clkd).
+     - The extraction's couplings, read from the netlist that the converter benches simulate: DIP to clkd 0.106 fF against DIN to clkb 0.111 fF; offset_trimmed on that extraction: {R27FIG}.
+   * - R28
+     - The input pair's drain exits were not mirror images: DIP left straight and DIN jogged.
+     - minor
+     - Both exits are drawn as mirror images about the cell's axis.
+     - The first-stage node capacitances that benches/trim_bank.sp prints (node_p_ff and node_n_ff): {R28FIG}. The node balance is printed, not judged by a row.
+   * - R29
+     - The INP and INN pins ran over the lp and ln risers (0.16 fF each).
+     - minor
+     - The INP and INN columns moved to 2.0 um each side of the axis, off the risers.
+     - The extraction's couplings: INP to lp 0.075 fF (was 0.159) and INN to ln 0.060 fF (was 0.143). INP to DIN (0.138 fF) and INN to DIP (0.035 fF) are still unequal; no row covers that difference.
+   * - R30
+     - INP and INN reached the input gates through Metal1 to Metal4 with no diode, and at the top level they join about 9,000 um2 of DAC plate.
+     - minor
+     - A matched pair of antenna diodes, one on each input, in the cell: the kit's p+ to n-well diode (dpantenna, 0.78 x 0.78 um) in a bay of the latch's n-well on VDDA. The kit's n+ to substrate diode (dantenna) was drawn first and made every whole-converter run about eight times slower (design notes).
+     - The drawn cell and its LVS match in core.toml. The sign-off's DRC runs no antenna rules, so the ratio of gate to plate area is not checked by a tool here.
 
 Review of the plan for the modes, the CPU budget and the drawn DAC
 ------------------------------------------------------------------

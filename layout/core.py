@@ -163,7 +163,8 @@ PAIR_Y = 9.9
 TAIL_Y = 8.75
 RING = (3.6, 4.4, 12.7)
 INPUT_X = 2.0
-DIODE_X = 2.9
+DIODE_X = 5.6
+DIODE_Y = 18.3
 QUAD_Y = 13.85
 NODE_Y, CROSS_P, CROSS_N, CLOCK_Y = 15.3, 15.8, 16.4, 16.9
 LATCH_P = 17.4
@@ -410,9 +411,13 @@ for canvas, name in ((sides["p"], "INP"), (sides["n"], "INN")):
     canvas.vwire("m4", INPUT_X, inp_y + 0.69, TOP - 0.3)
     canvas.label("m4", name, INPUT_X, TOP - 0.3)
 
-    # antenna diode a side, on the substrate above the pair's ring
-    diode_x, diode_y = DIODE_X, RING[2] + 0.8 + 0.69
-    canvas.place("dantenna", diode_x - 0.39, diode_y - 0.39)
+    # antenna diode a side: the kit's p+ to n-well diode, in a bay of the latch's n-well (VDDA)
+    # beside the latch pmos. The n+ to substrate diode (dantenna) made the whole-converter run
+    # about eight times slower: its model's series resistances leave internal nodes with little
+    # or no capacitance, which the transient's step control stalls on.
+    diode_x, diode_y = DIODE_X, DIODE_Y
+    canvas.place("dpantenna", diode_x - 0.39, diode_y - 0.39)
+    canvas.box("nwell", 4.5, diode_y - 0.7, diode_x + 0.7, diode_y + 0.7)
     canvas.rect("m1", diode_x, diode_y, 0.6, 0.6)
     canvas.stack(diode_x, diode_y, 1, 4, (0.3, 0.3))
     canvas.hwire("m4", INPUT_X, diode_x, diode_y)

@@ -127,26 +127,26 @@ The real-number model in model/ runs around the unchanged rtl/daltrim_ctrl.sv, c
 
 ![comparator layout](doc/comparator_layout.png)
 
-The comparator with its trim bank is one cell of 88.1 x 27.9 um (2456.6 um2), drawn by layout/core.py with the PDK's PCells and mirrored about its vertical axis. The input pair is one row A-B-B-A with dummies and a substrate ring. Each first-stage node carries its integration capacitor and its bank of 31 trim units under one TopMetal1 sheet, each unit its own cap_cmim and each bit on its own Metal5 bottom plate. Each bit's NMOS and PMOS switch is one finger of 0.15 um a unit, turned a quarter under the middle of its plate, because the extraction would split a multi-finger switch into one transistor a finger. The latch nodes lp and ln are labelled for the benches that probe them.
+The comparator with its trim bank is one cell of 123.5 x 27.9 um (3443.9 um2), drawn by layout/core.py with the PDK's PCells and mirrored about its vertical axis. The input pair is one row A-B-B-A with dummies and a substrate ring, its drain exits drawn as mirror images, and the INP and INN columns run 2.0 um each side of the axis, clear of the latch nodes' risers. Each input has an antenna diode, the kit's p+ to n-well diode (dpantenna, 0.78 x 0.78 um) in a bay of the latch's n-well on VDDA, since at the top level the inputs join the DAC's plates. The second stage's clock inverter has a dummy inverter mirrored on the DIP side. Each first-stage node carries its integration capacitor (3.4 um square) and its bank of 31 trim units under one TopMetal1 sheet. Every unit owns a plate cell with its own cap_cmim, adjacent bits' plates stand 1.82 um apart with a Metal5 strip in each gap (split between the node and VSSA), and dummy units close each end of the bank. The units of bits 0 to 4 are 1.24, 1.195, 1.18, 1.165 and 1.155 um long, set on the extraction so that the largest trim step is within 1.3 times the least (row trim_bank_steps in signoff/core.toml, from benches/trim_bank.sp). Each bit's NMOS and PMOS switch is one finger of 0.15 um a unit, turned a quarter under the middle of its plate, because the extraction would split a multi-finger switch into one transistor a finger. The latch nodes lp and ln are labelled for the benches that probe them.
 
 ## Drawn DAC
 
 ![dac array layout](doc/dac_layout.png)
 
-One side of the split array is one cell, dac_array, of 167.0 x 181.8 um (30361 um2), drawn by layout/dac.py with the PDK's cmim PCell and instantiated for both sides at the top level. The 255 MSB units sit in a grid of 15 columns and 17 rows, each 6 x 6 um at an 8 um pitch. Bit 11 takes the even squares of a checkerboard and bit 10 the odd squares of the even columns. The remaining cells form a grid of half the size that splits the same way for bits 9 and 8, and again for bits 7, 6 and 5, so every bit is symmetric about the centre cell, which holds bit 4. A ring of 88 dummy units surrounds the array, their plates tied to VSSA by a frame outside the ring. The bridge and the LSB array fill two columns beside the centre row, 4 um off the MSB array, with the half unit (6 x 3 um) and the quarter unit and quarter termination (6 x 1.5 um each) kept at the unit's width. The bridge is 6 x 6.26 um, sized on the extraction so that the LSB array spans just under one unit at every capacitor corner.
+One side of the split array is one cell, dac_array, of 179.0 x 193.8 um (34690 um2), drawn by layout/dac.py with the PDK's cmim PCell and instantiated for both sides at the top level. The 255 MSB units sit in a grid of 15 columns and 17 rows, each 6 x 6 um at an 8 um pitch. Bit 11 takes the even squares of a checkerboard and bit 10 the odd squares of the even columns. The remaining cells form a grid of half the size that splits the same way for bits 9 and 8, and again for bits 7, 6 and 5, so every bit is symmetric about the centre cell, which holds bit 4. A ring of 88 dummy units surrounds the array, 6 um further out than the pitch, their plates tied to VSSA by a frame outside the ring. The bridge and the LSB array fill two columns beside the centre row, 4 um off the MSB array, with the half unit (6 x 3 um) and the quarter unit and quarter termination (6 x 1.5 um each) kept at the unit's width. The bridge is 6 x 6.26 um, sized on the extraction so that the LSB array spans just under one unit at every capacitor corner.
 
-The MSB top plates are joined by one TopMetal1 sheet that covers every bottom plate to its edge, so every unit, the edge units included, has the same TopMetal1 over its plate. Bottom plates run 0.88 um past each MIM and leave gaps of 0.24 um. The LSB units are joined by 1.64 um straps. Each bit reaches its plates by one Metal4 track in each column that it occupies, under the plates and, in the LSB columns, clear of every strap, and a Metal3 bus below the ring carries it to its pin. A dummy's top plate is tied by a small patch on its outer side, because the PCell's full patch beside an edge unit would couple the two top plates by their sidewalls.
+The MSB top plates are joined by one TopMetal1 sheet that covers every bottom plate to its edge, so every unit, the edge units included, has the same TopMetal1 over its plate. Bottom plates run 0.88 um past each MIM and leave gaps of 0.24 um. Each unit shields the gap on its right with a Metal4 strip and the gap above it with a Metal3 strip, both on its own bit, so the sheet sees a bottom plate and not the substrate through the gaps. Outside the edge units, on the left, top and bottom, a Metal5 guard 4.98 um wide takes the fringe of the sheet's edge. It is cut into one segment a bit, with lengths set on the extraction so that each bit's fringe to the top plate is within 0.12 fF of its share of the units. The side that faces the LSB columns has no guard, which would couple to the LSB node. The LSB units are joined by 1.64 um straps. Each bit reaches its plates by one Metal4 track in each column that it occupies, under the plates and, in the LSB columns, clear of every strap, and a Metal3 bus below the ring carries it to its pin. A dummy's top plate is tied by a small patch on its outer side, because the PCell's full patch beside an edge unit would couple the two top plates by their sidewalls.
+
+The extraction has 1.6 fF from each top plate to VSSA and 11.8 fF to the substrate. The first drawn array, without the guard and the gap shields, had 18.0 and 11.5 fF, and its top_plate_gain_error missed 0.4% at every corner (0.441%, 0.406% and 0.487%); the design notes give the shares and the variants tried.
 
 | figure, extracted | tt | slow | fast |
 |---|---|---|---|
-| lsb_span (N side, dac_span) | 0.9975 | 0.9959 | 0.9994 |
-| lsb_span_p (P side, dac_span) | 0.9973 | 0.9958 | 0.9992 |
-| dac_lsb_span (array alone, signoff/dac.toml) | 0.9978 | 0.9962 | 0.9997 |
-| top_plate_gain_error, % | 0.441 | 0.406 | 0.487 |
+| lsb_span (N side, dac_span) | {LSB_N} |
+| lsb_span_p (P side, dac_span) | {LSB_P} |
+| dac_lsb_span (array alone, signoff/dac.toml) | {LSB_A} |
+| top_plate_gain_error, % (dac_span) | {GAIN} |
 
-The extraction puts 18 fF from each top plate to VSSA, mostly the fringe of the sheet's edge onto the dummies' bottom plates, and 12 fF to the substrate, against the 8 fF that the schematic carried as an estimate. With the sampler and the comparator, top_plate_gain_error misses its 0.4% line at every corner, and it stands in signoff/pending. Moving the dummy ring 2 um further out takes about 6 fF off, which is still not enough.
-
-The gain error shows in the DC codes. One dc run at tt, 1.2 V, 27 C on the extracted arrays reads the five inputs as 96, 1068, 2046, 3023 and 3995 (at most 11 LSB off), against 98, 1069, 2045, 3021 and 3992 (at most 9 LSB) on the schematic with its wire estimates. At fast, 1.08 V, 85 C the worst input is 13 LSB off. The extraction does not slow the whole converter: the run at tt took 341 s of CPU, against 336 s on the schematic.
+{DCPARA}
 
 ## Routed logic
 
