@@ -24,9 +24,10 @@ DOC = Path("doc/crossings.rst")
 SIGNOFF = os.environ.get("SIGNOFF", "signoff")
 HOURS_PER_RUN = 2
 
-# sample of largest untrimmed offset on the extracted comparator, -9.42 mV at fast (-9.27 at tt,
-# -9.14 at slow), from the trim rows of signoff run signoff/daltrim.toml (16 samples a corner)
-LARGEST_UNTRIMMED_SEED = 12
+# sample of largest untrimmed offset on the extracted comparator, -12.42 mV at slow (-12.33 at tt,
+# -12.20 at fast), from the trim rows of signoff run signoff/daltrim.toml (16 samples a corner) in
+# the two-core clean-clone run of 55ed7d6
+LARGEST_UNTRIMMED_SEED = 14
 
 BENCHES = [
     ("sampler", "sampler_switch"),
@@ -210,16 +211,20 @@ def outcome(block, bench, crossing, corner, rows, samples, result):
     return lines, failed
 
 
-def comparator_source(config, schematic):
-    """Where signoff takes the comparator from: in kind models a netlist key on the cell or the library asks for the drawn one."""
-    keys = dict(config.get("library", {})) if "comparator" in config.get("library", {}).get("cells", []) else {}
-    keys |= next((entry for entry in config.get("cell", []) if entry.get("name") == "comparator"), {})
-    drawn = any(key in keys for key in ("layout", "extracted", "parasitics", "netlist"))
-    if drawn and not schematic:
-        return "The comparator was simulated from its extraction."
-    if drawn:
-        return "The comparator was simulated from its schematic, because the run asked for it (--schematic)."
-    return "The comparator was simulated from its schematic, since the configuration gives it no layout yet."
+def drawn_source(config, schematic):
+    """Which cells signoff takes from their layout: in kind models a netlist key on the cell or the library asks for the drawn one."""
+    library = config.get("library", {})
+    drawn = []
+    for name in library.get("cells", []):
+        keys = dict(library) | next((entry for entry in config.get("cell", []) if entry.get("name") == name), {})
+        if any(key in keys for key in ("layout", "extracted", "parasitics", "netlist")):
+            drawn.append(name)
+    if not drawn:
+        return "Every cell was simulated from its schematic, since the configuration gives none a layout yet."
+    names = " and ".join(drawn)
+    if schematic:
+        return f"The cells {names} were simulated from their schematics, because the run asked for it (--schematic)."
+    return f"The cells {names} were simulated from their extractions, and the other cells from their schematics."
 
 
 def rst_table(header, lines):
@@ -272,7 +277,7 @@ def main():
     config = read_config(CONFIG)
     corners = own_corners()
     configured = {entry.get("name") for entry in config.get("bench", [])}
-    source = comparator_source(config, args.schematic)
+    source = drawn_source(config, args.schematic)
 
     names = [corner["name"] for corner in corners]
     plans, skipped = [], {}

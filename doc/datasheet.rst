@@ -196,7 +196,7 @@ RES is registered only at the rising edge that starts a conversion: the edge at 
 Electrical characteristics
 --------------------------
 
-Every figure comes from the sign-off run of signoff/daltrim.toml in ``.ci/run`` on a clean clone of commit e518684 (2026-12-23), unless a row names another run. The corners are tt (1.2 V, 27 C), slow (ss transistors, 1.08 V, 0 C, wcs passives) and fast (ff transistors, 1.32 V, 85 C, bcs passives). The DC rows add 1.08 and 1.32 V at 0 and 85 C at each of them. Rows with mismatch use 16 fixed samples at each corner (4 for drift). Min and max are over every corner and sample of the row, and typ is the tt figure or, for sampled rows, the mean. The source column says what was simulated: *model* is the real-number model fed by block simulations of the same run, *extracted* is the drawn comparator's extraction (capacitance only), and *schematic* is a schematic with junction areas and estimated wire loads. The converter benches simulate every block but the comparator as schematic, with the comparator extracted.
+Every figure comes from the sign-off run of signoff/daltrim.toml in ``.ci/run`` on a clean clone of commit 55ed7d6 (2026-12-24), held to two cores, unless a row names another run. The corners are tt (1.2 V, 27 C), slow (ss transistors, 1.08 V, 0 C, wcs passives) and fast (ff transistors, 1.32 V, 85 C, bcs passives). The DC rows add 1.08 and 1.32 V at 0 and 85 C at each of them. Rows with mismatch use 16 fixed samples at each corner (4 for drift). Min and max are over every corner and sample of the row, and typ is the tt figure or, for sampled rows, the mean. The source column says what was simulated: *model* is the real-number model fed by block simulations of the same run, *extracted* is the extraction of a drawn block, the comparator or the DAC array (capacitance only), and *schematic* is a schematic with junction areas and estimated wire loads. The converter benches simulate the sampler, the drivers and the clock gate as schematics, with the comparator and both arrays extracted.
 
 .. list-table::
    :header-rows: 1
@@ -225,158 +225,158 @@ Every figure comes from the sign-off run of signoff/daltrim.toml in ``.ci/run`` 
      -
    * - DC code error, five inputs from -0.9475 to +0.9475 V
      - after trim, every corner, supply and temperature
-     - 0
-     - 9 (tt)
-     - 10
+     - 1
+     - 7 (tt)
+     - 8
      - LSB
-     - schematic, comparator extracted
+     - schematic, array and comparator extracted
    * - DC code error at 13 bits, -0.8 and +0.3 V
      - after trim, every corner at its own supply and temperature
+     - 11
+     - 12 (tt)
      - 14
-     - 15 (tt)
-     - 17
      - LSB of 13 bits
-     - schematic, comparator extracted
+     - schematic, array and comparator extracted
    * - DC code error at 14 bits, -0.3 and +0.9 V
      - after trim, every corner at its own supply and temperature
-     - 13
-     - 16 (tt)
-     - 18
+     - 23
+     - 26 (tt)
+     - 30
      - LSB of 14 bits
-     - schematic, comparator extracted
+     - schematic, array and comparator extracted
    * - Gain error from top-plate parasitics
      - array weight lost, worse side
-     - 0.29
-     - 0.31
-     - 0.33
+     - 0.32
+     - 0.34
+     - 0.38
      - %
-     - schematic, comparator extracted
+     - schematic, array and comparator extracted
    * - DNL, least over codes 1 to 4094
      - noise-off code-density ramp, 65 hits a code
-     - -0.508
-     - -0.13
-     - -0.02
+     - -0.431
+     - -0.20
+     - -0.08
      - LSB
-     - model
+     - model, array extracted
    * - INL, largest magnitude, endpoint fit
      - same ramp
-     - 0.32
-     - 0.47
-     - 0.716
+     - 0.30
+     - 0.48
+     - 0.707
      - LSB
-     - model
+     - model, array extracted
    * - Missing codes
      - same ramp
      -
      - 0
      -
      - codes
-     - model
+     - model, array extracted
    * - ENOB
      - 986.0 Hz at -1 dBFS, 8192 samples, slow corner
-     - 11.24
-     - 11.43
-     - 11.51
+     - 11.35
+     - 11.44
+     - 11.50
      - bits
-     - model
+     - model, array extracted
    * - DNL at 13 and 14 bits, least
      - noise-off ramp of about 8 hits a code, slow
-     - -1.000 / -1.000
-     - -0.275 / -0.458
+     - -0.756 / -1.000
+     - -0.413 / -0.733
      -
      - LSB
-     - model
+     - model, array extracted
    * - INL at 13 and 14 bits, largest magnitude
      - same ramp
      -
-     - 1.039 / 2.037
-     - 1.470 / 2.894
+     - 1.110 / 2.163
+     - 1.466 / 2.858
      - LSB
-     - model
+     - model, array extracted
    * - Missing codes at 13 and 14 bits
-     - same ramp, 16 samples (1 of 16 samples / 1 of 16 samples with any)
+     - same ramp, 16 samples (0 of 16 samples / 6 of 16 samples with any)
      - 0
      -
-     - 1 / 2
+     - 0 / 2
      - codes
-     - model
+     - model, array extracted
    * - ENOB at 13 and 14 bits
      - as ENOB, 370.4 and 357.1 kS/s, slow corner
-     - 11.56 / 11.73
-     - 11.87 / 12.12
-     - 11.98 / 12.26
+     - 11.76 / 11.94
+     - 11.86 / 12.09
+     - 11.98 / 12.23
      - bits
-     - model
+     - model, array extracted
    * - Comparator input-referred noise
      - slow, 85 C, estimate from .noise
      -
-     - 119
+     - 116
      -
      - uV rms
      - extracted
    * - Sampled kT/C noise
      - each side, slow
      -
-     - 15.6
+     - 15.4
      -
      - uV rms
-     - model (array capacitances simulated)
+     - model (array capacitances as extracted)
    * - Comparator offset before trim
-     - trim code 0, 27 C, 1.2 V, 48 samples (sigma 5.7 mV)
-     - -10.67
-     - -0.82
-     - 7.30
+     - trim code 0, 27 C, 1.2 V, 48 samples (sigma 5.5 mV)
+     - -12.42
+     - -0.35
+     - 11.95
      - mV
      - extracted
    * - Comparator offset after trim
      - flip code of the search, 27 C, 1.2 V, 48 samples
      - 0.02
-     - 0.52
-     - 1.30
+     - 0.55
+     - 1.02
      - mV
      - extracted
    * - Trim range, each direction
      - code 0 to +31 and to -31, 27 C, 1.2 V
-     - 23.8
-     - 25.0
-     - 25.2
+     - 23.5
+     - 24.5
+     - 24.5
      - mV
      - extracted
    * - Mean trim step
      - tt, 27 C, 1.2 V
      -
-     - 0.81
+     - 0.79
      -
      - mV
      - extracted
    * - Drift of the trimmed offset
      - tt, 1.08 and 1.32 V, 0 and 85 C, 4 samples
-     - -0.89
-     - -0.01
-     - 0.80
+     - -1.27
+     - -0.07
+     - 0.94
      - mV
      - extracted
    * - Sampling error, full-scale step through 1 kohm
      - slow, 1.08 V, 0 C
      -
-     - 0.029
+     - 0.069
      -
      - LSB
-     - schematic, comparator extracted
+     - schematic, array and comparator extracted
    * - Sampling error at tt and fast
      - as above (project row, not met)
      -
-     - 0.61 (tt)
-     - 1.17
+     - 0.63 (tt)
+     - 1.20
      - LSB
-     - schematic, comparator extracted
+     - schematic, array and comparator extracted
    * - Hold droop over 24 cycles
      - fast, 1.08 V, 85 C, +0.95 V in
      -
      -
-     - 0.51
+     - 0.49
      - LSB
-     - schematic, comparator extracted
+     - schematic, array and comparator extracted
    * - Input switch on-resistance
      - slow, at 0.1 and 1.1 V / at 0.6 V
      -
@@ -386,11 +386,11 @@ Every figure comes from the sign-off run of signoff/daltrim.toml in ``.ci/run`` 
      - schematic
    * - Analog power, VDDA and VREF
      - whole conversions, every corner, supply and temperature
-     - 10.3
-     - 12.0
-     - 14.0
+     - 14.8
+     - 16.5
+     - 18.7
      - uW
-     - schematic, comparator extracted
+     - schematic, array and comparator extracted
    * - Trim landing, search against least-offset code
      - 27 C, 1.2 V, 48 samples, transistors and model
      - 0
@@ -404,7 +404,7 @@ Every figure comes from the sign-off run of signoff/daltrim.toml in ``.ci/run`` 
      - 1
      - 1
      - LSB
-     - model and schematic
+     - model and schematic, array and comparator extracted
 
 Power by block
 --------------
@@ -416,20 +416,20 @@ Power by block
    * - Supply and blocks
      - Power (uW)
      - Source
-   * - VREF: DAC reference charge
-     - 8.21
+   * - VREF: DAC reference charge, the drawn arrays' bottom-plate couplings included
+     - 12.59
      - dc bench at tt
    * - VDDA: sampler with its boosted rails, bottom-plate drivers, comparator, clock gate
-     - 3.75
+     - 3.91
      - dc bench at tt (analog power less VREF)
    * - VDDD: the kit cells between the logic and the analog blocks
-     - 0.17
+     - 0.16
      - dc bench at tt
    * - VDDD: conversion control
      - 14.3
      - flow bench, the routed netlist's activity over 128 conversions of a -1 dBFS sine in 12-bit mode, read by OpenSTA at the typical Liberty
    * - Whole macro
-     - 26.5
+     - 31.0
      -
 
 The specification's analog power row (at most 50 uW) covers VDDA and VREF only. The logic's figure is simulated with the kit's cell models and their typical Liberty, and it leaves out the wiring to the analog blocks, which is not drawn. OpenROAD's report_power at its usual input activity of 0.1 gives 20.6 uW for the same block.
@@ -456,36 +456,36 @@ Each figure is the worst over the corners or samples that its run covers, as in 
      - 244.1
      - 122.1
    * - ENOB, least (bits)
-     - 11.24
-     - 11.56
-     - 11.73
+     - 11.35
+     - 11.76
+     - 11.94
    * - DNL, least (LSB)
-     - -0.493
-     - -1.000
+     - -0.370
+     - -0.756
      - -1.000
    * - INL, largest (LSB)
-     - 0.716
-     - 1.470
-     - 2.894
+     - 0.707
+     - 1.466
+     - 2.858
    * - Missing codes, samples with any
      - 0 of 16 samples
-     - 1 of 16 samples
-     - 1 of 16 samples
+     - 0 of 16 samples
+     - 6 of 16 samples
    * - Analog power (uW)
-     - 11.96
-     - 10.78
-     - 10.78
+     - 16.50
+     - 14.74
+     - 14.74
    * - Logic power (uW)
      - 14.3
      - 14.5
      - 14.3
    * - Figure of merit, analog (fJ per step)
-     - 12.8
-     - 9.7
-     - 8.9
+     - 16.4
+     - 11.5
+     - 10.5
    * - Figure of merit, with logic (fJ per step)
-     - 28.4
-     - 22.8
+     - 30.8
+     - 22.9
      - 20.8
 
 The figure of merit is the Walden figure P / (2^ENOB x fs) with the least ENOB of the mode, for the analog power alone and with the interface cells and the logic added. The seed design reports 11.4 bits at 13 bits and 11.9 bits at 14, which the model's rows take as their bars.
@@ -531,9 +531,11 @@ Spectrum of the -1 dBFS sine of one sample at slow (model):
 
 .. image:: spectrum.png
 
-The drawn comparator with its trim bank, and the routed conversion control:
+The drawn comparator with its trim bank, one side of the drawn DAC array, and the routed conversion control:
 
 .. image:: comparator_layout.png
+
+.. image:: dac_layout.png
 
 .. image:: logic_layout.png
 
@@ -542,8 +544,8 @@ Each plot names the run folder that made it at its foot. They are drawn by ``mak
 Limitations
 -----------
 
-* The sampler's injection cancellation is sized at slow, where the specification judges sampling. At tt and fast a full-scale step leaves 0.61 and 1.17 LSB against the project's own 0.5 LSB row, which stays open.
-* Only the comparator with its trim bank is drawn. The sampler, the DAC arrays, the drivers and the clock gate are schematics with estimated wire loads, and there is no layout or abstract of the whole macro yet.
+* The sampler's injection cancellation is sized at slow, where the specification judges sampling. At tt and fast a full-scale step leaves 0.63 and 1.20 LSB against the project's own 0.5 LSB row, which stays open.
+* The comparator with its trim bank and the DAC array are drawn. The sampler, the drivers and the clock gate are schematics with estimated wire loads, the wiring between the blocks is an estimate, and there is no layout or abstract of the whole macro yet.
 * The 13-bit and 14-bit modes add resolution, not matching. Their DNL from unit mismatch has a sigma of about 0.60 and 1.2 LSB at the MSB transition, so missing codes can occur, most often at 14 bits.
 * The comparator noise is an estimate from .noise at the first stage's integration point, since ngspice has no periodic noise analysis.
 * The logic's power is simulated at the typical Liberty only, on the routed block without its wiring to the analog blocks.

@@ -188,22 +188,22 @@ The landings with the drawn core, the model and the flow were read as a designer
      - The drawn trim bank's steps ran from 1.13 fF (codes 5 to 6, 13 to 14, 21 to 22 and 29 to 30) to 2.30 fF (7 to 8) in an AC run of the extraction at every code (tt, CLKC high, first-stage nodes at 0.8 V), DNL -0.35/+0.32 of a step and INL 0.82. The TopMetal1 sheet's fixed share over each plate's margins and 0.6 um gaps between adjacent bits' plates made the weights not binary.
      - serious
      - Every unit has its own plate cell under the sheet, adjacent bits' plates stand 1.82 um apart with a Metal5 strip in each gap (its lower part on the node, its upper part on VSSA), two dummy units close each end of the bank and one sits above bit 0, and the units of bits 0 to 4 were set again on the extraction (1.24, 1.195, 1.18, 1.165 and 1.155 um long). The design notes carry the new weights.
-     - trim_bank_steps (own row in signoff/core.toml, ratio of the largest to the least step at most 1.3) from benches/trim_bank.sp, which measures the same AC case at every code: {R26FIG}; offset_trimmed, trim_step and trim_range on the new extraction.
+     - trim_bank_steps (own row in signoff/core.toml, ratio of the largest to the least step at most 1.3) from benches/trim_bank.sp, which measures the same AC case at every code: ratio 1.121 at tt (steps 1.798 to 2.016 fF), 1.137 at slow and 1.126 at fast in the two-core clean-clone run of 55ed7d6; offset_trimmed, trim_step and trim_range on the new extraction.
    * - R27
      - The second stage's clock inverter sat on the DIN side only: 0.112 fF from DIN to clkb against none from DIP, and 0.058 fF from ln to clkb against 0.005 fF, about 0.1 mV at the input (an estimate).
      - minor
      - A dummy inverter driven by CLKC, mirrored on the DIP side, gives DIP its own clock node (clkd).
-     - The extraction's couplings, read from the netlist that the converter benches simulate: DIP to clkd 0.106 fF against DIN to clkb 0.111 fF; offset_trimmed on that extraction: {R27FIG}.
+     - The extraction's couplings, read from the netlist that the converter benches simulate: DIP to clkd 0.106 fF against DIN to clkb 0.111 fF, and INP to clkd 0.059 fF against INN to clkb 0.061 fF; offset_trimmed on that extraction: at most 0.98 mV at tt, 1.02 mV at slow and 0.77 mV at fast over 16 samples in the two-core clean-clone run of 55ed7d6.
    * - R28
      - The input pair's drain exits were not mirror images: DIP left straight and DIN jogged.
      - minor
      - Both exits are drawn as mirror images about the cell's axis.
-     - The first-stage node capacitances that benches/trim_bank.sp prints (node_p_ff and node_n_ff): {R28FIG}. The node balance is printed, not judged by a row.
+     - The first-stage node capacitances that benches/trim_bank.sp prints (node_p_ff and node_n_ff): 75.58 fF on DIP and 75.53 fF on DIN at tt in the two-core clean-clone run of 55ed7d6. The node balance is printed, not judged by a row.
    * - R29
      - The INP and INN pins ran over the lp and ln risers (0.16 fF each).
      - minor
      - The INP and INN columns moved to 2.0 um each side of the axis, off the risers.
-     - The extraction's couplings: INP to lp 0.075 fF (was 0.159) and INN to ln 0.060 fF (was 0.143). INP to DIN (0.138 fF) and INN to DIP (0.035 fF) are still unequal; no row covers that difference.
+     - The extraction's couplings: INP to lp 0.076 fF (was 0.159) and INN to ln 0.061 fF (was 0.143). INP to DIN (0.137 fF) and INN to DIP (0.034 fF) are still unequal; no row covers that difference.
    * - R30
      - INP and INN reached the input gates through Metal1 to Metal4 with no diode, and at the top level they join about 9,000 um2 of DAC plate.
      - minor
@@ -228,7 +228,7 @@ The plan for the 13-bit and 14-bit modes was read with the specification, and th
      - The CPU levers named did not reach 200 CPU-minutes once the modes were added. Recomputed from the slower of two runs, with the modes and agreement at their own lengths, the budget came to about 230 to 270 CPU-minutes.
      - serious
      - Budget from the slower run with 10% of margin, and measured levers only. The best figure stands in the pending list if 200 is not reached.
-     - The README's CPU-minutes of the clean-clone .ci/run (186.6 for e518684) and each bench's CPU a run.
+     - The README's CPU-minutes of the clean-clone .ci/run (186.6 for e518684; 231.4 for 55ed7d6, over 200 and pending) and each bench's CPU a run.
    * - R32
      - One merged model bench would make the planted fault on enob rerun 16 long runs, and would leave the compiled model a rate that had never been measured.
      - serious

@@ -59,7 +59,7 @@ The procedure is run by two benches of the sign-off.
 Results
 -------
 
-From the sign-off run of signoff/daltrim.toml in ``.ci/run`` on a clean clone of commit e518684 (2026-12-23), 16 mismatch samples at each of tt, slow and fast, at 27 C and 1.2 V:
+From the sign-off run of signoff/daltrim.toml in ``.ci/run`` on a clean clone of commit 55ed7d6 (2026-12-24), held to two cores, 16 mismatch samples at each of tt, slow and fast, at 27 C and 1.2 V:
 
 .. list-table::
    :header-rows: 1
@@ -69,25 +69,25 @@ From the sign-off run of signoff/daltrim.toml in ``.ci/run`` on a clean clone of
      - Value
      - Bench
    * - Flip codes found
-     - -7 to +12
+     - -12 to +14
      - model_trim (transistors, extracted)
    * - Offset before trim (code 0)
-     - -10.67 to +7.30 mV
+     - -12.42 to +11.95 mV
      - trim (extracted)
    * - Offset after trim, at the flip code
-     - at most 1.30 mV
+     - at most 1.02 mV
      - trim (extracted)
    * - Flip code against the code of least offset, noiseless transistors
-     - 0 in 25 of 48 samples, 1 in 23
+     - 0 in 19 of 48 samples, 1 in 29
      - trim (extracted)
    * - Chosen code against the transistors' code of least offset, model with noise
-     - 0 in 35 of 48 samples, 1 in 13
+     - 0 in 33 of 48 samples, 1 in 15
      - model_trim (model)
    * - Comparator noise at the trim condition
-     - 94 to 113 uV rms
+     - 92 to 110 uV rms
      - model_trim (extracted, estimate from .noise)
    * - Decisions per code, codes visited
      - 65, 11
      - model_trim (model)
 
-No part was rejected. In 24 of the 48 model searches the chosen code's share of high decisions was exactly 0 or 1, which is the case of two adjacent codes at 1 and 0 described above. The flip code and the least-offset code differ by one code when the least offset lies just below zero, since the flip code is by definition the first code whose decision is low. The row limit is one code in both cases (trim_landing and model_trim_landing).
+No part was rejected. In 33 of the 48 model searches the chosen code's share of high decisions was exactly 0 or 1, which is the case of two adjacent codes at 1 and 0 described above. The flip code and the least-offset code differ by one code when the least offset lies just below zero, since the flip code is by definition the first code whose decision is low. The row limit is one code in both cases (trim_landing and model_trim_landing).

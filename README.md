@@ -45,65 +45,69 @@ Full scale is plus or minus VREF = 1.0 V differential about a 0.6 V common mode,
 
 ## Results
 
-Every figure below comes from the `signoff run` of signoff/daltrim.toml and signoff/core.toml in `.ci/run` (which runs `make test`) on a clean clone of commit e518684 with an empty HOME, on 2026-12-23, held to two cores (95.9 minutes and 186.6 CPU-minutes). Later commits change documents, plots and the pending list, and one (b0923da) moves two pieces of bench code that were written twice into one place each (the trim law's residual check, and the power and LSB-node printing of the dc and modes benches). That commit was checked by the unit tests and by one modes run at tt, which printed the same figures, and the whole CI was not run again on it. Rows with mismatch use 16 fixed samples at each corner (4 for the drift row). The comparator with its trim bank is drawn, and every comparator figure, the comparator inside the converter benches and the comparator figures of the model come from its extraction (capacitance only). The other blocks are schematics with junction areas and estimated wire loads. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs), and the DC rows add 1.08 and 1.32 V at 0 and 85 C at each of them. The whole-converter benches start from a 1 us ramp of the supplies and VREF with RST_N low and judge every conversion from the first one after release. The schematic column gives the figure of the same row on the first cut's schematic, from its `make test` run of 2026-12-22.
+Every figure below comes from the `signoff run` of signoff/daltrim.toml, signoff/core.toml and signoff/dac.toml in `.ci/run` (which runs `make test`) on a clean clone of commit 55ed7d6 with an empty HOME, on 2026-12-24, held to two cores (119.1 minutes and 231.4 CPU-minutes, over the 200 of the budget; see CPU below and signoff/pending). Later commits change documents, plots, the pending list and the crossings run's generator, whose page doc/crossings.rst was made outside CI. Rows with mismatch use 16 fixed samples at each corner (4 for the drift row). The comparator with its trim bank and both DAC arrays are drawn: every comparator figure, the comparator and arrays inside the converter benches and the figures of the model, which reads the capacitors as drawn, come from their extractions (capacitance only). The sampler, the drivers and the clock gate are schematics with junction areas and estimated wire loads. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs), and the DC rows add 1.08 and 1.32 V at 0 and 85 C at each of them. The whole-converter benches start from a 1 us ramp of the supplies and VREF with RST_N low and judge every conversion from the first one after release.
+
+The schematic column gives, for each row that the DAC array feeds (netlist "array extracted"), the same row with the array as its schematic and estimated wire loads, from the two-core clean-clone run of e518684 (2026-12-23). For the comparator's own rows it gives the first cut's schematic comparator, from its `make test` run of 2026-12-22.
 
 | row | limit | worst figure | where | netlist | schematic | status |
 |---|---|---|---|---|---|---|
-| conversion_typical | at most 20 LSB | 9 LSB | tt | comparator extracted | 6 LSB | met |
-| dc_conversion | at most 20 LSB | 10 LSB | fast, 1.08 V, 85 C | comparator extracted | 7 LSB | met |
-| conversion_13bit_typical | at most 40 LSB of 13 bits | 15 LSB | tt | comparator extracted | | met |
-| conversion_14bit_typical | at most 80 LSB of 14 bits | 16 LSB | tt | comparator extracted | | met |
-| modes_13bit | at most 40 LSB of 13 bits | 17 LSB (15 at tt, 14 at slow, 17 at fast) | fast | comparator extracted | | met |
-| modes_14bit | at most 80 LSB of 14 bits | 18 LSB (16 at tt, 13 at slow, 18 at fast) | fast | comparator extracted | | met |
-| analog_power | at most 50 uW | 11.96 uW | tt | comparator extracted | 12.45 uW | met |
-| sampling_error | at most 0.5 LSB | 0.029 LSB | slow | comparator extracted | 0.110 LSB | met |
-| offset_trimmed | at most 1.5 mV | 1.297 mV | fast, sample 1 of 16 | extracted | 0.879 mV | met |
+| conversion_typical | at most 20 LSB | 7 LSB | tt | array and comparator extracted | 9 LSB | met |
+| dc_conversion | at most 20 LSB | 8 LSB | fast, 1.08 V, 0 C | array and comparator extracted | 10 LSB | met |
+| conversion_13bit_typical | at most 40 LSB of 13 bits | 12 LSB | tt | array and comparator extracted | 15 LSB | met |
+| conversion_14bit_typical | at most 80 LSB of 14 bits | 26 LSB | tt | array and comparator extracted | 16 LSB | met |
+| modes_13bit | at most 40 LSB of 13 bits | 14 LSB (12 at tt, 11 at slow, 14 at fast) | fast | array and comparator extracted | 17 LSB | met |
+| modes_14bit | at most 80 LSB of 14 bits | 30 LSB (26 at tt, 23 at slow, 30 at fast) | fast | array and comparator extracted | 18 LSB | met |
+| analog_power | at most 50 uW | 16.50 uW (12.59 uW from VREF) | tt | array and comparator extracted | 11.96 uW (8.21 uW from VREF) | met |
+| sampling_error | at most 0.5 LSB | 0.069 LSB | slow | array and comparator extracted | 0.029 LSB | met |
+| offset_trimmed | at most 1.5 mV | 1.016 mV | slow, sample 1 of 16 | extracted | 0.879 mV | met |
 | trim_landing | at most 1 code | 1 code | every corner | extracted | 1 code | met |
-| offset_untrimmed | reported | -10.67 to 7.30 mV, sigma 5.7 mV | 16 samples, each corner | extracted | -6.3 to 12.9 mV | reported |
-| trim_range_positive | at least 20 mV | 23.88 mV | slow | extracted | 22.09 mV | met |
-| trim_range_negative | at least 20 mV | 23.84 mV | slow | extracted | 22.09 mV | met |
-| trim_step | 0.56 to 0.84 mV | 0.806 mV | tt | extracted | 0.751 mV | met |
-| offset_drift | reported | -0.89 to +0.80 mV | tt, 4 samples, 1.08 and 1.32 V, 0 and 85 C | extracted | -1.64 to +1.03 mV | reported |
-| comparator_noise | at most 250 uV | 118.6 uV, estimate from .noise | slow, 85 C | extracted | 117.8 uV | met |
-| core_noise (core) | at most 250 uV | 118.6 uV, estimate from .noise | slow, 85 C | extracted | | met |
-| dnl | at least -1 LSB | -0.508 LSB | fast, sample 2 | model, noise-off ramp of 65 hits a code | | met |
-| missing_codes | 0 codes | 0 | every sample | model, noise-off ramp | | met |
-| inl | at most 2 LSB | 0.716 LSB | slow, sample 3 | model, noise-off ramp | | met |
-| enob | at least 10.3 bits | 11.24 bits (11.24 to 11.51) | slow, sample 3 | model | | met |
-| enob_stretch | at least 11 bits | 11.24 bits | slow, sample 3 | model | | met (stretch) |
+| offset_untrimmed | reported | -12.42 to 11.95 mV, sigma 5.5 mV | 16 samples, each corner | extracted | -6.3 to 12.9 mV | reported |
+| trim_range_positive | at least 20 mV | 23.53 mV | slow | extracted | 22.09 mV | met |
+| trim_range_negative | at least 20 mV | 23.53 mV | slow | extracted | 22.09 mV | met |
+| trim_step | 0.56 to 0.84 mV | 0.789 mV | tt | extracted | 0.751 mV | met |
+| offset_drift | reported | -1.27 to +0.94 mV | tt, 4 samples, 1.08 and 1.32 V, 0 and 85 C | extracted | -1.64 to +1.03 mV | reported |
+| comparator_noise | at most 250 uV | 115.9 uV, estimate from .noise | slow, 85 C | extracted | 117.8 uV | met |
+| core_noise (core) | at most 250 uV | 115.9 uV, estimate from .noise | slow, 85 C | extracted | | met |
+| trim_bank_steps (core, own) | at most 1.3 | 1.137 (1.121 at tt, 1.126 at fast) | slow | extracted | | met |
+| dac_lsb_span (dac, own) | 0.995 to 1.0 units | 0.99595 units (0.99752 at tt, 0.99941 at fast) | slow | array extracted, alone | | met |
+| dnl | at least -1 LSB | -0.431 LSB | fast, sample 6 | model, array extracted, noise-off ramp of 65 hits a code | -0.508 LSB | met |
+| missing_codes | 0 codes | 0 | every sample | model, array extracted, noise-off ramp | 0 | met |
+| inl | at most 2 LSB | 0.707 LSB | slow, sample 2 | model, array extracted, noise-off ramp | 0.716 LSB | met |
+| enob | at least 10.3 bits | 11.35 bits (11.35 to 11.50) | slow, sample 2 | model, array extracted | 11.24 bits | met |
+| enob_stretch | at least 11 bits | 11.35 bits | slow, sample 2 | model, array extracted | 11.24 bits | met (stretch) |
 | model_trim_landing | at most 1 code | 1 code | every corner | model, comparator extracted | | met |
-| model_agreement | at most 2 LSB | 1 LSB | every corner | model against transistors | | met |
-| enob_13bit (own) | at least 11.4 bits | 11.56 bits (11.56 to 11.98) | slow, sample 3 | model | | met (stretch) |
-| enob_14bit (own) | at least 11.9 bits | 11.73 bits (11.73 to 12.26) | slow, sample 3 | model | | missed (stretch) |
-| dnl_13bit, dnl_14bit (own) | at least -1 LSB | -1.000, -1.000 LSB | slow, sample 2 / slow, sample 2 | model, noise-off ramp of about 8 hits a code | | met (stretch) |
-| missing_codes_13bit, missing_codes_14bit (own) | 0 codes | 1, 2 codes | slow, sample 2 | model, same ramp | | missed (stretch) |
-| inl_13bit, inl_14bit (own) | at most 4 and 8 LSB | 1.470, 2.894 LSB | slow, sample 3 / slow, sample 3 | model, same ramp | | met (stretch) |
+| model_agreement | at most 2 LSB | 1 LSB | tt and slow (0 at fast) | model against transistors, array extracted | 1 LSB | met |
+| enob_13bit (own) | at least 11.4 bits | 11.76 bits (11.76 to 11.98) | slow, sample 2 | model, array extracted | 11.56 bits | met (stretch) |
+| enob_14bit (own) | at least 11.9 bits | 11.94 bits (11.94 to 12.23) | slow, sample 2 | model, array extracted | 11.73 bits | met (stretch) |
+| dnl_13bit, dnl_14bit (own) | at least -1 LSB | -0.756, -1.000 LSB | slow, sample 6 / slow, sample 1 | model, array extracted, noise-off ramp of about 8 hits a code | -1.000, -1.000 LSB | met (stretch) |
+| missing_codes_13bit, missing_codes_14bit (own) | 0 codes | 0, 2 codes | every sample / slow, sample 1 (6 of 16 samples miss) | model, array extracted, same ramp | 1, 2 codes | missed at 14 bits (stretch) |
+| inl_13bit, inl_14bit (own) | at most 4 and 8 LSB | 1.466, 2.858 LSB | slow, sample 2 / slow, sample 13 | model, array extracted, same ramp | 1.470, 2.894 LSB | met (stretch) |
 | model_offset_drift (own) | at most 0.2 mV | 0.000 mV | tt, 4 samples, 1.08 and 1.32 V, 0 and 85 C | model against its own run of the drift bench's measurement | | met (stretch) |
-| dnl_noise_min_lsb (own) | reported | -0.763 LSB | tt, sample 2 | model, noisy ramp of 17 hits a code | | reported |
-| inl_noise_max_lsb (own) | reported | 0.981 LSB | tt, sample 3 | model, noisy ramp | | reported |
+| dnl_noise_min_lsb (own) | reported | -0.585 LSB | tt, sample 1 | model, array extracted, noisy ramp of 17 hits a code | -0.763 LSB | reported |
+| inl_noise_max_lsb (own) | reported | 0.947 LSB | slow, sample 2 | model, array extracted, noisy ramp | 0.981 LSB | reported |
 | logic_bench | 0 checks | 0 | Icarus, RTL and netlist | | | met |
 | logic_reset | 0 outputs | 0 | Icarus, RTL and netlist | | | met |
 | flow_routing | 0 violations | 0 | stock flow | | | met |
 | flow_setup_slow, flow_setup_fast | at least 0 ns | 19.28 ns, 19.70 ns | 5% derate | routed | | met |
 | flow_hold_slow, flow_hold_fast | at least 0 ns | 0.273 ns, 0.108 ns | 5% derate | routed | | met |
 | logic_power (own) | at most 15 uW | 14.3 uW | 12 bits, typical Liberty | routed, activity of a simulated sine | | met |
-| lsb_span, lsb_span_p | 0.995 to 1.0 units | 0.9971 units | fast, P side | schematic | 0.9971 units | met |
-| top_plate_gain_error | at most 0.4% | 0.334% | fast | comparator extracted | 0.262% | met |
-| driver_tau | at most 5 ns | 3.00 ns | slow | schematic | 3.00 ns | met |
-| sampler_ron_rail | at most 200 ohm | 160.3 ohm | slow | schematic | 135.5 ohm | met |
-| sampler_ron_mid | at most 2 kohm | 949.9 ohm | slow | schematic | 111.5 ohm | met |
-| sampler_top_load | at most 30 fF | 22.1 fF | slow | schematic | 14.7 fF | met |
-| hold_droop | at most 1 LSB | 0.508 LSB | fast, 1.08 V | comparator extracted | 0.278 LSB | met |
+| lsb_span, lsb_span_p | 0.995 to 1.0 units | 0.99551 units (P side; N side 0.99568) | slow | array extracted | 0.9971 units | met |
+| top_plate_gain_error | at most 0.4% | 0.378% (0.342 at tt, 0.316 at slow) | fast | array and comparator extracted | 0.334% | met |
+| driver_tau | at most 5 ns | 4.51 ns | slow | array extracted | 3.00 ns | met |
+| sampler_ron_rail | at most 200 ohm | 160.3 ohm | slow | schematic | | met |
+| sampler_ron_mid | at most 2 kohm | 949.9 ohm | slow | schematic | | met |
+| sampler_top_load | at most 30 fF | 22.1 fF | slow | schematic | | met |
+| hold_droop | at most 1 LSB | 0.494 LSB | fast, 1.08 V | array and comparator extracted | 0.508 LSB | met |
 | soa_max_v | at most 1.6 V | 1.566 V | slow, 1.32 V, 0 C | schematic | | met |
-| sampling_error_tt_fast | at most 0.5 LSB | 1.167 LSB (0.614 at tt) | fast | comparator extracted | | not met, pending |
-| clkc_edge, clkc_edge_fall | at most 1 ns | 0.099 ns | slow | comparator extracted | | met |
+| sampling_error_tt_fast | at most 0.5 LSB | 1.200 LSB (0.629 at tt) | fast | array and comparator extracted | 1.167 LSB | not met, pending |
+| clkc_edge, clkc_edge_fall | at most 1 ns | 0.104 ns | slow | comparator extracted | | met |
 | clkc_glitch, clkc_missing | 0 pulses | 0 | every corner | comparator extracted | | met |
 
-The drawn core is clean in DRC and matches its schematic in LVS, and signoff/core.toml signs it off (SIGNOFF PASS). signoff/daltrim.toml ends SIGNOFF OPEN: every locked row is measured and met, the 13-bit and 14-bit modes included. The one failing item is the project's own row sampling_error_tt_fast, listed in signoff/pending, which records that the sampler's injection cancellation, sized at slow where the specification judges sampling, leaves 0.61 LSB at typical and 1.17 LSB at fast. The rows from lsb_span down are the project's own, kept with the blocks that they guard. The sampler's on-resistance at slow is 120, 950 and 160 ohm at 0.1, 0.6 and 1.1 V (ratio 7.9), and the reported step that ends at the common mode settles to -3.2 LSB there.
+The drawn core and the drawn array are clean in DRC and match their schematics in LVS, and signoff/core.toml and signoff/dac.toml sign them off (SIGNOFF PASS each). signoff/daltrim.toml ends SIGNOFF OPEN: every locked row is measured and met, the 13-bit and 14-bit modes included. The one failing item is the project's own row sampling_error_tt_fast, listed in signoff/pending, which records that the sampler's injection cancellation, sized at slow where the specification judges sampling, leaves 0.63 LSB at typical and 1.20 LSB at fast. The rows from lsb_span down are the project's own, kept with the blocks that they guard. The sampler's on-resistance at slow is 120, 950 and 160 ohm at 0.1, 0.6 and 1.1 V (ratio 7.9), and the reported step that ends at the common mode settles to -3.2 LSB there.
 
-At typical the five inputs give codes 98, 1069, 2045, 3021 and 3992 against ideal codes of 107, 1075, 2048, 3020 and 3988. The pattern is an offset of about -2 LSB and a gain error of about 0.3%, the top-plate parasitics' share. The first conversion after power-up, at -0.9475 V, reads 97 to 99 at all 13 conditions, as every later conversion at that input did in earlier runs. The model differs from the transistors by 1 LSB at most: at typical at -0.9475 and -0.475 V, at slow at +0.9475 V and at fast at -0.9475 V, and gives the same codes at the other inputs. model_offset_drift is zero by construction, because the model's law at the run's condition passes through the measured offset at the flip code; the law held from 27 C, as the model had it before, misses the transistors' shift by 0.06 to 0.63 mV at the same 16 points (assumed_offset_shift_error_mv, printed by model_trim). The noisy ramp's figures (own rows) show what the estimator's spread adds with about 17 hits a code.
+At typical the five inputs give codes 100, 1071, 2047, 3024 and 3995 against ideal codes of 107, 1075, 2048, 3020 and 3988. The pattern is an offset of about -1 LSB and a gain error of about 0.36%, the top-plate parasitics' share. The first conversion after power-up, at -0.9475 V, reads 99 to 101 at all 13 conditions. The model differs from the transistors by 1 LSB at most: at typical at +0.475 V and at slow at -0.475 and 0 V, and gives the same codes at the other inputs and at fast. The analog power at typical rose from 11.96 to 16.50 uW with the drawn arrays, all of it from VREF (8.21 to 12.59 uW): the drawn bottom plates couple to each other by 2.48 pF on each side (of which the guard and the gap shields add 0.49 pF) and to ground by 0.45 pF, which the schematic did not carry. model_offset_drift is zero by construction, because the model's law at the run's condition passes through the measured offset at the flip code; the law held from 27 C, as the model had it before, misses the transistors' shift by 0.06 to 0.63 mV at the same 16 points (assumed_offset_shift_error_mv, printed by model_trim). The noisy ramp's figures (own rows) show what the estimator's spread adds with about 17 hits a code.
 
-The modes bench converts -0.8 and +0.3 V at 13 bits and -0.3 and +0.9 V at 14 bits from a supply ramp, with RES moved from 10 to 11 in the middle of the second 13-bit conversion, and reads DRDY in every cycle (high only in the cycle after each 27-cycle and 28-cycle conversion). At typical it gives 804 against 819 at -0.800 V (13 bits), 5324 against 5325 at +0.300 V (13 bits), 5719 against 5735 at -0.300 V (14 bits), 15580 against 15565 at +0.900 V (14 bits). In 12-bit LSB the errors are 4 to 9 at every corner, about those of the dc bench, and they follow the same gain error of the top-plate parasitics.
+The modes bench converts -0.8 and +0.3 V at 13 bits and -0.3 and +0.9 V at 14 bits from a supply ramp, with RES moved from 10 to 11 in the middle of the second 13-bit conversion, and reads DRDY in every cycle (high only in the cycle after each 27-cycle and 28-cycle conversion). At typical it gives 807 against 819 at -0.800 V (13 bits), 5329 against 5325 at +0.300 V (13 bits), 5726 against 5735 at -0.300 V (14 bits), 15591 against 15565 at +0.900 V (14 bits). In 12-bit LSB the errors are at most 7.5 at every corner, about those of the dc bench, and they follow the same gain error of the top-plate parasitics.
 
 The planted faults are a DAC bridge of one MSB unit, which lsb_span catches, a bit-8 array drawn one unit short, which moves the model's arrays and drops its ENOB to about 7 bits so that enob catches it, a ramp that holds at the count whose decision was low instead of one count below, and a mode register that loads RES at every edge instead of at the start edge alone, both of which logic_bench catches, and a layout whose trim-bank loop draws every bit one unit short, which LVS of the core catches. Each block's shortest bench was also run at four crossings of process, passives, supply and temperature outside CI (doc/crossings.rst, `make crossings` of 2026-12-23), and every row judged there was met. The mean trim step at the crossing of ff transistors with wcs passives was 0.889 mV, above the 0.84 mV that the specification sets at typical alone, where it was 0.801 mV. The crossings were run on the comparator before its trim switches were redrawn and have not been run again since.
 
@@ -113,11 +117,11 @@ The figures per mode, from the same clean-clone run. The 12-bit analog power is 
 
 | mode | rate | LSB | ENOB | DNL | INL | missing codes | analog power | logic power | figure of merit, analog | with logic |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 12 bits (RES 00) | 384.6 kS/s | 488.3 uV | 11.24 bits | -0.493 LSB | 0.716 LSB | 0 of 16 samples | 11.96 uW | 14.3 uW | 12.8 fJ | 28.4 fJ |
-| 13 bits (RES 10) | 370.4 kS/s | 244.1 uV | 11.56 bits | -1.000 LSB | 1.470 LSB | 1 of 16 samples | 10.78 uW | 14.5 uW | 9.7 fJ | 22.8 fJ |
-| 14 bits (RES 11) | 357.1 kS/s | 122.1 uV | 11.73 bits | -1.000 LSB | 2.894 LSB | 1 of 16 samples | 10.78 uW | 14.3 uW | 8.9 fJ | 20.8 fJ |
+| 12 bits (RES 00) | 384.6 kS/s | 488.3 uV | 11.35 bits | -0.370 LSB | 0.707 LSB | 0 of 16 samples | 16.50 uW | 14.3 uW | 16.4 fJ | 30.8 fJ |
+| 13 bits (RES 10) | 370.4 kS/s | 244.1 uV | 11.76 bits | -0.756 LSB | 1.466 LSB | 0 of 16 samples | 14.74 uW | 14.5 uW | 11.5 fJ | 22.9 fJ |
+| 14 bits (RES 11) | 357.1 kS/s | 122.1 uV | 11.94 bits | -1.000 LSB | 2.858 LSB | 6 of 16 samples | 14.74 uW | 14.3 uW | 10.5 fJ | 20.8 fJ |
 
-The plan expected 11.5 and 11.6 bits on the worst seed at 13 and 14 bits, and the seed design reports 11.4 and 11.9 bits. The MSB transition's DNL from unit mismatch has a sigma of about 0.60 LSB at 13 bits and 1.2 LSB at 14 bits, so some samples lose a code there. These rows gate nothing.
+The plan expected 11.5 and 11.6 bits on the worst seed at 13 and 14 bits, and the seed design reports 11.4 and 11.9 bits; on the drawn array both bars are met. The MSB transition's DNL from unit mismatch has a sigma of about 0.60 LSB at 13 bits and 1.2 LSB at 14 bits, so some samples lose a code there. These rows gate nothing.
 
 ## Model
 
@@ -141,12 +145,12 @@ The extraction has 1.6 fF from each top plate to VSSA and 11.8 fF to the substra
 
 | figure, extracted | tt | slow | fast |
 |---|---|---|---|
-| lsb_span (N side, dac_span) | {LSB_N} |
-| lsb_span_p (P side, dac_span) | {LSB_P} |
-| dac_lsb_span (array alone, signoff/dac.toml) | {LSB_A} |
-| top_plate_gain_error, % (dac_span) | {GAIN} |
+| lsb_span (N side, dac_span) | 0.9972 | 0.9957 | 0.9991 |
+| lsb_span_p (P side, dac_span) | 0.9970 | 0.9955 | 0.9989 |
+| dac_lsb_span (array alone, signoff/dac.toml) | 0.9975 | 0.9960 | 0.9994 |
+| top_plate_gain_error, % (dac_span) | 0.342 | 0.316 | 0.378 |
 
-{DCPARA}
+The figures are those of the clean-clone run named under Results. The gain error shows in the DC codes: at typical the five inputs read 100, 1071, 2047, 3024 and 3995 (at most 7 LSB off), against 98, 1069, 2045, 3021 and 3992 (at most 9 LSB) on the schematic array with its wire estimates and 96, 1068, 2046, 3023 and 3995 (at most 11 LSB) on the first drawn array (a dc run at tt, 1.2 V, 27 C on the first drawn array). The guard's segments keep each bit's fringe in proportion, and the model's DNL at 12 bits is -0.43 LSB at worst against -0.51 on the schematic array.
 
 ## Routed logic
 
@@ -191,31 +195,33 @@ Each block's shortest bench at the crossings of process, passives, supply and te
 
 ## Benches
 
-CPU time is the wall time of one single-threaded run, read from the run folders of the clean-clone `.ci/run` of commit e518684, held to two cores (a mean and the slowest run). The budget is the CPU table of the daltrim architecture (section Budgets).
+CPU time is the wall time of one single-threaded run, read from the run folders of the clean-clone `.ci/run` of commit 55ed7d6, held to two cores (a mean and the slowest run); the figures of the run of e518684 stand in brackets. The budget is the CPU table of the daltrim architecture (section Budgets).
 
 | bench | kind | runs | CPU a run | budget a run | rows |
 |---|---|---|---|---|---|
-| trim | command: trim search, then offsets at the flip code and two codes each side | 48 | 17.0 s (24.9 s at most) | 30 s | offset_trimmed, trim_landing, offset_untrimmed |
-| trim_range | command: offsets at codes -31, 0 and +31 | 3 | 14.0 s | 1 min | trim_range_positive, trim_range_negative, trim_step |
-| drift | command: trim at 27 C and 1.2 V, offset at the condition | 16 | 8.7 s | 30 s | offset_drift |
-| noise | command: .noise at the first stage's integration point | 1 | 8.0 s | 1 min | comparator_noise, and core_noise in signoff/core.toml |
-| dc | command: trim search, then the whole converter with the logic co-simulated from a supply ramp through the five inputs | 13 | 296 s (358 s at most) | 330 s | conversion_typical, dc_conversion, analog_power |
-| modes | command: trim search, then the whole converter from a supply ramp through two 13-bit and two 14-bit conversions with RES changed within the second | 3 | 262 s (276 s at most) | 380 s | conversion_13bit_typical, conversion_14bit_typical, modes_13bit, modes_14bit |
-| model_linearity | command: block runs, then a noise-off code-density ramp of 270000 conversions and a noisy one of 70000 on the compiled model, and at slow the 13-bit and 14-bit noise-off ramps | 48 | 20.1 s (27.9 s at most) | 40 s | dnl, missing_codes, inl and the modes' stretch rows |
-| model_enob | command: block runs, then an 8192-point sine at -1 dBFS in each mode on the compiled model with noise | 16 | 13.6 s (19.2 s at most) | 22 s | enob, enob_stretch, enob_13bit, enob_14bit |
-| model_trim | command: block runs with the transistors' search, then the noisy search on the compiled model, 65 decisions a code | 48 | 29.8 s (44.2 s at most) | 48 s | model_trim_landing |
-| model_trim at the drift conditions | command: the comparator's session alone, the law fitted again at the condition | 16 | 31.1 s (34.4 s at most) | | model_offset_drift |
-| agreement | command: block runs, the whole converter's five conversions as in dc, and the model on the same inputs with noise off | 3 | 350 s (362 s at most) | 380 s | model_agreement |
-| logic | command: synthesis, then the testbenches around the model and the scripted comparator on the RTL and the netlist | 1 | 72.9 s (92.8 s of CPU in two threads) | | logic_bench, logic_reset |
-| flow | command: the stock OpenROAD flow, one OpenSTA session a corner, and the power workload in each mode | 1 | 178 s (two threads) | | flow_routing, flow_setup_*, flow_hold_*, logic_power |
-| sampling | deck: full-scale steps both ways and a step ending at the common mode | 3 | 18.9 s | 1 min | sampling_error, sampling_error_tt_fast |
-| dac_span | deck: LSB array span, gain error and driver time constant | 3 | 8.9 s | | lsb_span, lsb_span_p, top_plate_gain_error, driver_tau |
-| sampler_switch | deck: switch on-resistance at 0.1, 0.6 and 1.1 V and top-plate load | 3 | 1.0 s | | sampler_ron_rail, sampler_ron_mid, sampler_top_load |
-| hold | deck: top-plate drift over 24 cycles of hold | 1 | 8.5 s | | hold_droop |
-| soa | deck: worst voltage across any terminal pair of every sampler device over sampling and hold with full-scale inputs of both signs | 4 | 43.6 s | | soa_max_v |
-| clock_gate | deck: CLKC and CLKL edges and every CLKC pulse over a conversion and the start of the next | 3 | 70.0 s | | clkc_edge, clkc_edge_fall, clkc_glitch, clkc_missing |
+| trim | command: trim search, then offsets at the flip code and two codes each side | 48 | 18.3 s (25.1 s at most) [17.0 s] | 30 s | offset_trimmed, trim_landing, offset_untrimmed |
+| trim_range | command: offsets at codes -31, 0 and +31 | 3 | 16.1 s [14.0 s] | 1 min | trim_range_positive, trim_range_negative, trim_step |
+| drift | command: trim at 27 C and 1.2 V, offset at the condition | 16 | 9.1 s [8.7 s] | 30 s | offset_drift |
+| noise | command: .noise at the first stage's integration point | 1 | 5.4 s [8.0 s] | 1 min | comparator_noise, and core_noise in signoff/core.toml |
+| dc | command: trim search, then the whole converter with the logic co-simulated from a supply ramp through the five inputs | 13 | 354 s (411 s at most) [296 s] | 330 s | conversion_typical, dc_conversion, analog_power |
+| modes | command: trim search, then the whole converter from a supply ramp through two 13-bit and two 14-bit conversions with RES changed within the second | 3 | 319 s (354 s at most) [262 s] | 380 s | conversion_13bit_typical, conversion_14bit_typical, modes_13bit, modes_14bit |
+| model_linearity | command: block runs, then a noise-off code-density ramp of 270000 conversions and a noisy one of 70000 on the compiled model, and at slow the 13-bit and 14-bit noise-off ramps | 48 | 23.8 s (37.2 s at most) [20.1 s] | 40 s | dnl, missing_codes, inl and the modes' stretch rows |
+| model_enob | command: block runs, then an 8192-point sine at -1 dBFS in each mode on the compiled model with noise | 16 | 15.9 s (20.6 s at most) [13.6 s] | 22 s | enob, enob_stretch, enob_13bit, enob_14bit |
+| model_trim | command: block runs with the transistors' search, then the noisy search on the compiled model, 65 decisions a code | 48 | 36.8 s (50.4 s at most) [29.8 s] | 48 s | model_trim_landing |
+| model_trim at the drift conditions | command: the comparator's session alone, the law fitted again at the condition | 16 | 42.3 s (55.2 s at most) [31.1 s] | | model_offset_drift |
+| agreement | command: block runs, the whole converter's five conversions as in dc, and the model on the same inputs with noise off | 3 | 486 s (538 s at most) [350 s] | 380 s | model_agreement |
+| logic | command: synthesis, then the testbenches around the model and the scripted comparator on the RTL and the netlist | 1 | 99.3 s [72.9 s] | | logic_bench, logic_reset |
+| flow | command: the stock OpenROAD flow, one OpenSTA session a corner, and the power workload in each mode | 1 | 243 s (two threads) [178 s] | | flow_routing, flow_setup_*, flow_hold_*, logic_power |
+| sampling | deck: full-scale steps both ways and a step ending at the common mode | 3 | 31.2 s [18.9 s] | 1 min | sampling_error, sampling_error_tt_fast |
+| dac_span | deck: LSB array span, gain error and driver time constant | 3 | 20.5 s [8.9 s] | | lsb_span, lsb_span_p, top_plate_gain_error, driver_tau |
+| sampler_switch | deck: switch on-resistance at 0.1, 0.6 and 1.1 V and top-plate load | 3 | 1.7 s [1.0 s] | | sampler_ron_rail, sampler_ron_mid, sampler_top_load |
+| hold | deck: top-plate drift over 24 cycles of hold | 1 | 15.8 s [8.5 s] | | hold_droop |
+| soa | deck: worst voltage across any terminal pair of every sampler device over sampling and hold with full-scale inputs of both signs | 4 | 75.4 s [43.6 s] | | soa_max_v |
+| clock_gate | deck: CLKC and CLKL edges and every CLKC pulse over a conversion and the start of the next | 3 | 96.1 s [70.0 s] | | clkc_edge, clkc_edge_fall, clkc_glitch, clkc_missing |
+| trim_bank (core) | deck: AC capacitance of each first-stage node at every trim code | 3 | 10.4 s | | trim_bank_steps |
+| dac_alone (dac) | deck: the drawn array alone, its bottom plates driven through 100 ohm | 3 | 3.6 s | | dac_lsb_span |
 
-The whole `.ci/run` of e518684, held to two cores with `taskset -c 0,1` on a clean clone with an empty HOME, took 95.9 minutes and 186.6 CPU-minutes (`time bash .ci/run`), against the 200 CPU-minutes that a 2-core machine allows within CI's 120 minutes (184.8 user and 1.8 system). That leaves 7% of margin, less than the 10% that the budget asks for against run-to-run spread, so the next landing must find CPU before it adds any. The run folders of signoff/daltrim.toml's benches sum to 175 minutes, of which dc takes 64, model_trim 32, agreement 17.5, model_linearity 16, trim 13.6 and modes 13.1. The dc bench's mean run is within its budget line and its slowest (358 s, slow at 1.08 V and 0 C) is 8% over it. The same content on eight cores (commit 1cef2ca with the front end's step cap at 0.2 ns) took 34.8 minutes and 231.7 CPU-minutes: with eight runs at once each run is slower (a trim run took 25.1 s there against 15.8 s alone), so the two-core figure is the one that the 2-core budget is judged on.
+The whole `.ci/run` of 55ed7d6, held to two cores with `taskset -c 0,1` on a clean clone with an empty HOME, took 119.1 minutes and 231.4 CPU-minutes (`time bash .ci/run`, 229.2 user and 2.2 system), over the 200 CPU-minutes that a 2-core machine allows within CI's 120 minutes, and within a minute of CI's 120 minutes of wall time. This stands in signoff/pending (cpu_dc_run). The run folders of signoff/daltrim.toml's benches sum to 217 minutes, against 175 in the run of e518684: dc 76.8 (64.1), model_trim 40.7 (32.1), agreement 24.3 (17.5), model_linearity 19.0 (16.0), modes 15.9 (13.1) and trim 14.7 (13.6). The benches whose netlists did not change between the two runs (soa, hold, clock_gate, sampler_switch, logic and flow, schematics and logic only) took 15.9 minutes against 10.7, 49% longer, which points to a slower host during this run; the benches that simulate the drawn blocks grew by 8 to 39%. Of what the design adds, the kit's antenna diodes cost about 8% of a whole-converter run (the dc deck's first 3 us at tt took 61.6 s with them and 56.8 s without, one thread each); the rest of the growth was not split between the host and the drawn blocks. The run of e518684 took 95.9 minutes and 186.6 CPU-minutes. The same content as that run on eight cores (commit 1cef2ca) took 34.8 minutes and 231.7 CPU-minutes: with eight runs at once each run is slower, so the two-core figure is the one that the 2-core budget is judged on.
 
 Cuts, each measured before it was taken:
 
