@@ -109,7 +109,7 @@ At typical the five inputs give codes 100, 1071, 2047, 3024 and 3995 against ide
 
 The modes bench converts -0.8 and +0.3 V at 13 bits and -0.3 and +0.9 V at 14 bits from a supply ramp, with RES moved from 10 to 11 in the middle of the second 13-bit conversion, and reads DRDY in every cycle (high only in the cycle after each 27-cycle and 28-cycle conversion). At typical it gives 807 against 819 at -0.800 V (13 bits), 5329 against 5325 at +0.300 V (13 bits), 5726 against 5735 at -0.300 V (14 bits), 15591 against 15565 at +0.900 V (14 bits). In 12-bit LSB the errors are at most 7.5 at every corner, about those of the dc bench, and they follow the same gain error of the top-plate parasitics.
 
-The planted faults are a DAC bridge of one MSB unit, which lsb_span catches, a bit-8 array drawn one unit short, which moves the model's arrays and drops its ENOB to about 7 bits so that enob catches it, a ramp that holds at the count whose decision was low instead of one count below, and a mode register that loads RES at every edge instead of at the start edge alone, both of which logic_bench catches, and a layout whose trim-bank loop draws every bit one unit short, which LVS of the core catches. Each block's shortest bench was also run at four crossings of process, passives, supply and temperature outside CI (doc/crossings.rst, `make crossings` of 2026-12-23), and every row judged there was met. The mean trim step at the crossing of ff transistors with wcs passives was 0.889 mV, above the 0.84 mV that the specification sets at typical alone, where it was 0.801 mV. The crossings were run on the comparator before its trim switches were redrawn and have not been run again since.
+The planted faults are a DAC bridge of one MSB unit, which lsb_span catches, a bit-8 array drawn one unit short, which moves the model's arrays and drops its ENOB to about 7 bits so that enob catches it, a ramp that holds at the count whose decision was low instead of one count below, and a mode register that loads RES at every edge instead of at the start edge alone, both of which logic_bench catches, and a layout whose trim-bank loop draws every bit one unit short, which LVS of the core catches. Each block's shortest bench was also run at four crossings of process, passives, supply and temperature outside CI, on the drawn comparator and array of this commit's design (doc/crossings.rst, `make crossings` of 2026-12-24), and every row judged there was met. top_plate_gain_error is highest at ff transistors with bcs passives, 1.08 V and 85 C (0.381%). The mean trim step at the crossing of ff transistors with wcs passives was 0.871 mV, above the 0.84 mV that the specification sets at typical alone, where it was 0.789 mV. The trim bench there runs sample 14, the sample of largest untrimmed offset (-12.42 mV at slow).
 
 ## Modes
 
@@ -221,7 +221,7 @@ CPU time is the wall time of one single-threaded run, read from the run folders 
 | trim_bank (core) | deck: AC capacitance of each first-stage node at every trim code | 3 | 10.4 s | | trim_bank_steps |
 | dac_alone (dac) | deck: the drawn array alone, its bottom plates driven through 100 ohm | 3 | 3.6 s | | dac_lsb_span |
 
-The whole `.ci/run` of 55ed7d6, held to two cores with `taskset -c 0,1` on a clean clone with an empty HOME, took 119.1 minutes and 231.4 CPU-minutes (`time bash .ci/run`, 229.2 user and 2.2 system), over the 200 CPU-minutes that a 2-core machine allows within CI's 120 minutes, and within a minute of CI's 120 minutes of wall time. This stands in signoff/pending (cpu_dc_run). The run folders of signoff/daltrim.toml's benches sum to 217 minutes, against 175 in the run of e518684: dc 76.8 (64.1), model_trim 40.7 (32.1), agreement 24.3 (17.5), model_linearity 19.0 (16.0), modes 15.9 (13.1) and trim 14.7 (13.6). The benches whose netlists did not change between the two runs (soa, hold, clock_gate, sampler_switch, logic and flow, schematics and logic only) took 15.9 minutes against 10.7, 49% longer, which points to a slower host during this run; the benches that simulate the drawn blocks grew by 8 to 39%. Of what the design adds, the kit's antenna diodes cost about 8% of a whole-converter run (the dc deck's first 3 us at tt took 61.6 s with them and 56.8 s without, one thread each); the rest of the growth was not split between the host and the drawn blocks. The run of e518684 took 95.9 minutes and 186.6 CPU-minutes. The same content as that run on eight cores (commit 1cef2ca) took 34.8 minutes and 231.7 CPU-minutes: with eight runs at once each run is slower, so the two-core figure is the one that the 2-core budget is judged on.
+The whole `.ci/run` of 55ed7d6, held to two cores with `taskset -c 0,1` on a clean clone with an empty HOME, took 119.1 minutes and 231.4 CPU-minutes (`time bash .ci/run`, 229.2 user and 2.2 system), over the 200 CPU-minutes that a 2-core machine allows within CI's 120 minutes, and within a minute of CI's 120 minutes of wall time. This stands in signoff/pending (cpu_dc_run). The run folders of signoff/daltrim.toml's benches sum to 217 minutes, against 175 in the run of e518684: dc 76.8 (64.1), model_trim 40.7 (32.1), agreement 24.3 (17.5), model_linearity 19.0 (16.0), modes 15.9 (13.1) and trim 14.7 (13.6). The benches whose netlists did not change between the two runs (sampler_switch, logic and flow) took 5.8 minutes against 4.2, 37% longer, which points to a slower host during this run; the benches that simulate the drawn blocks grew by 8 to 86% (hold and soa the most). Of what the design adds, the kit's antenna diodes cost about 8% of a whole-converter run (the dc deck's first 3 us at tt took 61.6 s with them and 56.8 s without) and about 20% of an soa run (75.7 s against 63.2 s at slow, 0 C, 1.32 V, both runs at once on two cores, one thread each); the rest of the growth was not split between the host and the drawn blocks. The run of e518684 took 95.9 minutes and 186.6 CPU-minutes. The same content as that run on eight cores (commit 1cef2ca) took 34.8 minutes and 231.7 CPU-minutes: with eight runs at once each run is slower, so the two-core figure is the one that the 2-core budget is judged on.
 
 Cuts, each measured before it was taken:
 
