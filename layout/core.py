@@ -164,6 +164,9 @@ TAIL_Y = 8.75
 RING = (3.6, 4.4, 12.7)
 INPUT_X = 2.0
 DIODE_X = 5.6
+# right edge of the latch's n-well; each diode's bay starts 0.4 um inside it (0.3 um inside the
+# well's left edge at -4.6 on the mirrored side)
+LATCH_WELL_X = 4.9
 DIODE_Y = 18.3
 QUAD_Y = 13.85
 NODE_Y, CROSS_P, CROSS_N, CLOCK_Y = 15.3, 15.8, 16.4, 16.9
@@ -417,7 +420,7 @@ for canvas, name in ((sides["p"], "INP"), (sides["n"], "INN")):
     # or no capacitance, which the transient's step control stalls on.
     diode_x, diode_y = DIODE_X, DIODE_Y
     canvas.place("dpantenna", diode_x - 0.39, diode_y - 0.39)
-    canvas.box("nwell", 4.5, diode_y - 0.7, diode_x + 0.7, diode_y + 0.7)
+    canvas.box("nwell", LATCH_WELL_X - 0.4, diode_y - 0.7, diode_x + 0.7, diode_y + 0.7)
     canvas.rect("m1", diode_x, diode_y, 0.6, 0.6)
     canvas.stack(diode_x, diode_y, 1, 4, (0.3, 0.3))
     canvas.hwire("m4", INPUT_X, diode_x, diode_y)
@@ -497,7 +500,7 @@ clock_inverter(sides["p"], dummy=True)
 
 # core supplies
 center.place("ntap1", -6.6, VDD_CORE[0], w="11.5u", l="1u")
-center.box("nwell", -4.6, LATCH_P - 0.31, 4.9, SR_P + 3.0 * 0.5 + 0.31)
+center.box("nwell", -4.6, LATCH_P - 0.31, LATCH_WELL_X, SR_P + 3.0 * 0.5 + 0.31)
 center.place("ptap1", -4.0, VSS_TOP[0], w="10.6u", l="0.8u")
 center.stack(-6.2, VDD_LOW[0] + 0.5, 1, 4)
 center.stack(-6.2, (VDD_CORE[0] + VDD_CORE[1]) / 2, 1, 4)

@@ -23,6 +23,11 @@ def box(name, x1, y1, x2, y2):
     top.shapes(layer[name]).insert(db.DBox(x1, y1, x2, y2))
 
 
+def cut(name, x, y):
+    # one 0.19 um via of Via3 or Via4 centred on x, y
+    box(name, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
 def label(name, text, x, y, width=1.0, height=1.0):
     shape = db.DBox(snap(x - width / 2), snap(y - height / 2), snap(x + width / 2), snap(y + height / 2))
     top.shapes(layer[name]).insert(shape)
@@ -283,6 +288,8 @@ track_x = {}
 for column in range(LSB_COLUMNS[1] + 1):
     column_nets = sorted({nets[column, row] for row in range(ROWS)} & set(BUS_NETS), key=BUS_NETS.index)
     x0, _ = origin(column, 0)
+    # an msb column has at most five nets, so its right slots stay free for the gap shields below
+    assert column >= COLUMNS or len(column_nets) <= 5, (column, column_nets)
     for slot, net in zip(SLOTS, column_nets):
         x = x0 + slot
         track_x.setdefault(column, {})[net] = x
@@ -299,15 +306,11 @@ for column in range(LSB_COLUMNS[1] + 1):
                 vias += [y + UNIT / 4, y + UNIT * 3 / 4]
         box("m4", x - 0.1, bus_y[net] - 0.2, x + 0.1, max(vias) + 0.2)
         for via_y in vias:
-            box("v4", x - 0.095, via_y - 0.095, x + 0.095, via_y + 0.095)
-        box("v3", x - 0.095, bus_y[net] - 0.095, x + 0.095, bus_y[net] + 0.095)
+            cut("v4", x, via_y)
+        cut("v3", x, bus_y[net])
         low, high = bus_span.get(net, (x, x))
         bus_span[net] = (min(low, x), max(high, x))
 
-
-
-def via4(x, y):
-    box("v4", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
 # guard below the sheet's edge
@@ -339,7 +342,7 @@ box("m5", left[0], -GUARD_IN - GUARD_W, left[1], top_y + GUARD_IN + GUARD_W)
 spur_y = 8 * PITCH + UNIT / 2
 box("m4", left[0] + 0.5, spur_y - 0.15, track_x[0]["B11"] + 0.1, spur_y + 0.15)
 for index in range(3):
-    via4(left[0] + 1.0 + 0.5 * index, spur_y)
+    cut("v4", left[0] + 1.0 + 0.5 * index, spur_y)
 
 for name, (low, high) in (("bottom", (-GUARD_IN - GUARD_W, -GUARD_IN)), ("top", (top_y + GUARD_IN, top_y + GUARD_IN + GUARD_W))):
     middle = (low + high) / 2
@@ -350,7 +353,7 @@ for name, (low, high) in (("bottom", (-GUARD_IN - GUARD_W, -GUARD_IN)), ("top", 
                  if net in track_x[column] and start + 0.3 <= track_x[column][net] <= end - 0.3)
         if name == "top":
             box("m4", x - 0.1, 0.0, x + 0.1, middle + 0.3)
-        via4(x, middle)
+        cut("v4", x, middle)
 
 # gap shields
 # Each 0.24 um gap between two msb bottom plates showed the sheet the substrate. Each unit owns the
@@ -362,12 +365,12 @@ for column in range(COLUMNS):
         x0, y0 = origin(column, row)
         if column + 1 < COLUMNS:
             box("m4", x0 + 6.0, y0 - 1.0, x0 + 7.25, y0 + 6.76)
-            via4(x0 + 6.3, y0 + 3.0)
+            cut("v4", x0 + 6.3, y0 + 3.0)
         if row + 1 < ROWS:
             box("m3", x0 - MARGIN + 0.12, y0 + 6.74, x0 + UNIT + MARGIN - 0.12, y0 + 7.26)
             box("m4", x0 + 2.8, y0 + 5.9, x0 + 3.2, y0 + 7.2)
-            via4(x0 + 3.0, y0 + 6.2)
-            box("v3", x0 + 2.905, y0 + 6.905, x0 + 3.095, y0 + 7.095)
+            cut("v4", x0 + 3.0, y0 + 6.2)
+            cut("v3", x0 + 3.0, y0 + 7.0)
 
 # buses below the ring, each bit's pin at its left end
 left_edge = -PITCH - PITCH / 2 - 0.5 - RING_OUT
