@@ -9,7 +9,7 @@ Features
 * 12-bit resolution, offset-binary output, one conversion every 26 clocks
 * 13-bit and 14-bit modes in 27 and 28 clocks, selected by RES[1:0] at each conversion's start
 * Differential input of plus or minus VREF about a 0.6 V common mode (1 LSB = 488.3 uV at VREF = 1.0 V)
-* CMOS transmission-gate sampling with boosted gates, within the 1.6 V operating area of every sg13_lv device
+* CMOS transmission-gate sampling with boosted gates
 * Split-capacitor DAC of 6 x 6 um cap_cmim units with 14 bottom-plate drivers a side switched between VREF and VSSA
 * Double-tail comparator with a 63-code capacitive offset trim (about 0.8 mV a step, more than 20 mV each way)
 * DRDY at the end of every conversion, repeated codes included
@@ -357,14 +357,14 @@ Every figure comes from the sign-off run of signoff/daltrim.toml in ``.ci/run`` 
      - mV
      - extracted
    * - Sampling error, full-scale step through 1 kohm
-     - slow, 1.08 V, 0 C
+     - slow, 1.08 V, 0 C, sampler deck, DAC codes held
      -
      - 0.069
      -
      - LSB
      - schematic, array and comparator extracted
    * - Sampling error at tt and fast
-     - as above (project row, not met)
+     - as above, sampler deck, DAC codes held (project row, not met)
      -
      - 0.63 (tt)
      - 1.20
@@ -545,6 +545,7 @@ Limitations
 -----------
 
 * The sampler's injection cancellation is sized at slow, where the specification judges sampling. At tt and fast a full-scale step leaves 0.63 and 1.20 LSB against the project's own 0.5 LSB row, which stays open.
+* At 1.32 V the gate-to-drain voltage of the sampler's NMOS switches exceeds the kit's 1.6 V briefly at the start of a sampling phase that follows a conversion near either end of the range, because the DAC words return to midscale on the edge that closes the switches. soa_max_v is measured with the DAC codes held.
 * The comparator with its trim bank and the DAC array are drawn. The sampler, the drivers and the clock gate are schematics with estimated wire loads, the wiring between the blocks is an estimate, and there is no layout or abstract of the whole macro yet.
 * The 13-bit and 14-bit modes add resolution, not matching. Their DNL from unit mismatch has a sigma of about 0.60 and 1.2 LSB at the MSB transition, so missing codes can occur, most often at 14 bits.
 * The comparator noise is an estimate from .noise at the first stage's integration point, since ngspice has no periodic noise analysis.

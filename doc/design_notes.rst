@@ -19,7 +19,7 @@ Gate overstress in the bootstrapped switch
    At 1.32 V the boosted gate reached 2.21 V with its bulk at VSSA, and the gate pull-down cascode had that node on its drain. The sg13_lv model cards limit every terminal pair, bulk included, to 1.6 V. The bootstrapped switch was replaced by the transmission gate below.
 
 Transmission gate within the operating area
-   Each input now has a CMOS transmission gate (NMOS 6 um, PMOS 16 um, both 0.13 um and two fingers with the top plate on the shared drain). Both gates swing between VSSA and a boosted rail, which is precharged to VDDA and kicked up by a capacitor ratio of about 0.16 VDDA. The NMOS gate sits on its rail while sampling and the PMOS gate on the other rail in hold, so the held PMOS is turned off harder than by VDDA. The large fixed capacitor on each rail keeps the boost at 0.155 to 0.168 VDDA over the corners. At 1.32 V the worst terminal pair is 1.567 V at slow and 0 C (the PMOS gate pull-down, at the start of a sampling window), against 1.6 V. Three attempts were made, each run at slow with ngspice on copies of the sampling, hold and sampler_switch decks:
+   Each input now has a CMOS transmission gate (NMOS 6 um, PMOS 16 um, both 0.13 um and two fingers with the top plate on the shared drain). Both gates swing between VSSA and a boosted rail, which is precharged to VDDA and kicked up by a capacitor ratio of about 0.16 VDDA. The NMOS gate sits on its rail while sampling and the PMOS gate on the other rail in hold, so the held PMOS is turned off harder than by VDDA. The large fixed capacitor on each rail keeps the boost at 0.155 to 0.168 VDDA over the corners. At 1.32 V, with the DAC codes held, the worst terminal pair is 1.567 V at slow and 0 C (the PMOS gate pull-down, at the start of a sampling window), against 1.6 V. Three attempts were made, each run at slow with ngspice on copies of the sampling, hold and sampler_switch decks:
 
    1. The same gate with a small fixed capacitor on each rail. The gate load is charged from the rail before the kick, so the boost fell from 0.19 VDDA at slow to 0.08 VDDA at fast. Sized for the operating area at slow and 1.32 V, the PMOS rail reached only 1.17 V at fast and 1.08 V, and hold_droop was 1.79 LSB.
    2. Complementary dummies on each top plate clocked in opposition. At 0.8 of the main size the sampling error was 0.09 LSB at slow and 0.24 LSB at fast, so the cancellation followed the corner, but the top-plate load was 56.9 fF against 30 fF. One dummy with a return capacitor gave 36 to 49 fF and 0.55 to 0.95 LSB at fast.

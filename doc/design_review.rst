@@ -249,3 +249,21 @@ The plan for the 13-bit and 14-bit modes was read with the specification, and th
      - minor
      - Reset parks the sequence in a start state common to every mode, RES is taken only at the edge that starts a conversion, the first after release included, and the datasheet gives RES a window of 40 ns before that edge to 50 ns after it.
      - The logic bench's RES changes during reset, at release and in each phase of a conversion, on the RTL and the netlist; the planted fault res_every_edge, in which the mode register loads RES at every edge, fails logic_bench.
+
+Review of the converter at 1.32 V
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R36
+     - In the converter at 1.32 V the DAC's return to midscale as the switches close takes the sampler's NMOS past 1.6 V gate to drain. The soa deck holds the DAC codes.
+     - minor
+     - Open, a datasheet limitation.
+     - No row.

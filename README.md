@@ -58,7 +58,7 @@ The schematic column gives, for each row that the DAC array feeds (netlist "arra
 | modes_13bit | at most 40 LSB of 13 bits | 14 LSB (12 at tt, 11 at slow, 14 at fast) | fast | array and comparator extracted | 17 LSB | met |
 | modes_14bit | at most 80 LSB of 14 bits | 30 LSB (26 at tt, 23 at slow, 30 at fast) | fast | array and comparator extracted | 18 LSB | met |
 | analog_power | at most 50 uW | 16.50 uW (12.59 uW from VREF) | tt | array and comparator extracted | 11.96 uW (8.21 uW from VREF) | met |
-| sampling_error | at most 0.5 LSB | 0.069 LSB | slow | array and comparator extracted | 0.029 LSB | met |
+| sampling_error | at most 0.5 LSB | 0.069 LSB | slow, sampler deck, DAC codes held | array and comparator extracted | 0.029 LSB | met |
 | offset_trimmed | at most 1.5 mV | 1.016 mV | slow, sample 1 of 16 | extracted | 0.879 mV | met |
 | trim_landing | at most 1 code | 1 code | every corner | extracted | 1 code | met |
 | offset_untrimmed | reported | -12.42 to 11.95 mV, sigma 5.5 mV | 16 samples, each corner | extracted | -6.3 to 12.9 mV | reported |
@@ -98,12 +98,12 @@ The schematic column gives, for each row that the DAC array feeds (netlist "arra
 | sampler_ron_mid | at most 2 kohm | 949.9 ohm | slow | schematic | | met |
 | sampler_top_load | at most 30 fF | 22.1 fF | slow | schematic | | met |
 | hold_droop | at most 1 LSB | 0.494 LSB | fast, 1.08 V | array and comparator extracted | 0.508 LSB | met |
-| soa_max_v | at most 1.6 V | 1.566 V | slow, 1.32 V, 0 C | schematic | | met |
-| sampling_error_tt_fast | at most 0.5 LSB | 1.200 LSB (0.629 at tt) | fast | array and comparator extracted | 1.167 LSB | not met, pending |
+| soa_max_v | at most 1.6 V | 1.566 V | slow, 1.32 V, 0 C, sampler deck, DAC codes held | schematic | | met |
+| sampling_error_tt_fast | at most 0.5 LSB | 1.200 LSB (0.629 at tt) | fast, sampler deck, DAC codes held | array and comparator extracted | 1.167 LSB | not met, pending |
 | clkc_edge, clkc_edge_fall | at most 1 ns | 0.104 ns | slow | comparator extracted | | met |
 | clkc_glitch, clkc_missing | 0 pulses | 0 | every corner | comparator extracted | | met |
 
-The drawn core and the drawn array are clean in DRC and match their schematics in LVS, and signoff/core.toml and signoff/dac.toml sign them off (SIGNOFF PASS each). signoff/daltrim.toml ends SIGNOFF OPEN: every locked row is measured and met, the 13-bit and 14-bit modes included. The one failing item is the project's own row sampling_error_tt_fast, listed in signoff/pending, which records that the sampler's injection cancellation, sized at slow where the specification judges sampling, leaves 0.63 LSB at typical and 1.20 LSB at fast. The rows from lsb_span down are the project's own, kept with the blocks that they guard. The sampler's on-resistance at slow is 120, 950 and 160 ohm at 0.1, 0.6 and 1.1 V (ratio 7.9), and the reported step that ends at the common mode settles to -3.2 LSB there.
+The drawn core and the drawn array are clean in DRC and match their schematics in LVS, and signoff/core.toml and signoff/dac.toml sign them off (SIGNOFF PASS each). signoff/daltrim.toml ends SIGNOFF OPEN: every locked row is measured and met, the 13-bit and 14-bit modes included. The one failing item is the project's own row sampling_error_tt_fast, listed in signoff/pending, which records that the sampler's injection cancellation, sized at slow where the specification judges sampling, leaves 0.63 LSB at typical and 1.20 LSB at fast. The rows from lsb_span down are the project's own, kept with the blocks that they guard. The sampler's on-resistance at slow is 120, 950 and 160 ohm at 0.1, 0.6 and 1.1 V (ratio 7.9), and the reported step that ends at the common mode settles to -3.2 LSB there. soa_max_v and both sampling-error rows come from sampler decks that hold the DAC codes. In the whole converter at 1.32 V the gate-to-drain voltage of the sampler's NMOS switches exceeds 1.6 V for a short time at the start of a sampling phase that follows a conversion near either end of the range, because the DAC words return to midscale on the edge that closes the switches. That case fails the kit's 1.6 V rating, and no row of the sign-off judges it.
 
 At typical the five inputs give codes 100, 1071, 2047, 3024 and 3995 against ideal codes of 107, 1075, 2048, 3020 and 3988. The pattern is an offset of about -1 LSB and a gain error of about 0.36%, the top-plate parasitics' share. The first conversion after power-up, at -0.9475 V, reads 99 to 101 at all 13 conditions. The model differs from the transistors by 1 LSB at most: at typical at +0.475 V and at slow at -0.475 and 0 V, and gives the same codes at the other inputs and at fast. The analog power at typical rose from 11.96 to 16.50 uW with the drawn arrays, all of it from VREF (8.21 to 12.59 uW): the drawn bottom plates couple to each other by 2.48 pF on each side (of which the guard and the gap shields add 0.49 pF) and to ground by 0.45 pF, which the schematic did not carry. model_offset_drift is zero by construction, because the model's law at the run's condition passes through the measured offset at the flip code; the law held from 27 C, as the model had it before, misses the transistors' shift by 0.06 to 0.63 mV at the same 16 points (assumed_offset_shift_error_mv, printed by model_trim). The noisy ramp's figures (own rows) show what the estimator's spread adds with about 17 hits a code.
 
