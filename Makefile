@@ -34,15 +34,20 @@ $(BUILD)/model/daltrim_model: $(MODEL_SOURCES)
 
 model: $(BUILD)/model/daltrim_model
 
+# The kit's PCell library writes and then deletes one fixed file in the temp folder, so two
+# builds at once (the faults check builds patched copies side by side) get a folder each.
+KLAYOUT_RUN = scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+  klayout -zz -rd output=$@ -r $<; status=$$?; rm -rf $$scratch; exit $$status
+
 # drawn comparator with its trim bank
 $(BUILD)/gds/comparator.gds: layout/core.py
 	mkdir -p $(dir $@)
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd output=$@ -r layout/core.py
+	$(KLAYOUT_RUN)
 
 # drawn dac array, one side
 $(BUILD)/gds/dac_array.gds: layout/dac.py
 	mkdir -p $(dir $@)
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd output=$@ -r layout/dac.py
+	$(KLAYOUT_RUN)
 
 layout: $(BUILD)/gds/comparator.gds $(BUILD)/gds/dac_array.gds
 
@@ -61,9 +66,9 @@ plots: layout flow
 	$(PYTHON) doc/plots.py --out doc \
 	  --linearity $(PLOT_RUN)/model_linearity/tt_sample_$(PLOT_SAMPLE) \
 	  --enob $(PLOT_RUN)/model_enob/slow_sample_$(PLOT_SAMPLE) \
-	  --trim tt=$(PLOT_RUN)/model_trim/tt_temp_27_vdd_1.2_sample_$(PLOT_SAMPLE) \
-	    slow=$(PLOT_RUN)/model_trim/slow_temp_27_vdd_1.2_sample_$(PLOT_SAMPLE) \
-	    fast=$(PLOT_RUN)/model_trim/fast_temp_27_vdd_1.2_sample_$(PLOT_SAMPLE)
+	  --trim tt=$(PLOT_RUN)/trim/tt_temp_27_vdd_1.2_sample_$(PLOT_SAMPLE) \
+	    slow=$(PLOT_RUN)/trim/slow_temp_27_vdd_1.2_sample_$(PLOT_SAMPLE) \
+	    fast=$(PLOT_RUN)/trim/fast_temp_27_vdd_1.2_sample_$(PLOT_SAMPLE)
 
 # control logic around the model and a scripted comparator, as RTL and as its netlist
 logic:

@@ -1,13 +1,21 @@
-"""Whole-converter DC bench: trim search on the comparator, then five conversions on the transistors from power-up."""
+"""Whole-converter DC bench: trim search on the comparator, then five conversions on the transistors from power-up.
+
+At each corner's own supply and temperature the comparator's characterising session gives the
+trim code, and the model, run on that session and the front end's block run, converts the same
+five inputs with noise off beside the transistors. Its figures are printed after the transistors'.
+"""
 
 import math
 import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model_blocks  # noqa: E402
+import model_figures  # noqa: E402
 import trim_search  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -224,12 +232,37 @@ def convert(folder, header_path, netlist, code, vdd, vref, vcm):
     return simulate(folder / "conversions", "dc", deck(header_path, netlist, logic, code, vdd, vref, vcm))
 
 
+def at_own_condition(corner, vdd, temp, limits=ROOT / "signoff" / "daltrim.limits.toml"):
+    """True where the run sits at its corner's own supply and temperature."""
+    for entry in tomllib.loads(Path(limits).read_text()).get("corner", []):
+        if entry["name"] == corner:
+            return math.isclose(entry["vdd"], vdd) and math.isclose(entry["temp"], temp)
+    return False
+
+
+def model_codes(comparator, code):
+    """The model's codes for the five inputs with noise off, on this run's block runs."""
+    front, trim, model = model_blocks.model_around(comparator)
+    (model.folder / "inputs.txt").write_text("".join(f"{vdiff:.9g}\n" for vdiff in INPUTS_V))
+    seed = model_blocks.bench_condition()[4]
+    codes = model.codes("dc", "dc", seed, noise=False, trim=code, inputs=model.folder / "inputs.txt")
+    return codes, model_blocks.block_figures(front, comparator, trim)
+
+
 def main():
     folder, header_path, netlist = trim_search.bench_files()
     header = header_path.read_text()
-    vdd, vref, vcm = (float(os.environ[name]) for name in ("SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_VCM"))
+    vdd, temp, vref, vcm = (float(os.environ[name]) for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_VREF", "SIGNOFF_VCM"))
+    own = at_own_condition(os.environ.get("SIGNOFF_CORNER", ""), vdd, temp)
 
-    code = trim_search.flip_code(header, netlist, folder / "trim")
+    if own:
+        try:
+            comparator = model_blocks.comparator_session(search=True)
+        except (model_blocks.BlockRunFailed, trim_search.SimulationFailed, ValueError) as error:
+            sys.exit(f"dc: {error}")
+        code = comparator["flip"]
+    else:
+        code = trim_search.flip_code(header, netlist, folder / "trim")
     print(f"trim_code = {code}")
 
     try:
@@ -248,6 +281,19 @@ def main():
         print(f"ideal_{conversion} = {expected}")
         print(f"code_error_lsb = {abs(code_out - expected)}")
     print_power_and_nodes(values, len(INPUTS_V))
+
+    if own:
+        try:
+            modelled, block_lines = model_codes(comparator, code)
+            difference = model_figures.worst_difference(modelled, [code_out for _, code_out, _ in found])
+        except (model_blocks.BlockRunFailed, trim_search.SimulationFailed, ValueError) as error:
+            print(f"dc: the model did not run to its figures: {error}", file=sys.stderr)
+            return
+        for conversion, code_model in enumerate(modelled, start=1):
+            print(f"model_code_{conversion} = {code_model}")
+        print(f"model_code_difference_lsb = {difference}")
+        for line in block_lines:
+            print(line)
 
 
 def print_power_and_nodes(values, conversions):

@@ -670,18 +670,32 @@ def bench_condition():
     return vdd, temp, vref, vcm, seed
 
 
+def comparator_session(search=True):
+    """The comparator's figures for the model from one session at this run's corner, sample and condition."""
+    folder, header_path, netlist = trim_search.bench_files()
+    vdd, temp = bench_condition()[:2]
+    return comparator_figures(header_path.read_text(), netlist, folder / "comparator", vdd, temp, search=search)
+
+
+def model_around(comparator, search=True):
+    """The front end's run and the model on both block runs' parameters."""
+    # refuse a missing build before a minute of block runs
+    compiled_model()
+    folder, header_path, netlist = trim_search.bench_files()
+    vdd, temp, vref, vcm, seed = bench_condition()
+    front = front_end(header_path, netlist, folder / "front_end", vdd, vref, vcm)
+    trim = trim_model(comparator) if search else None
+    text = parameters(front, comparator, vdd, temp, vref, trim)
+    return front, trim, Model(folder / "model", text)
+
+
 def characterise(search):
     """Every block run that the model needs at this run's corner and sample, and its parameters."""
     # refuse a missing build before minutes of block runs
     compiled_model()
-    folder, header_path, netlist = trim_search.bench_files()
-    vdd, temp, vref, vcm, seed = bench_condition()
-    header = header_path.read_text()
-    comparator = comparator_figures(header, netlist, folder / "comparator", vdd, temp, search=search)
-    front = front_end(header_path, netlist, folder / "front_end", vdd, vref, vcm)
-    trim = trim_model(comparator) if search else None
-    text = parameters(front, comparator, vdd, temp, vref, trim)
-    return folder, front, comparator, trim, Model(folder / "model", text), seed
+    comparator = comparator_session(search)
+    front, trim, model = model_around(comparator, search)
+    return trim_search.bench_files()[0], front, comparator, trim, model, bench_condition()[4]
 
 
 def offset_shift():

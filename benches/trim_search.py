@@ -402,7 +402,11 @@ def trim_procedure(decide):
 
 def trim_figures(decide):
     """The trim bench's figures from a decide() function."""
-    flip, offsets, untrimmed = trim_procedure(decide)
+    return landing_figures(*trim_procedure(decide))
+
+
+def landing_figures(flip, offsets, untrimmed):
+    """The trim bench's figures from the procedure's flip code and offsets."""
     best = least_offset_code(offsets)
     return {
         "offset_after_trim_mv": abs(offsets[flip]) * 1e3,

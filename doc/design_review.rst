@@ -250,6 +250,36 @@ The plan for the 13-bit and 14-bit modes was read with the specification, and th
      - Reset parks the sequence in a start state common to every mode, RES is taken only at the edge that starts a conversion, the first after release included, and the datasheet gives RES a window of 40 ns before that edge to 50 ns after it.
      - The logic bench's RES changes during reset, at release and in each phase of a conversion, on the RTL and the netlist; the planted fault res_every_edge, in which the mode register loads RES at every edge, fails logic_bench.
 
+Review of the drawn array's landing and of the plan after it
+------------------------------------------------------------
+
+The landing of the drawn array was run as CI runs it on a clean clone, and the plan for CI on two cores was read against the run folders.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R36
+     - The faults check's two DAC faults build the array at once, and the kit's PCell library writes and removes one fixed file in the temp folder, so one build in about twelve stopped with a missing file and CI ended SIGNOFF FAIL.
+     - serious
+     - Each KLayout build in the Makefile runs in a temp folder of its own, and the layouts are written without timestamps.
+     - tests/test_layout_builds.py builds both layouts four at a time, twice, and fails on any build error or on two builds of one script that differ. The race is random, so a pass does not prove its absence.
+   * - R43
+     - Moving the agreement row into every dc run would add the model's comparator session and front end to all 13 runs, and a model failure at any condition would take that run's dc figures with it.
+     - serious
+     - Only the three dc runs at each corner's own supply and temperature run the model. They take the comparator session's flip code for their own conversions and print the model's figures after the transistors'. The agreement bench is gone.
+     - model_agreement on dc.model_code_difference_lsb at tt, slow and fast; tests/test_dc.py for the choice of runs.
+   * - R44
+     - The trim bench's plain deck measures only the flip code, its neighbours and code 0, while the model also needs the +-31 trips, the input capacitance, the noise and the front end.
+     - serious
+     - The trim bench opens the characterising deck, prints the transistors' figures, then runs the front end and the model's noisy search. A model failure leaves only model_trim_code_error unprinted. The model_trim bench keeps its drift runs alone.
+     - model_trim_landing on trim.model_trim_code_error at 16 samples of each corner; offset_trimmed, trim_landing and offset_untrimmed from the same session.
+
 Review of the converter at 1.32 V
 ---------------------------------
 
@@ -262,7 +292,7 @@ Review of the converter at 1.32 V
      - Severity
      - Fix
      - Covered by
-   * - R36
+   * - R49
      - In the converter at 1.32 V the DAC's return to midscale as the switches close takes the sampler's NMOS past 1.6 V gate to drain. The soa deck holds the DAC codes.
      - minor
      - Open, a datasheet limitation.

@@ -54,7 +54,7 @@ Verification
 The procedure is run by two benches of the sign-off.
 
 * On the noiseless transistors (the trim bench, comparator extracted), the search takes one decision per code and the flip code is the least code whose decision is low. The offsets at the flip code and two codes each side are then measured by bisection of the input, which gives the code of least offset (rows trim_landing and offset_trimmed).
-* On the real-number model with noise (the model_trim bench), the search runs as written above with N = 65, on a model whose comparator follows the logarithmic trim law fitted to that sample's offsets at codes 0, +31 and -31 and the five codes around the flip, and takes the measured offsets themselves at those five codes, all measured in the same ngspice session as the transistors' code of least offset (row model_trim_landing).
+* On the real-number model with noise (the trim bench again, on the same sample after the transistors' figures), the search runs as written above with N = 65, on a model whose comparator follows the logarithmic trim law fitted to that sample's offsets at codes 0, +31 and -31 and the five codes around the flip, and takes the measured offsets themselves at those five codes, all measured in the same ngspice session as the transistors' code of least offset (row model_trim_landing).
 
 Results
 -------

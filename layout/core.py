@@ -549,4 +549,7 @@ for canvas, bar_y in ((sides["p"], DIP_Y), (sides["n"], DIP_Y + 1.0)):
     canvas.vwire("m2", 4.8, bar_y, EXIT_Y)
     canvas.hwire("m2", 4.8, SIDE + 0.5, EXIT_Y)
 
-layout.write(output)
+# no timestamps, so that two builds of one script are byte-identical
+saving = db.SaveLayoutOptions()
+saving.gds2_write_timestamps = False
+layout.write(output, saving)

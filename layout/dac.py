@@ -386,4 +386,7 @@ label("tm1", "LSB", lx + UNIT / 2, ly + UNIT / 2, 2.0, 2.0)
 rx, ry = origin(-1, ROWS // 2)
 label("m5", "VSSA", rx + UNIT / 2, ry + UNIT / 2, 2.0, 2.0)
 
-layout.write(output)
+# no timestamps, so that two builds of one script are byte-identical
+saving = db.SaveLayoutOptions()
+saving.gds2_write_timestamps = False
+layout.write(output, saving)

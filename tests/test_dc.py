@@ -139,3 +139,13 @@ def test_deck_ties_res_low_and_reads_every_pin():
     for conversion in range(5):
         assert f"meas tran dout{conversion}_13 find v(dout13)" in text
         assert f"meas tran dout{conversion}_12 find v(dout12)" in text
+
+
+def test_the_model_runs_only_at_each_corners_own_condition():
+    assert dc.at_own_condition("tt", 1.2, 27.0)
+    assert dc.at_own_condition("slow", 1.08, 0.0)
+    assert dc.at_own_condition("fast", 1.32, 85.0)
+    assert not dc.at_own_condition("slow", 1.32, 0.0)
+    assert not dc.at_own_condition("fast", 1.08, 85.0)
+    assert not dc.at_own_condition("tt", 1.08, 27.0)
+    assert not dc.at_own_condition("unknown", 1.2, 27.0)
