@@ -196,7 +196,7 @@ RES is registered only at the rising edge that starts a conversion: the edge at 
 Electrical characteristics
 --------------------------
 
-Every figure comes from the sign-off run of signoff/daltrim.toml in ``.ci/run`` on a clean clone of commit 55ed7d6 (2026-12-24), held to two cores, unless a row names another run. The corners are tt (1.2 V, 27 C), slow (ss transistors, 1.08 V, 0 C, wcs passives) and fast (ff transistors, 1.32 V, 85 C, bcs passives). The DC rows add 1.08 and 1.32 V at 0 and 85 C at each of them. Rows with mismatch use 16 fixed samples at each corner (4 for drift). Min and max are over every corner and sample of the row, and typ is the tt figure or, for sampled rows, the mean. The source column says what was simulated: *model* is the real-number model fed by block simulations of the same run, *extracted* is the extraction of a drawn block, the comparator or the DAC array (capacitance only), and *schematic* is a schematic with junction areas and estimated wire loads. The converter benches simulate the sampler, the drivers and the clock gate as schematics, with the comparator and both arrays extracted.
+Every figure comes from the sign-off run of signoff/daltrim.toml in ``.ci/run`` on a clean clone of commit 55ed7d6 (2026-12-24), held to two cores, unless a row names another run. The clean-clone run of a194843 on eight cores, after the model's agreement and trim landing moved into the dc and trim benches, gave the same figure in every row of the sign-off. The corners are tt (1.2 V, 27 C), slow (ss transistors, 1.08 V, 0 C, wcs passives) and fast (ff transistors, 1.32 V, 85 C, bcs passives). The DC rows add 1.08 and 1.32 V at 0 and 85 C at each of them. Rows with mismatch use 16 fixed samples at each corner (4 for drift). Min and max are over every corner and sample of the row, and typ is the tt figure or, for sampled rows, the mean. The source column says what was simulated: *model* is the real-number model fed by block simulations of the same run, *extracted* is the extraction of a drawn block, the comparator or the DAC array (capacitance only), and *schematic* is a schematic with junction areas and estimated wire loads. The converter benches simulate the sampler, the drivers and the clock gate as schematics, with the comparator and both arrays extracted.
 
 .. list-table::
    :header-rows: 1
@@ -516,7 +516,7 @@ Area
 Trim transfer
 -------------
 
-The trim moves the offset by n UT ln(1 + m u) for code m, with n UT from 30 to 40 mV and the unit u from 2.8 to 4.0% of the first-stage node in the fits to the extraction (48 samples of model_trim). The step is about 1.2 mV near code 0 and 0.6 mV near code 31, with a mean of 0.81 mV at typical. The curve below is the law fitted to one sample's offsets at each process corner, with the transistor offsets it was fitted to. The tester's procedure is in the trim procedure.
+The trim moves the offset by n UT ln(1 + m u) for code m, with n UT from 30 to 40 mV and the unit u from 2.8 to 4.0% of the first-stage node in the fits to the extraction (48 samples of the model's trim landing). The step is about 1.2 mV near code 0 and 0.6 mV near code 31, with a mean of 0.81 mV at typical. The curve below is the law fitted to one sample's offsets at each process corner, with the transistor offsets it was fitted to. The tester's procedure is in the trim procedure.
 
 .. image:: trim_transfer.png
 

@@ -165,4 +165,4 @@ Logic power over its aim
    With the P word taken from inverters, the clock tree removed and the kit's clock gate on the sequence flags, the SAR bits, the low bits and the result, the routed logic still drew 15.7 uW at 12 bits over the flow bench's sine (`make flow`, typical Liberty), against an aim of 15 uW. The five bits of the cycle count, clocked at every edge, drew 4.0 uW of it, mostly at their clock pins. The count's upper four bits now sit behind a fifth gate that opens only on a carry out of bit 0 or at the start edge, and the same run gave 14.3 uW. Placement without timing drive was tried before that and gave 16.9 uW with 364 cells against 344, so it was not kept.
 
 Whole-converter runs over their CPU line
-   In the two-core clean-clone run of e518684 the dc bench's runs took 296 s on average, within its line of 330 s, but its slowest (slow, 1.08 V, 0 C) took 358 s, and the dc run at tt took 348 s when run alone the same day against a mean of 254 s in the run of 3d30808. The top level gained four drivers, two DOUT pins and the RES pins since then, and the logic's clock gates add events, but neither was timed alone, so the cause is not known. The total stays within 200 CPU-minutes in that run (186.6), and the next cut to measure is the whole-converter deck's device count. In the two-core clean-clone run of 55ed7d6, with the comparator and both arrays drawn, the dc runs took 354 s on average and 411 s at most, and the whole .ci/run 231.4 CPU-minutes. In the same run the benches whose netlists had not changed (sampler_switch, logic, flow) took 37% longer than in the run of e518684, which points to a slower host; the antenna diodes cost about 8% of a whole-converter run and about 20% of an soa run (Antenna diodes that stall the whole-converter transient). The total stands in signoff/pending.
+   In the two-core clean-clone run of e518684 the dc bench's runs took 296 s on average, within its line of 330 s, but its slowest (slow, 1.08 V, 0 C) took 358 s, and the dc run at tt took 348 s when run alone the same day against a mean of 254 s in the run of 3d30808. The top level gained four drivers, two DOUT pins and the RES pins since then, and the logic's clock gates add events, but neither was timed alone, so the cause is not known. The total stays within 200 CPU-minutes in that run (186.6), and the next cut to measure is the whole-converter deck's device count. In the two-core clean-clone run of 55ed7d6, with the comparator and both arrays drawn, the dc runs took 354 s on average and 411 s at most, and the whole .ci/run 231.4 CPU-minutes. In the same run the benches whose netlists had not changed (sampler_switch, logic, flow) took 37% longer than in the run of e518684, which points to a slower host; the antenna diodes cost about 8% of a whole-converter run and about 20% of an soa run (Antenna diodes that stall the whole-converter transient). The total stands in signoff/pending. In the eight-core clean-clone run of a194843, on a slower host, the dc runs took 775 s on average and 829 s at most, and the unchanged modes runs 644 s against 319 s, so that run gives no two-core figure. The sign-off runs model_agreement's runs at slow and fast apart from dc_conversion's runs at the same conditions, so the dc bench now runs 15 times.

@@ -59,7 +59,7 @@ The procedure is run by two benches of the sign-off.
 Results
 -------
 
-From the sign-off run of signoff/daltrim.toml in ``.ci/run`` on a clean clone of commit 55ed7d6 (2026-12-24), held to two cores, 16 mismatch samples at each of tt, slow and fast, at 27 C and 1.2 V:
+From the sign-off run of signoff/daltrim.toml in ``.ci/run`` on a clean clone of commit a194843 (2026-12-24), on eight cores, 16 mismatch samples at each of tt, slow and fast, at 27 C and 1.2 V:
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +70,7 @@ From the sign-off run of signoff/daltrim.toml in ``.ci/run`` on a clean clone of
      - Bench
    * - Flip codes found
      - -12 to +14
-     - model_trim (transistors, extracted)
+     - trim (transistors, extracted)
    * - Offset before trim (code 0)
      - -12.42 to +11.95 mV
      - trim (extracted)
@@ -82,12 +82,12 @@ From the sign-off run of signoff/daltrim.toml in ``.ci/run`` on a clean clone of
      - trim (extracted)
    * - Chosen code against the transistors' code of least offset, model with noise
      - 0 in 33 of 48 samples, 1 in 15
-     - model_trim (model)
+     - trim (model)
    * - Comparator noise at the trim condition
      - 92 to 110 uV rms
-     - model_trim (extracted, estimate from .noise)
+     - trim (extracted, estimate from .noise)
    * - Decisions per code, codes visited
      - 65, 11
-     - model_trim (model)
+     - trim (model)
 
 No part was rejected. In 33 of the 48 model searches the chosen code's share of high decisions was exactly 0 or 1, which is the case of two adjacent codes at 1 and 0 described above. The flip code and the least-offset code differ by one code when the least offset lies just below zero, since the flip code is by definition the first code whose decision is low. The row limit is one code in both cases (trim_landing and model_trim_landing).

@@ -45,7 +45,7 @@ Full scale is plus or minus VREF = 1.0 V differential about a 0.6 V common mode,
 
 ## Results
 
-Every figure below comes from the `signoff run` of signoff/daltrim.toml, signoff/core.toml and signoff/dac.toml in `.ci/run` (which runs `make test`) on a clean clone of commit 55ed7d6 with an empty HOME, on 2026-12-24, held to two cores (119.1 minutes and 231.4 CPU-minutes, over the 200 of the budget; see CPU below and signoff/pending). Later commits change documents, plots, the pending list and the crossings run's generator, whose page doc/crossings.rst was made outside CI. Rows with mismatch use 16 fixed samples at each corner (4 for the drift row). The comparator with its trim bank and both DAC arrays are drawn: every comparator figure, the comparator and arrays inside the converter benches and the figures of the model, which reads the capacitors as drawn, come from their extractions (capacitance only). The sampler, the drivers and the clock gate are schematics with junction areas and estimated wire loads. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs), and the DC rows add 1.08 and 1.32 V at 0 and 85 C at each of them. The whole-converter benches start from a 1 us ramp of the supplies and VREF with RST_N low and judge every conversion from the first one after release.
+Every figure below comes from the `signoff run` of signoff/daltrim.toml, signoff/core.toml and signoff/dac.toml in `.ci/run` (which runs `make test`) on a clean clone of commit a194843 with an empty HOME, on 2026-12-24, on eight cores (61.1 minutes and 404.5 CPU-minutes; see CPU below and signoff/pending). The two-core clean-clone run of 55ed7d6, before the agreement and the model's trim landing moved into the dc and trim benches, gave the same figure in every row. Later commits change documents alone. doc/crossings.rst was made outside CI. Rows with mismatch use 16 fixed samples at each corner (4 for the drift row). The comparator with its trim bank and both DAC arrays are drawn: every comparator figure, the comparator and arrays inside the converter benches and the figures of the model, which reads the capacitors as drawn, come from their extractions (capacitance only). The sampler, the drivers and the clock gate are schematics with junction areas and estimated wire loads. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs), and the DC rows add 1.08 and 1.32 V at 0 and 85 C at each of them. The whole-converter benches start from a 1 us ramp of the supplies and VREF with RST_N low and judge every conversion from the first one after release.
 
 The schematic column gives, for each row that the DAC array feeds (netlist "array extracted"), the same row with the array as its schematic and estimated wire loads, from the two-core clean-clone run of e518684 (2026-12-23). For the comparator's own rows it gives the first cut's schematic comparator, from its `make test` run of 2026-12-22.
 
@@ -125,7 +125,7 @@ The plan expected 11.5 and 11.6 bits on the worst seed at 13 and 14 bits, and th
 
 ## Model
 
-The real-number model in model/ runs around the unchanged rtl/daltrim_ctrl.sv, compiled by Verilator from the same sources into build/model/daltrim_model (`make model`) for the benches' records, and in Icarus for the logic bench, which must see unknown values. Both give the same codes on a ramp, a sine, the trim search and the DC inputs with noise on (tests/test_model_compiled.py). Reset holds the sampler open, and every record starts at the first conversion after reset. The sampler holds each input with its static tracking error, a cubic in the differential level, plus the residue of the step from the previous sample, and a kT/C draw on each side. Each DAC side solves the charge on its top node and its LSB node with every bit's capacitance as simulated, the bridge, and both nodes' parasitics, and adds to the top node's charge, once a cycle in hold, the leakage through the open switches as a conductance from its input. The comparator decides on each falling clock edge with its offset on the logarithmic trim law, fitted at the run's own supply and temperature, with the measured offsets in place of the law at the five codes around the flip, and a gaussian draw of its .noise estimate. Every model bench first simulates the blocks at its own corner and sample (benches/model_blocks.py): one front-end transient of the sampler, both arrays and the drivers that switch, which samples five levels twice each, steps one MSB bit and the LSB count on each side, holds for 400 ns for the leakage of each top node, and lists every array capacitor as drawn for the sample, and one ngspice session of the extracted comparator, which gives the tester's search, the offsets at codes 0, +31, -31 and the five codes around the flip (fitted to the law), the offset at code 0 at the run's supply and temperature (and, after a search, at the flip code and codes +31 and -31, where the law is fitted again), its input capacitance and its noise. model/nominal.params holds the nominal parameters that the logic bench uses.
+The real-number model in model/ runs around the unchanged rtl/daltrim_ctrl.sv, compiled by Verilator from the same sources into build/model/daltrim_model (`make model`) for the benches' records, and in Icarus for the logic bench, which must see unknown values. Both give the same codes on a ramp, a sine, the trim search and the DC inputs with noise on (tests/test_model_compiled.py). Reset holds the sampler open, and every record starts at the first conversion after reset. The sampler holds each input with its static tracking error, a cubic in the differential level, plus the residue of the step from the previous sample, and a kT/C draw on each side. Each DAC side solves the charge on its top node and its LSB node with every bit's capacitance as simulated, the bridge, and both nodes' parasitics, and adds to the top node's charge, once a cycle in hold, the leakage through the open switches as a conductance from its input. The comparator decides on each falling clock edge with its offset on the logarithmic trim law, fitted at the run's own supply and temperature, with the measured offsets in place of the law at the five codes around the flip, and a gaussian draw of its .noise estimate. Every model bench, the trim bench and the dc bench's runs at each corner's own supply and temperature first simulate the blocks at their own corner and sample (benches/model_blocks.py): one front-end transient of the sampler, both arrays and the drivers that switch, which samples five levels twice each, steps one MSB bit and the LSB count on each side, holds for 400 ns for the leakage of each top node, and lists every array capacitor as drawn for the sample, and one ngspice session of the extracted comparator, which gives the tester's search, the offsets at codes 0, +31, -31 and the five codes around the flip (fitted to the law), the offset at code 0 at the run's supply and temperature (and, after a search, at the flip code and codes +31 and -31, where the law is fitted again), its input capacitance and its noise. model/nominal.params holds the nominal parameters that the logic bench uses.
 
 ## Drawn core
 
@@ -195,31 +195,31 @@ Each block's shortest bench at the crossings of process, passives, supply and te
 
 ## Benches
 
-CPU time is the wall time of one single-threaded run, read from the run folders of the clean-clone `.ci/run` of commit 55ed7d6, held to two cores (a mean and the slowest run); the figures of the run of e518684 stand in brackets. The budget is the CPU table of the daltrim architecture (section Budgets).
+CPU time is the wall time of one single-threaded run, read from the run folders of the clean-clone `.ci/run` of commit a194843 on eight cores (a mean and the slowest run); the figures of the two-core run of 55ed7d6 stand in brackets. The budget is the CPU table of the daltrim architecture (section Budgets).
 
 | bench | kind | runs | CPU a run | budget a run | rows |
 |---|---|---|---|---|---|
-| trim | command: trim search, then offsets at the flip code and two codes each side | 48 | 18.3 s (25.1 s at most) [17.0 s] | 30 s | offset_trimmed, trim_landing, offset_untrimmed |
-| trim_range | command: offsets at codes -31, 0 and +31 | 3 | 16.1 s [14.0 s] | 1 min | trim_range_positive, trim_range_negative, trim_step |
-| drift | command: trim at 27 C and 1.2 V, offset at the condition | 16 | 9.1 s [8.7 s] | 30 s | offset_drift |
-| noise | command: .noise at the first stage's integration point | 1 | 5.4 s [8.0 s] | 1 min | comparator_noise, and core_noise in signoff/core.toml |
-| dc | command: trim search, then the whole converter with the logic co-simulated from a supply ramp through the five inputs | 13 | 354 s (411 s at most) [296 s] | 330 s | conversion_typical, dc_conversion, analog_power |
-| modes | command: trim search, then the whole converter from a supply ramp through two 13-bit and two 14-bit conversions with RES changed within the second | 3 | 319 s (354 s at most) [262 s] | 380 s | conversion_13bit_typical, conversion_14bit_typical, modes_13bit, modes_14bit |
-| model_linearity | command: block runs, then a noise-off code-density ramp of 270000 conversions and a noisy one of 70000 on the compiled model, and at slow the 13-bit and 14-bit noise-off ramps | 48 | 23.8 s (37.2 s at most) [20.1 s] | 40 s | dnl, missing_codes, inl and the modes' stretch rows |
-| model_enob | command: block runs, then an 8192-point sine at -1 dBFS in each mode on the compiled model with noise | 16 | 15.9 s (20.6 s at most) [13.6 s] | 22 s | enob, enob_stretch, enob_13bit, enob_14bit |
-| model_trim | command: block runs with the transistors' search, then the noisy search on the compiled model, 65 decisions a code | 48 | 36.8 s (50.4 s at most) [29.8 s] | 48 s | model_trim_landing |
-| model_trim at the drift conditions | command: the comparator's session alone, the law fitted again at the condition | 16 | 42.3 s (55.2 s at most) [31.1 s] | | model_offset_drift |
-| agreement | command: block runs, the whole converter's five conversions as in dc, and the model on the same inputs with noise off | 3 | 486 s (538 s at most) [350 s] | 380 s | model_agreement |
-| logic | command: synthesis, then the testbenches around the model and the scripted comparator on the RTL and the netlist | 1 | 99.3 s [72.9 s] | | logic_bench, logic_reset |
-| flow | command: the stock OpenROAD flow, one OpenSTA session a corner, and the power workload in each mode | 1 | 243 s (two threads) [178 s] | | flow_routing, flow_setup_*, flow_hold_*, logic_power |
-| sampling | deck: full-scale steps both ways and a step ending at the common mode | 3 | 31.2 s [18.9 s] | 1 min | sampling_error, sampling_error_tt_fast |
-| dac_span | deck: LSB array span, gain error and driver time constant | 3 | 20.5 s [8.9 s] | | lsb_span, lsb_span_p, top_plate_gain_error, driver_tau |
-| sampler_switch | deck: switch on-resistance at 0.1, 0.6 and 1.1 V and top-plate load | 3 | 1.7 s [1.0 s] | | sampler_ron_rail, sampler_ron_mid, sampler_top_load |
-| hold | deck: top-plate drift over 24 cycles of hold | 1 | 15.8 s [8.5 s] | | hold_droop |
-| soa | deck: worst voltage across any terminal pair of every sampler device over sampling and hold with full-scale inputs of both signs | 4 | 75.4 s [43.6 s] | | soa_max_v |
-| clock_gate | deck: CLKC and CLKL edges and every CLKC pulse over a conversion and the start of the next | 3 | 96.1 s [70.0 s] | | clkc_edge, clkc_edge_fall, clkc_glitch, clkc_missing |
-| trim_bank (core) | deck: AC capacitance of each first-stage node at every trim code | 3 | 10.4 s | | trim_bank_steps |
-| dac_alone (dac) | deck: the drawn array alone, its bottom plates driven through 100 ohm | 3 | 3.6 s | | dac_lsb_span |
+| trim | command: the comparator's characterising session with the trim search and the offsets at the flip code and two codes each side, then block runs and the noisy search on the compiled model, 65 decisions a code | 48 | 68.3 s (85.7 s at most) [18.3 s for the search, 36.8 s for model_trim's landing] | 37 s | offset_trimmed, trim_landing, offset_untrimmed, model_trim_landing |
+| trim_range | command: offsets at codes -31, 0 and +31 | 3 | 29.8 s [16.1 s] | 1 min | trim_range_positive, trim_range_negative, trim_step |
+| drift | command: trim at 27 C and 1.2 V, offset at the condition | 16 | 18.1 s [9.1 s] | 30 s | offset_drift |
+| noise | command: .noise at the first stage's integration point | 1 | 13.6 s [5.4 s] | 1 min | comparator_noise, and core_noise in signoff/core.toml |
+| dc | command: trim search, then the whole converter with the logic co-simulated from a supply ramp through the five inputs; at each corner's own supply and temperature the characterising session's search, and after the conversions the model on the same inputs with noise off | 15 | 775 s (829 s at most) [354 s] | 330 s | conversion_typical, dc_conversion, analog_power, model_agreement |
+| modes | command: trim search, then the whole converter from a supply ramp through two 13-bit and two 14-bit conversions with RES changed within the second | 3 | 644 s (658 s at most) [319 s] | 380 s | conversion_13bit_typical, conversion_14bit_typical, modes_13bit, modes_14bit |
+| model_linearity | command: block runs, then a noise-off code-density ramp of 270000 conversions and a noisy one of 70000 on the compiled model, and at slow the 13-bit and 14-bit noise-off ramps | 48 | 42.4 s (55.4 s at most) [23.8 s] | 40 s | dnl, missing_codes, inl and the modes' stretch rows |
+| model_enob | command: block runs, then an 8192-point sine at -1 dBFS in each mode on the compiled model with noise | 16 | 24.7 s (31.7 s at most) [15.9 s] | 22 s | enob, enob_stretch, enob_13bit, enob_14bit |
+| model_trim | command: the comparator's session alone at the drift conditions, the law fitted again at the condition | 16 | 77.7 s (94.9 s at most) [42.3 s] | | model_offset_drift |
+| logic | command: synthesis, then the testbenches around the model and the scripted comparator on the RTL and the netlist | 1 | 145 s [99.3 s] | | logic_bench, logic_reset |
+| flow | command: the stock OpenROAD flow, one OpenSTA session a corner, and the power workload in each mode | 1 | 272 s (two threads) [243 s] | | flow_routing, flow_setup_*, flow_hold_*, logic_power |
+| sampling | deck: full-scale steps both ways and a step ending at the common mode | 3 | 49.7 s [31.2 s] | 1 min | sampling_error, sampling_error_tt_fast |
+| dac_span | deck: LSB array span, gain error and driver time constant | 3 | 28.7 s [20.5 s] | | lsb_span, lsb_span_p, top_plate_gain_error, driver_tau |
+| sampler_switch | deck: switch on-resistance at 0.1, 0.6 and 1.1 V and top-plate load | 3 | 2.6 s [1.7 s] | | sampler_ron_rail, sampler_ron_mid, sampler_top_load |
+| hold | deck: top-plate drift over 24 cycles of hold | 1 | 24.8 s [15.8 s] | | hold_droop |
+| soa | deck: worst voltage across any terminal pair of every sampler device over sampling and hold with full-scale inputs of both signs | 4 | 155 s [75.4 s] | | soa_max_v |
+| clock_gate | deck: CLKC and CLKL edges and every CLKC pulse over a conversion and the start of the next | 3 | 201 s [96.1 s] | | clkc_edge, clkc_edge_fall, clkc_glitch, clkc_missing |
+| trim_bank (core) | deck: AC capacitance of each first-stage node at every trim code | 3 | 6.7 s [10.4 s] | | trim_bank_steps |
+| dac_alone (dac) | deck: the drawn array alone, its bottom plates driven through 100 ohm | 3 | 0.8 s [3.6 s] | | dac_lsb_span |
+
+The whole `.ci/run` of a194843 on a clean clone with an empty HOME, on eight cores, took 61.1 minutes and 404.5 CPU-minutes (`time bash .ci/run`, 401.4 user and 3.1 system), and its run folders of signoff/daltrim.toml sum to 380 minutes: dc 193.8 (15 runs), trim 54.6, model_linearity 33.9, modes 32.2 and model_trim 20.7. The agreement bench and the model's trim landing are gone as benches of their own, and the trim runs now carry the landing. The locked row model_agreement names the corners without a supply or temperature, so the sign-off runs the dc bench at slow and at fast for it apart from dc_conversion's runs at the same conditions, which gives 15 dc runs where the agreement bench and dc had 16. That run says little about two cores, because this host is slower. The benches that did not change ran 1.1 to 2.1 times as long as in the two-core run of 55ed7d6 (flow 272 s against 243 s, logic 145 s against 99 s, modes 644 s against 319 s), and a `signoff sim` of the dc bench at slow, 1.08 V and 0 C, alone on this host, took 686 s for its conversions against 411 s for the slowest dc run of 55ed7d6. No two-core run was made after the merges, and the CPU budget stays in signoff/pending.
 
 The whole `.ci/run` of 55ed7d6, held to two cores with `taskset -c 0,1` on a clean clone with an empty HOME, took 119.1 minutes and 231.4 CPU-minutes (`time bash .ci/run`, 229.2 user and 2.2 system), over the 200 CPU-minutes that a 2-core machine allows within CI's 120 minutes, and within a minute of CI's 120 minutes of wall time. This stands in signoff/pending (cpu_dc_run). The run folders of signoff/daltrim.toml's benches sum to 217 minutes, against 175 in the run of e518684: dc 76.8 (64.1), model_trim 40.7 (32.1), agreement 24.3 (17.5), model_linearity 19.0 (16.0), modes 15.9 (13.1) and trim 14.7 (13.6). The benches whose netlists did not change between the two runs (sampler_switch, logic and flow) took 5.8 minutes against 4.2, 37% longer, which points to a slower host during this run; the benches that simulate the drawn blocks grew by 8 to 86% (hold and soa the most). Of what the design adds, the kit's antenna diodes cost about 8% of a whole-converter run (the dc deck's first 3 us at tt took 61.6 s with them and 56.8 s without) and about 20% of an soa run (75.7 s against 63.2 s at slow, 0 C, 1.32 V, both runs at once on two cores, one thread each); the rest of the growth was not split between the host and the drawn blocks. The run of e518684 took 95.9 minutes and 186.6 CPU-minutes. The same content as that run on eight cores (commit 1cef2ca) took 34.8 minutes and 231.7 CPU-minutes: with eight runs at once each run is slower, so the two-core figure is the one that the 2-core budget is judged on.
 
