@@ -484,8 +484,9 @@ def comparator_figures(header_text, netlist_path, folder, vdd, temp, search=True
             figures["noise"] = noise.integrated_noise(spectrum[:, 0], spectrum[:, 1], window)
             figures["noise_window"] = window
             shares = noise.device_shares(text)
+            # kept for the model to refuse, so the session's transistor figures still stand
             if shares.get("n", 0.0) < 0.5:
-                raise BlockRunFailed(f"transistors give {shares.get('n', 0.0):.0%} of the comparator's output noise")
+                figures["noise_failure"] = f"transistors give {shares.get('n', 0.0):.0%} of the comparator's output noise"
         figures["decisions"] = comparator.runs
     return figures
 
@@ -679,6 +680,8 @@ def comparator_session(search=True):
 
 def model_around(comparator, search=True):
     """The front end's run and the model on both block runs' parameters."""
+    if "noise_failure" in comparator:
+        raise BlockRunFailed(comparator["noise_failure"])
     # refuse a missing build before a minute of block runs
     compiled_model()
     folder, header_path, netlist = trim_search.bench_files()

@@ -495,3 +495,8 @@ def test_the_model_reads_the_parameters_that_the_benches_write(tmp_path, simulat
     (tmp_path / "model.params").write_text(broken)
     with pytest.raises(model_blocks.BlockRunFailed):
         model.codes("dc", "dc", 1, noise=False, inputs=tmp_path / "inputs.txt")
+
+
+def test_a_comparator_noise_failure_stops_the_model_and_not_the_session():
+    with pytest.raises(model_blocks.BlockRunFailed, match="output noise"):
+        model_blocks.model_around({"noise_failure": "transistors give 20% of the comparator's output noise"})
