@@ -400,11 +400,6 @@ def trim_procedure(decide):
     return flip, offsets, untrimmed
 
 
-def trim_figures(decide):
-    """The trim bench's figures from a decide() function."""
-    return landing_figures(*trim_procedure(decide))
-
-
 def landing_figures(flip, offsets, untrimmed):
     """The trim bench's figures from the procedure's flip code and offsets."""
     best = least_offset_code(offsets)

@@ -135,7 +135,7 @@ def test_least_offset_code_tie_and_bad_input():
 
 def test_trim_figures_landing_one_code_off():
     # offsets -5 + 35 ln(1.15) = -0.108 mV at +5 and -5 + 35 ln(1.18) = +0.793 mV at +6
-    figures = trim_search.trim_figures(LogComparator(-5.0).decide)
+    figures = trim_search.landing_figures(*trim_search.trim_procedure(LogComparator(-5.0).decide))
     assert figures["trim_code"] == 6
     assert figures["trim_code_error"] == 1
     assert abs(figures["offset_after_trim_mv"] - 0.793) < 0.03
@@ -144,7 +144,7 @@ def test_trim_figures_landing_one_code_off():
 
 def test_trim_figures_landing_on_the_least_offset():
     # offsets -0.608 mV at +5 and +0.293 mV at +6
-    figures = trim_search.trim_figures(LogComparator(-5.5).decide)
+    figures = trim_search.landing_figures(*trim_search.trim_procedure(LogComparator(-5.5).decide))
     assert figures["trim_code"] == 6
     assert figures["trim_code_error"] == 0
     assert abs(figures["offset_after_trim_mv"] - 0.293) < 0.03
@@ -152,7 +152,7 @@ def test_trim_figures_landing_on_the_least_offset():
 
 def test_trim_figures_of_a_positive_offset():
     # +4 mV: -35 ln(1 + 0.03 m) reaches -4 mV only at m = 4.03, so -4 is the first code that reads low
-    figures = trim_search.trim_figures(LogComparator(4.0).decide)
+    figures = trim_search.landing_figures(*trim_search.trim_procedure(LogComparator(4.0).decide))
     assert figures["trim_code"] == -4
     assert abs(figures["offset_before_trim_mv"] - 4.0) < 0.03
 
