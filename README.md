@@ -45,7 +45,7 @@ Full scale is plus or minus VREF = 1.0 V differential about a 0.6 V common mode,
 
 ## Results
 
-Every figure below comes from the `signoff run` of signoff/daltrim.toml, signoff/core.toml and signoff/dac.toml in `.ci/run` (which runs `make test`) on a clean clone of commit a194843 with an empty HOME, on 2026-12-24, on eight cores (61.1 minutes and 404.5 CPU-minutes; see CPU below and signoff/pending). The two-core clean-clone run of 55ed7d6, before the agreement and the model's trim landing moved into the dc and trim benches, gave the same figure in every row. Later commits change documents, except 7659b7d, which removes a trim-search helper that no bench calls (unit tests only), and d2a49a6, after which a comparator whose noise is not the transistors' stops the model and not the comparator's session; the clean-clone `.ci/run` of bf4de5f on eight cores (57.4 minutes, 371.5 CPU-minutes) gave the same figure in every row of all three sign-off runs. doc/crossings.rst was made outside CI. Rows with mismatch use 16 fixed samples at each corner (4 for the drift row). The comparator with its trim bank and both DAC arrays are drawn: every comparator figure, the comparator and arrays inside the converter benches and the figures of the model, which reads the capacitors as drawn, come from their extractions (capacitance only). The sampler, the drivers and the clock gate are schematics with junction areas and estimated wire loads. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs), and the DC rows add 1.08 and 1.32 V at 0 and 85 C at each of them. The whole-converter benches start from a 1 us ramp of the supplies and VREF with RST_N low and judge every conversion from the first one after release.
+Every figure below comes from the `signoff run` of signoff/daltrim.toml, signoff/core.toml and signoff/dac.toml in `.ci/run` (which runs `make test`) on a clean clone of commit a194843 with an empty HOME, on 2026-12-24, on eight cores (61.1 minutes and 404.5 CPU-minutes; see CPU below and signoff/pending). The two-core clean-clone run of 55ed7d6, before the agreement and the model's trim landing moved into the dc and trim benches, gave the same figure in every row. Later commits change documents, with two exceptions. After d2a49a6 a comparator whose noise is not the transistors' stops the model and not the comparator's session, and the clean-clone `.ci/run` of bf4de5f, which includes it, on eight cores (57.4 minutes, 371.5 CPU-minutes) gave the same figure in every row of all three sign-off runs. 7659b7d removes a trim-search helper that no bench calls, checked by the unit tests alone. doc/crossings.rst was made outside CI. Rows with mismatch use 16 fixed samples at each corner (4 for the drift row). The comparator with its trim bank and both DAC arrays are drawn: every comparator figure, the comparator and arrays inside the converter benches and the figures of the model, which reads the capacitors as drawn, come from their extractions (capacitance only). The sampler, the drivers and the clock gate are schematics with junction areas and estimated wire loads. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs), and the DC rows add 1.08 and 1.32 V at 0 and 85 C at each of them. The whole-converter benches start from a 1 us ramp of the supplies and VREF with RST_N low and judge every conversion from the first one after release.
 
 The schematic column gives, for each row that the DAC array feeds (netlist "array extracted"), the same row with the array as its schematic and estimated wire loads, from the two-core clean-clone run of e518684 (2026-12-23). For the comparator's own rows it gives the first cut's schematic comparator, from its `make test` run of 2026-12-22.
 
